@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest signoff pending channel lane bench plots clean
+.PHONY: test pytest signoff pending channel lane bench headroom cold-lane plots clean
 
 test: pytest signoff
 
@@ -25,8 +25,21 @@ bench:
 lane:
 	signoff sim signoff/gabrel.toml lane --corner $(CORNER)
 
+headroom:
+	@mkdir -p doc/records
+	{ for bench in pulse_rx limiter; do \
+	    signoff sim signoff/gabrel.toml $$bench --corner ss --at vdd=1.68 --samples 0 --out build/signoff/trough_$$bench || echo "$$bench at the trough failed"; \
+	    signoff sim signoff/gabrel.toml $$bench --corner ss --at temp=0 --at vdd=1.68 --samples 0 --out build/signoff/cold_$$bench || echo "$$bench at cold ss failed"; \
+	  done; } 2>&1 | tee doc/records/headroom_ss.txt
+
+cold-lane:
+	@mkdir -p doc/records
+	{ signoff sim signoff/gabrel.toml lane --corner ss --at temp=0 --out build/signoff/cold_lane || echo "lane at cold ss failed"; \
+	} 2>&1 | tee doc/records/lane_cold_ss.txt
+
 plots:
 	$(PYTHON) -m gabrel.plot_channel
+	$(PYTHON) -m gabrel.plot_eye build/signoff/gabrel/spec/lane/tt --run "lane bench at tt, schematic, signoff run"
 
 clean:
 	rm -rf build spec/values.csv

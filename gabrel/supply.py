@@ -23,7 +23,7 @@ def energy_per_bit(times, rail, current, start, unit):
     return float(np.trapezoid(power, times[window]) / (span / unit))
 
 
-def neighbour_current(seed, stop, base=6e-3, peak=30e-3, period=1e-9, width=0.3e-9, burst=2):
+def neighbour_current(seed, stop, base=6e-3, peak=36e-3, period=1e-9, width=0.3e-9, burst=2):
     """Switching current of the neighbouring lanes: a pulse each 1 GHz cycle with seeded random heights, in bursts
     of two cycles on and two nearly off, which is near the feed's resonance with the decap (about 250 MHz)."""
     generator = np.random.default_rng(seed)

@@ -42,4 +42,4 @@ def test_neighbour_current_is_seeded():
     first = supply.neighbour_current(3, 20e-9)
     assert first == supply.neighbour_current(3, 20e-9)
     assert first != supply.neighbour_current(4, 20e-9)
-    assert max(value for _, value in first) <= 6e-3 + 30e-3
+    assert max(value for _, value in first) <= 6e-3 + 36e-3

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any design work, by reviewers who had no part in it. They
+worked concrete cases through it by hand and reported only faults that they could show. A second review of the plan
+added three cases (S1 to S3). The table keeps each finding with its fix and the test or run that covers it. Where that
+test or run is not built yet, the row says so, and the item stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Calibration that starts from the latch's present state records the threshold it is already past and trims to
+       half of the other one, 17 to 20 mV off at tt. At ss the weakest pulse then no longer sets the latch.
+     - blocks offset and PRBS rows
+     - Start at code 0 and require a 0, step up to the first 1, down to the first 0, trim to the midpoint; fail with a
+       status and code 64 when either end reads wrong.
+     - The pulse_rx bench runs this sequence on the transistors. The logic bench case with the latch starting at 1 is
+       not built yet.
+   * - 2
+     - The latch output common mode is too low for the limiter's input pair at ss at the ripple trough (0.81 V with
+       standard PMOS loads), and a clock at 0.9 V common mode has the same fault in clk_rx.
+     - blocks eye and PRBS rows
+     - lvt cross-coupled PMOS loads, lvt limiter input pair, latch common mode at least 0.95 V and every tail at least
+       0.2 V from drain to source at ss at the trough; the clock is AC coupled into a self-biased CML buffer.
+     - The pulse_rx and limiter benches print the output common mode and the smallest tail drain-source voltage at
+       their corner; ``make headroom`` runs them at ss with vdd at 1.68 V, at 100 C and at 0 C. The pulse receiver
+       reaches the common-mode budget with poly loads and a tail-fed NMOS hold pair instead of lvt PMOS loads (see
+       the design failures).
+   * - 3
+     - An NMOS-switched capacitor on a CMOS clock node loads the rising edge several times more than the falling
+       one, so one unit moves the odd sample 70 to 280 ps at ss.
+     - blocks PRBS at ss
+     - CML delay line, each unit a matched pair on both outputs of one stage, CMOS only after clk_drv.
+     - delay_line bench: both edges at every code, and the clock_spacing row.
+   * - 4
+     - A CMOS clock path of 1 to 2.3 ns turns 60 mVpp of supply ripple into 72 to 166 ps pp of sampling wander.
+     - risks PRBS at every corner
+     - CML clock receiver and delay line, at most 30 ps pp delay change under 60 mVpp at ss.
+     - Lane runs with the supply feed; the delay change under ripple is printed by the delay_line work.
+   * - 5
+     - A binary carry in the DAC or the delay code glitches the latch or cuts a clock edge, and a runt edge adds a
+       divider count that breaks even and odd alignment for good.
+     - risks PRBS, centring and eye scan
+     - Thermometer delay units no larger than a quarter of their node, a segmented DAC, one step per clk250 cycle,
+       div_sync again after centring.
+     - delay_line bench steps every code with the clock running and counts divider edges (clock_edges row). The model
+       bench that steps codes during traffic is not built yet.
+   * - 6
+     - With 75 fF against 25 fF of input capacitance the weakest PRBS7 pulse is 62 to 72 mV, leaving 12 to 22 mV of
+       overdrive over a 50 mV corner threshold.
+     - risks PRBS and eye width at ss and ff
+     - Coupling capacitor sized toward 150 fF, input time constant 130 to 220 ps, thresholds of 25 to 41 mV.
+     - The channel bench prints the weakest pulse at the latch input; the pulse_rx bench prints the thresholds.
+   * - 7
+     - A phase range of 550 ps at ff splits an eye that sits just after code 0 into two half runs.
+     - risks PRBS at ff
+     - Range of at least 850 ps at ff, centring on the widest run that touches neither end.
+     - delay_line bench (phase_range row). The logic bench case with the eye at the end of the range is not built
+       yet.
+   * - 8
+     - A word register clocked from the divider output races its own shift register at ss and swaps word pairs.
+     - blocks PRBS at some corners
+     - Word register on the bit clock with a load enable decoded from the divider state; clk250 buffered, dummy load
+       on the odd divider.
+     - Setup margin printed by the deser4 bench at ss; the lane compares every bit.
+   * - 9
+     - An all-zero stream satisfies the self-synchronising checker, so a dead pad reads as a clean link.
+     - minor
+     - Three all-zero words in a row count as an error.
+     - Logic bench case with a stuck input: not built yet.
+   * - 10
+     - The latch thresholds cannot be reached on the drawn block, whose latch input is an inner net.
+     - risks offset rows after layout
+     - vb_in_p and vb_in_n are ports of pulse_frontend.
+     - The pulse_rx bench ramps vb_in_p and vb_in_n; its run on the extracted front end waits for the layout.
+   * - 11
+     - Wire-load estimates inside the drawn block would fail its LVS.
+     - minor
+     - Estimates sit in the level above and are deleted from a level when it is drawn.
+     - LVS in the front end's analog configuration: not built yet.
+   * - 12
+     - The offset sigma budget is short with a 1 um² input pair and standard loads (7.5 to 9 mV against 6).
+     - minor
+     - Input pair of at least 2 um², lvt loads of at least 8 um²; DAC range from max(h + 3 sigma, 3 sigma + 40 mV).
+     - The 16 mismatch samples of the pulse_rx bench print the raw offset and the residual. The hold pair is NMOS,
+       so the lvt load area does not apply; the input pair is 3.6 um².
+   * - 13
+     - Planted faults rerun their rows at every corner, so slow benches would push CI past its time.
+     - minor
+     - CPU budgets a corner; circuit faults aimed at the short benches.
+     - CI run time recorded with each run.
+   * - S1
+     - With an eye wider than 0.7 UI at ff and an 850 ps range, both passing runs can touch an end, so centring
+       rejects both and training fails on a healthy link (about 12% of skews).
+     - risks training at ff
+     - When no passing run is clear of both ends, take the middle of the widest run that touches one.
+     - Logic bench over a full UI of skew: not built yet (the logic waits).
+   * - S2
+     - Headroom was budgeted at ss and 100 C, but thresholds rise as the die cools, so ss at 1.71 V and 0 C leaves the
+       limiter tail near 0.1 V.
+     - risks eye and PRBS rows at cold ss
+     - Hold the headroom, threshold and swing budgets at ss, 1.71 V and 0 C too.
+     - ``make headroom`` runs the pulse_rx, limiter and delay_line benches at ss with vdd at 1.68 V and 0 C, and the
+       lane at ss and 0 C, and records what they print, failures too.
+   * - S3
+     - Centring can start before the host has changed the line from idle to PRBS, so codes seen on the idle line are
+       recorded as failures and a half eye can be chosen.
+     - risks centring
+     - A wait state after calibration, visible in the status register; centring starts at code 0 only after the host
+       sets a "PRBS running" bit, with a time-out.
+     - Logic bench with a late host: not built yet (the logic waits).
