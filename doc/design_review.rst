@@ -101,7 +101,8 @@ test or run is not built yet, the row says so, and the item stands in the pendin
        rejects both and training fails on a healthy link (about 12% of skews).
      - risks training at ff
      - When no passing run is clear of both ends, take the middle of the widest run that touches one.
-     - Logic bench over a full UI of skew: not built yet (the logic waits).
+     - The rule is in the Logic page, section Phase centring. The logic bench over a whole UI of skew is not built
+       yet.
    * - S2
      - Headroom was budgeted at ss and 100 C, but thresholds rise as the die cools, so ss at 1.71 V and 0 C leaves the
        limiter tail near 0.1 V.
@@ -115,4 +116,4 @@ test or run is not built yet, the row says so, and the item stands in the pendin
      - risks centring
      - A wait state after calibration, visible in the status register; centring starts at code 0 only after the host
        sets a "PRBS running" bit, with a time-out.
-     - Logic bench with a late host: not built yet (the logic waits).
+     - The rule is in the Logic page, section Sequencer. The logic bench with a late host is not built yet.

@@ -1,12 +1,13 @@
 # Gabrel
 
 Gabrel is a receiver lane for the host link of an accelerator chip, on SKY130 at 1.8 V. It takes 2 Gb/s NRZ from a
-50 Ω-terminated differential pad pair over AC-coupled interconnect and delivers a 16-bit word at 125 MHz. Each pad
-feeds a small on-die MIM capacitor, which turns every NRZ edge into a return-to-zero pulse. A clock-free hysteretic
-CML latch (the pulse receiver, with a clamp and a current-steering offset DAC) restores NRZ, and two Cherry-Hooper
+50 Ω-terminated differential pad pair over AC-coupled interconnect and delivers 4-bit even and odd words at
+250 MHz, which the lane's logic forms into a 16-bit word at 125 MHz. Each pad feeds a small on-die MIM capacitor
+(167 fF), which turns every NRZ edge into a return-to-zero pulse. A clock-free hysteretic CML latch (the pulse
+receiver, with a clamp and a current-steering offset DAC) restores NRZ, long runs included, and two Cherry-Hooper
 limiter stages with negative-impedance converters restore full swing. The host forwards a 1 GHz clock, which a
-switched-load CML delay line places in the eye of two half-rate StrongARM samplers, each followed by a transistor
-1:4 deserialiser.
+switched-load CML delay line of 63 thermometer units places in the eye of two half-rate StrongARM samplers. Each
+sampler stream is deserialised 1:4 in transistors with its own divider.
 
 ```
  pad_p/n ─ term ─ couple ─ pulse_rx ─ limiter_stage ─ limiter_stage ─┬─ strongarm (clk)  ─ deser4 ◄ div4 ─ even[3:0]
@@ -16,14 +17,45 @@ switched-load CML delay line places in the eye of two half-rate StrongARM sample
 
 ## Results
 
-The table below is taken from the last sign-off run; each figure names the run that made it and whether it comes
-from the schematic, the model or an extracted layout.
+Every figure below comes from ngspice runs of the schematic (no block is drawn yet), in the sign-off run of
+2026-12-19 (`signoff run signoff/gabrel.toml`), at tt (1.80 V, 27 C), ss (1.71 V, 100 C, resistors and
+capacitors high) and ff (1.89 V, 0 C, low). The worst corner is named. Nothing comes from the model or an extracted
+layout yet.
 
-Nothing has been measured yet.
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Channel loss, SDD21 at 1 GHz | 3.8 to 4.2 dB | 4.00 dB | every corner | met |
+| Pad and ESD capacitance a side | 180 to 220 fF | 210.2 fF | ss | met |
+| Channel pulse against the inverse FFT of S21 | ≤ 5 % | 1.62 % | every corner | met |
+| Offset residual after trim, 16 mismatch samples | ≤ 10 mV | 1.17 mV | tt, sample 14 | met |
+| Offset scan range from the trim code | ≥ 40 mV | 81.1 mV | ff | met |
+| Offset scan step | ≤ 3 mV | 2.38 mV | ss | met |
+| Phase step | ≤ 31.25 ps | 48.3 ps | ss (tt 24.0, ff 19.6) | missed at ss, pending |
+| Phase range | ≥ 1 UI | 2.14 UI | ff | met |
+| clk to clkb spacing error | ≤ 25 ps | 60.8 ps | ss (tt 9.1, ff 3.7) | missed at ss, pending |
+| Divider edges lost or gained while the code steps | 0 | 0 | every corner | met |
+| PRBS7 bit errors, transistor lane | 0 | 0 | every corner | met |
+| Bits compared | ≥ 127 | 136 | ff (144 at tt and ss) | met |
+| Supply ripple on the lane's vdd | ≥ 60 mVpp | 64.9 mVpp | tt | met |
+| Eye height at the limiter output | ≥ 300 mVppd | 748 mVppd | ff | met |
+| Eye width at the limiter output | ≥ 0.6 UI | 0.79 UI | ss | met |
+| Energy, clock path included | ≤ 25 pJ/bit | 6.27 pJ/bit | tt | met |
+
+The model, logic and flow rows, the model agreement rows and the layout of the pulse front end are not built yet.
+They stand in `signoff/pending`, with every other open item and its reason.
+
+The transistor lane compares 136 to 144 bits of PRBS7 a corner. A run this short proves no low error rate, and
+ngspice's devices are silent in transient, so no noise is in these runs. The lane runs with offset code 64 and a
+phase code that its bench picks from its own measurements (see below). The bench costs about 2.4 CPU seconds a bit
+at tt when it runs alone.
+
+![Eye at the limiter output at tt](doc/plots/eye_limiter_tt.png)
+
+![Channel loss](doc/plots/channel_loss.png)
 
 ## Setting up and testing
 
-Two commands set up a fresh machine and run the tests, including the transistor lane at every corner:
+Two commands set up a fresh machine and run the tests, the transistor lane at every corner included:
 
 ```
 bash .ci/setup
@@ -33,17 +65,41 @@ make test
 `make test` runs the project's own tests (pytest) and then `signoff run` on each configuration in `signoff/`.
 The sign-off tool `signoff` is a tool that the project needs on the machine; it is not part of the project. Only its
 last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in
-`signoff/pending` with its reason, and `make test` prints that list.
+`signoff/pending` with its reason, and `make test` prints that list first. A whole run takes about 20 minutes on 8
+cores.
 
-While designing, one bench runs at one corner with `make bench BENCH=channel CORNER=tt`.
+While designing, one bench runs at one corner with `make bench BENCH=channel CORNER=tt`. `make headroom` runs the
+pulse_rx and limiter benches at ss with vdd at the ripple trough (1.68 V), at 100 C and at 0 C, and `make
+cold-lane` runs the lane at ss and 0 C; both record what they print in `doc/records/`.
+
+## Benches
+
+| Bench | Deck or command | What it prints |
+|---|---|---|
+| channel | benches/channel.sp, then gabrel.pulse_check | loss, pad capacitance, pulse error, weakest PRBS7 pulse at the latch input, coupling divider |
+| pulse_rx | benches/pulse_rx.sp | thresholds by slow ramps on vb_in_p and vb_in_n, the calibration sequence, trim code, residual offset, scan range and step, LSB, swing, common mode, tail headroom |
+| limiter | benches/limiter.sp | gain, bandwidth, limited swing, common mode, tail headroom, step overshoot, eye of two stages |
+| delay_line | benches/delay_line.sp, then gabrel.delay_post | delay of both clock edges at every code while the code steps with the clock running, largest step, range, clk to clkb spacing, divider edges |
+| delay_ripple | benches/delay_ripple.sp, then gabrel.delay_post | clock-path delay change under 60 mVpp of supply ripple |
+| deser4 | benches/deser4.sp, then gabrel.deser_post | bit errors of both half-rate paths, setup margin, word valid window, sampler delay |
+| lane | gabrel.lane | bit errors, bits compared, ripple, eye at the limiter output, energy, CPU time a bit |
+
+The lane bench first runs the whole lane on a quiet supply while it steps the phase code through 0, 21, 42 and 63.
+From that run it takes the centre of the eye at the limiter output and the delay from the forwarded clock at the
+driver to clk at each code, and picks the code that puts the clk edge nearest the eye centre. It then runs the lane
+with the driver (300 mVppd into 100 Ω, 50 Ω a side, 60 ps edges, seeded PRBS7), the forwarded clock through its
+own copy of the channel, the package feed (0.2 Ω and 1 nH a rail, 200 pF of on-die decap) and the neighbouring
+lanes' switching current. The words are read on the falling edge of clk250, interleaved even bit first, and aligned
+with the pattern sent. The energy counts the lane's own supply current and the 20 µA reference, and not the
+neighbours' current.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the levels pulse_frontend and rx_lane |
-| benches/ | ngspice decks and the lane command bench; benches/models holds the channel and pad models |
-| gabrel/ | stimulus, measurements and generators (Python) |
+| benches/ | ngspice decks; benches/models holds the channel (generated by `python3 -m gabrel.channel`) and pad models |
+| gabrel/ | stimulus, measurements, generators and the lane bench (Python) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the project's own tests; tests/cases holds inputs that the project writes |
-| doc/ | design review table, design failures, plots |
+| doc/ | design review, design failures, records and plots |
