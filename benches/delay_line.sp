@@ -187,6 +187,9 @@ rcode61 code61 phase_unit61 1k
 vcode62 code62 0 pwl(0 0 260n 0 260.1n {vdd})
 rcode62 code62 phase_unit62 1k
 
+* klu: the same figures for less cpu
+.options klu
+
 .control
 set num_threads=1
 save v(pad_p) v(pad_n) v(fwd_p) v(fwd_n) v(xline.stage4_p) v(xline.stage4_n) v(xline.stage8_p) v(xline.stage8_n)

@@ -122,6 +122,9 @@ xp clock_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=5.12 l=0.15 nf=2 ad=0.7424 as=1
 cinner clock_n vss 40f   $ eight flops' clocked gates
 .ends
 
+* klu: the same figures for less cpu
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

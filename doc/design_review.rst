@@ -43,7 +43,7 @@ test or run is not built yet, the row says so, and the item stands in the pendin
      - A CMOS clock path of 1 to 2.3 ns turns 60 mVpp of supply ripple into 72 to 166 ps pp of sampling wander.
      - risks PRBS at every corner
      - CML clock receiver and delay line, at most 30 ps pp delay change under 60 mVpp at ss.
-     - Lane runs with the supply feed; the delay change under ripple is printed by the delay_line work.
+     - Lane runs with the supply feed; the delay_ripple bench prints the clock-path delay change under 60 mVpp.
    * - 5
      - A binary carry in the DAC or the delay code glitches the latch or cuts a clock edge, and a runt edge adds a
        divider count that breaks even and odd alignment for good.

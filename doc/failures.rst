@@ -95,10 +95,25 @@ Single-ended clock driver turned ripple into delay
    60 mVpp of ripple at ss. Differential comparators with a diode-referenced tail give 31 ps pp at 100 MHz.
 
 Unsettled code step at ss
-   At ss the step from code 48 to 49 (the first unit of the fourth row, on the first stage) reads 48.3 ps and the
-   clk to clkb spacing departs 60.8 ps from 500 ps, because a one-cycle pulse-width disturbance lingers for more than
-   3 ns in the slow stages. Moving the code change 0.3 ns later in the cycle only moved the error to codes 49 to 52.
-   This is open.
+   In the first delay line (5.3 kohm loads on 80 uA tails) the step from code 48 to 49, the first unit of the fourth
+   row on the first stage, read 48.3 ps at ss and the clk to clkb spacing departed 60.8 ps from 500 ps. With all
+   units on, the stages reached only 63% of their swing at 1 GHz, so the line behaved as a cascade of low-pass
+   stages in which the duty cycle gains more per stage than the clock. The one-cycle pulse-width kick of a unit that
+   switches mid-cycle (about one step) grew to 42 ps at the line output and lasted two to three cycles, past the
+   measured end of the 4 ns code window. Moving the code change 0.3 ns later only moved the error to codes 49 to 52.
+   The second design halves the loads (about 3.5 kohm) on twice the current (160 uA a stage) and widens the units to
+   keep the range. The same kick now goes from 18 to 22 ps and is gone a cycle later: 18.6 ps largest step and
+   2.8 ps spacing error at ss.
+
+Quarter rule against settling
+   Fixed node loads raised until each unit was a quarter of its node brought the lingering kick back at ss (largest
+   step 21.9, then 26.7 ps against the 25 ps budget) and cut the ff range to 845 ps. They were not adopted, and the
+   first two unit rows stay at 0.35 and 0.28 of their node.
+
+Clock driver tail out of headroom
+   clk_drv's comparator tails had 0.085 to 0.12 V from drain to source at ss with vdd at 1.68 V. Raising the
+   comparator input bias to 1.17 V at ss gave only 0.14 V; it needed wider input pairs as well and a bias of 1.36 V
+   at tt, which gives 0.25 V at ss and 0.21 V at ss and 0 C.
 
 Lane
 ----

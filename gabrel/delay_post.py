@@ -4,6 +4,8 @@ import sys
 
 import numpy as np
 
+from .spice import read_named_table
+
 PERIOD = 1e-9
 UI = 500e-12
 SETTLE = 8e-9
@@ -13,16 +15,6 @@ MARGIN = 50e-12
 
 # differential nets from the pads to the delay line's output, in signal order
 CHAIN = ("pad", "received", "quarter", "half", "three_quarter", "delayed")
-
-
-def read_waves(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = np.loadtxt(handle, ndmin=2)
-    if len(names) < 2 or rows.shape[0] < 2 or rows.shape[1] != len(names):
-        raise ValueError(f"{path}: no waveform table")
-    return {name: rows[:, index] for index, name in enumerate(names)}
 
 
 def edges(time, values, level, hysteresis):
@@ -160,7 +152,7 @@ def ripple_figures(paths, start=25e-9):
     """Peak-to-peak delay of clk and clkb over each ripple run, and the largest of them."""
     values = {}
     for label, path in paths.items():
-        waves = read_waves(path)
+        waves = read_named_table(path)
         delays = edge_delays(waves, start, waves["time"][-1] - MARGIN)
         values[f"ripple_delay_pp_{label}_ps"] = max(np.ptp(one) for one in delays) * 1e12
         values[f"ripple_supply_min_{label}_v"] = np.min(waves["supply"])
@@ -181,7 +173,7 @@ def main():
         labels = {tone: f"{float(tone) / 1e6:g}mhz" for tone in tones}
         values = ripple_figures({labels[tone]: os.path.join(folder, f"ripple_{tone}.txt") for tone in tones})
     else:
-        values, table = figures(read_waves(args.table or os.path.join(folder, "delay_line.txt")))
+        values, table = figures(read_named_table(args.table or os.path.join(folder, "delay_line.txt")))
         if args.codes:
             np.savetxt(args.codes, table * 1e12, fmt="%.2f", header="clk_rise_ps clk_fall_ps clkb_rise_ps")
     for name, value in values.items():

@@ -5,20 +5,11 @@ import sys
 import numpy as np
 
 from . import prbs
+from .spice import read_named_table
 
 PATHS = ("even", "odd")
 CLOCKS = {"even": "v(clk)", "odd": "v(clkb)"}
 BITS = {"even": "v(bit_even)", "odd": "v(bit_odd)"}
-
-
-def read_waves(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = np.loadtxt(handle, ndmin=2)
-    if len(names) < 2 or rows.shape[0] < 2 or rows.shape[1] != len(names):
-        raise ValueError(f"{path}: no waveform table")
-    return {name: rows[:, index] for index, name in enumerate(names)}
 
 
 def crossings(time, values, level):
@@ -138,7 +129,7 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=10e-9, help="first time judged, after the divider sync")
     parser.add_argument("--waves", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "deser4_waves.txt"))
     args = parser.parse_args(argv)
-    waves = read_waves(args.waves)
+    waves = read_named_table(args.waves)
     result = figures(waves, prbs.prbs(7, args.bits, args.seed), args.start)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

@@ -60,3 +60,15 @@ def corner_paths():
         return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
         raise SystemExit(f"{missing} is not set: run this bench through signoff sim or signoff run") from None
+
+
+def read_named_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    import numpy as np
+
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = np.loadtxt(handle, ndmin=2)
+    if len(names) < 2 or rows.shape[0] < 2 or rows.shape[1] != len(names):
+        raise ValueError(f"{path}: no waveform table")
+    return {name: rows[:, index] for index, name in enumerate(names)}

@@ -124,7 +124,7 @@ def test_garbled_and_missing_tables_fail(tmp_path):
     garbled = tmp_path / "delay_line.txt"
     garbled.write_text("time pad\n0 1 2\nnot numbers\n")
     with pytest.raises(ValueError):
-        delay_post.read_waves(garbled)
+        delay_post.read_named_table(garbled)
     for argument in (str(garbled), str(tmp_path / "absent.txt")):
         run = subprocess.run([sys.executable, "-m", "gabrel.delay_post", argument], capture_output=True, text=True)
         assert run.returncode != 0

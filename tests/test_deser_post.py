@@ -63,11 +63,11 @@ def test_stable_windows_between_groups():
 
 def test_missing_or_garbled_file_fails(tmp_path):
     with pytest.raises(OSError):
-        deser_post.read_waves(tmp_path / "absent.txt")
+        deser_post.read_named_table(tmp_path / "absent.txt")
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("time v(clk)\n1 2 3\n")
     with pytest.raises(ValueError):
-        deser_post.read_waves(garbled)
+        deser_post.read_named_table(garbled)
 
 
 def bench_waves(flip=None, even_word_late=0.0, odd_next_late=0.0):

@@ -30,9 +30,9 @@ layout yet.
 | Offset residual after trim, 16 mismatch samples | ≤ 10 mV | 1.17 mV | tt, sample 14 | met |
 | Offset scan range from the trim code | ≥ 40 mV | 81.1 mV | ff | met |
 | Offset scan step | ≤ 3 mV | 2.38 mV | ss | met |
-| Phase step | ≤ 31.25 ps | 48.3 ps | ss (tt 24.0, ff 19.6) | missed at ss, pending |
-| Phase range | ≥ 1 UI | 2.14 UI | ff | met |
-| clk to clkb spacing error | ≤ 25 ps | 60.8 ps | ss (tt 9.1, ff 3.7) | missed at ss, pending |
+| Phase step | ≤ 31.25 ps | 18.6 ps | ss | met |
+| Phase range | ≥ 1 UI | 1.77 UI | ff | met |
+| clk to clkb spacing error | ≤ 25 ps | 2.8 ps | ss | met |
 | Divider edges lost or gained while the code steps | 0 | 0 | every corner | met |
 | PRBS7 bit errors, transistor lane | 0 | 0 | every corner | met |
 | Bits compared | ≥ 127 | 136 | ff (144 at tt and ss) | met |
