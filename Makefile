@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest signoff pending channel lane bench headroom cold-lane plots clean
+.PHONY: test pytest signoff pending channel lane bench headroom cold-lane design-benches plots clean
 
 test: pytest signoff
 
@@ -34,12 +34,18 @@ headroom:
 
 cold-lane:
 	@mkdir -p doc/records
-	{ signoff sim signoff/gabrel.toml lane --corner ss --at temp=0 --out build/signoff/cold_lane || echo "lane at cold ss failed"; \
+	{ signoff sim signoff/gabrel.toml lane --corner ss --at temp=0 --out build/signoff/cold_lane || echo "lane at cold ss: signoff sim exited non-zero, see the rows above"; \
 	} 2>&1 | tee doc/records/lane_cold_ss.txt
+
+design-benches:
+	@mkdir -p doc/records
+	{ for bench in deser4 delay_ripple limiter; do \
+	    signoff sim signoff/gabrel.toml $$bench --corner ss --out build/signoff/design_$$bench || echo "$$bench at ss failed"; \
+	  done; } 2>&1 | tee doc/records/design_benches_ss.txt
 
 plots:
 	$(PYTHON) -m gabrel.plot_channel
-	$(PYTHON) -m gabrel.plot_eye build/signoff/gabrel/spec/lane/tt --run "lane bench at tt, schematic, signoff run"
+	$(PYTHON) -m gabrel.plot_eye build/signoff/gabrel/spec/lane/tt --run "transistor lane at tt, schematic, sign-off run"
 
 clean:
 	rm -rf build spec/values.csv

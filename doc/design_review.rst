@@ -43,7 +43,8 @@ test or run is not built yet, the row says so, and the item stands in the pendin
      - A CMOS clock path of 1 to 2.3 ns turns 60 mVpp of supply ripple into 72 to 166 ps pp of sampling wander.
      - risks PRBS at every corner
      - CML clock receiver and delay line, at most 30 ps pp delay change under 60 mVpp at ss.
-     - Lane runs with the supply feed; the delay_ripple bench prints the clock-path delay change under 60 mVpp.
+     - Lane runs with the supply feed. The delay_ripple bench prints the clock-path delay change under 60 mVpp at
+       ss; ``make design-benches`` runs it and records the result, and the sign-off run does not.
    * - 5
      - A binary carry in the DAC or the delay code glitches the latch or cuts a clock edge, and a runt edge adds a
        divider count that breaks even and odd alignment for good.
@@ -69,7 +70,8 @@ test or run is not built yet, the row says so, and the item stands in the pendin
      - blocks PRBS at some corners
      - Word register on the bit clock with a load enable decoded from the divider state; clk250 buffered, dummy load
        on the odd divider.
-     - Setup margin printed by the deser4 bench at ss; the lane compares every bit.
+     - The deser4 bench prints the setup margin at ss; ``make design-benches`` runs it and records the result, and
+       the sign-off run does not. The lane compares every bit at every corner.
    * - 9
      - An all-zero stream satisfies the self-synchronising checker, so a dead pad reads as a clean link.
      - minor
@@ -108,8 +110,11 @@ test or run is not built yet, the row says so, and the item stands in the pendin
        limiter tail near 0.1 V.
      - risks eye and PRBS rows at cold ss
      - Hold the headroom, threshold and swing budgets at ss, 1.71 V and 0 C too.
-     - ``make headroom`` runs the pulse_rx, limiter and delay_line benches at ss with vdd at 1.68 V and 0 C, and the
-       lane at ss and 0 C, and records what they print, failures too.
+     - ``make headroom`` runs the pulse_rx and limiter benches at ss with vdd at 1.68 V, at 100 C and at 0 C. At 0 C
+       the latch output common mode is 1.25 V with its smallest tail at 0.30 V, and the limiter's smallest tail is
+       0.20 V with a 0.95 V input common mode (0.24 V at 100 C). ``make cold-lane`` ran the lane at ss and 0 C: no
+       bit error in 144 bits, eye 1050 mV and 0.83 UI. Its record ends with 'failed' only because the model rows
+       print nothing yet.
    * - S3
      - Centring can start before the host has changed the line from idle to PRBS, so codes seen on the idle line are
        recorded as failures and a half eye can be chosen.

@@ -18,8 +18,8 @@ sampler stream is deserialised 1:4 in transistors with its own divider.
 ## Results
 
 Every figure below comes from ngspice runs of the schematic (no block is drawn yet), in the sign-off run of
-2026-12-19 (`signoff run signoff/gabrel.toml`), at tt (1.80 V, 27 C), ss (1.71 V, 100 C, resistors and
-capacitors high) and ff (1.89 V, 0 C, low). The worst corner is named. Nothing comes from the model or an extracted
+2026-12-20 (`signoff run signoff/gabrel.toml` in a clean clone, as CI runs it), at tt (1.80 V, 27 C), ss (1.71 V,
+100 C, resistors and capacitors high) and ff (1.89 V, 0 C, low). The worst corner is named. Nothing comes from the model or an extracted
 layout yet.
 
 | Row | Limit | Worst figure | Where | Status |
@@ -31,23 +31,23 @@ layout yet.
 | Offset scan range from the trim code | ≥ 40 mV | 81.1 mV | ff | met |
 | Offset scan step | ≤ 3 mV | 2.38 mV | ss | met |
 | Phase step | ≤ 31.25 ps | 18.6 ps | ss | met |
-| Phase range | ≥ 1 UI | 1.77 UI | ff | met |
+| Phase range | ≥ 1 UI | 1.77 UI (886 ps) | ff | met |
 | clk to clkb spacing error | ≤ 25 ps | 2.8 ps | ss | met |
 | Divider edges lost or gained while the code steps | 0 | 0 | every corner | met |
 | PRBS7 bit errors, transistor lane | 0 | 0 | every corner | met |
-| Bits compared | ≥ 127 | 136 | ff (144 at tt and ss) | met |
-| Supply ripple on the lane's vdd | ≥ 60 mVpp | 64.9 mVpp | tt | met |
-| Eye height at the limiter output | ≥ 300 mVppd | 748 mVppd | ff | met |
+| Bits compared | ≥ 127 | 144 | every corner | met |
+| Supply ripple on the lane's vdd | ≥ 60 mVpp | 64.3 mVpp | tt | met |
+| Eye height at the limiter output | ≥ 300 mVppd | 742 mVppd | ff | met |
 | Eye width at the limiter output | ≥ 0.6 UI | 0.79 UI | ss | met |
-| Energy, clock path included | ≤ 25 pJ/bit | 6.27 pJ/bit | tt | met |
+| Energy, clock path included | ≤ 25 pJ/bit | 7.50 pJ/bit | tt | met |
 
 The model, logic and flow rows, the model agreement rows and the layout of the pulse front end are not built yet.
 They stand in `signoff/pending`, with every other open item and its reason.
 
-The transistor lane compares 136 to 144 bits of PRBS7 a corner. A run this short proves no low error rate, and
+The transistor lane compares 144 bits of PRBS7 a corner. A run this short proves no low error rate, and
 ngspice's devices are silent in transient, so no noise is in these runs. The lane runs with offset code 64 and a
-phase code that its bench picks from its own measurements (see below). The bench costs about 2.4 CPU seconds a bit
-at tt when it runs alone.
+phase code that its bench picks from its own measurements (see below): 55 at tt, 15 at ss and 0 at ff. The lane run
+costs 2.8 to 3.1 CPU seconds a bit in the sign-off run, where other benches share the machine.
 
 ![Eye at the limiter output at tt](doc/plots/eye_limiter_tt.png)
 
@@ -65,12 +65,14 @@ make test
 `make test` runs the project's own tests (pytest) and then `signoff run` on each configuration in `signoff/`.
 The sign-off tool `signoff` is a tool that the project needs on the machine; it is not part of the project. Only its
 last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in
-`signoff/pending` with its reason, and `make test` prints that list first. A whole run takes about 20 minutes on 8
+`signoff/pending` with its reason, and `make test` prints that list first. A whole run took 14 minutes on 8
 cores.
 
 While designing, one bench runs at one corner with `make bench BENCH=channel CORNER=tt`. `make headroom` runs the
 pulse_rx and limiter benches at ss with vdd at the ripple trough (1.68 V), at 100 C and at 0 C, and `make
-cold-lane` runs the lane at ss and 0 C; both record what they print in `doc/records/`.
+cold-lane` runs the lane at ss and 0 C. `make design-benches` runs the deser4, delay_ripple and limiter benches at
+ss, which the sign-off run does not run because no row of the specification reads them. All three record what they
+print in `doc/records/`, failures too.
 
 ## Benches
 
