@@ -89,10 +89,8 @@ def phase_steps(codes, starts):
 
 
 def lane_instance(offset_code, phase, sync_until):
-    """The lane with its code inputs, div_sync and output loads; phase is a code or a list of nets."""
-    offset, nets = code_nets(offset_code, phase if isinstance(phase, int) else 0)
-    if not isinstance(phase, int):
-        nets = phase
+    """The lane with its code inputs, div_sync and output loads; phase is the list of 63 phase-unit nets."""
+    offset, _ = code_nets(offset_code, 0)
     words = " ".join(f"even{index}" for index in range(4)) + " " + " ".join(f"odd{index}" for index in range(4))
     sync = [(0, 0), (0.1e-9, 0), (0.2e-9, 1), (sync_until, 1), (sync_until + 0.1e-9, 0)]
     return [
@@ -100,20 +98,19 @@ def lane_instance(offset_code, phase, sync_until):
         "rsync sync_source div_sync 1k",
         "xlane data_p data_n clock_p clock_n iref_pin",
         "+ " + " ".join(offset),
-        "+ " + " ".join(nets),
+        "+ " + " ".join(phase),
         f"+ div_sync {words} clk250 vdd_lane vss_die rx_lane",
         *(f"cload_{net} {net} vss_die 5f" for net in words.split()),
         "cload_clk250 clk250 vss_die 50f",
     ]
 
 
-def control(stop, vectors, table, extra=""):
+def control(stop, vectors, table):
     return "\n".join([
         ".control", "set num_threads=1", "set wr_singlescale",
         "save " + " ".join(vectors),
         "option klu",
         f"tran 5p {stop:.4e} 0 20p",
-        extra,
         f"wrdata {table} " + " ".join(vectors),
         ".endc", ".end"])
 
@@ -179,7 +176,8 @@ def run_lane(paths, folder, seed, phase_code, count, settle):
     pattern = prbs.prbs(7, count, seed)
     stop = count * UNIT
     deck = ["transistor lane", includes(header, netlist), *feed(seed, stop), *driver("data", pattern, stop),
-            *driver("clock", stimulus.clock_bits(count), stop), *lane_instance(64, phase_code, settle / 2)]
+            *driver("clock", stimulus.clock_bits(count), stop),
+            *lane_instance(64, code_nets(64, phase_code)[1], settle / 2)]
     words = [f"v(even{index})" for index in range(4)] + [f"v(odd{index})" for index in range(4)]
     vectors = words + ["v(clk250)", "v(xlane.data_p)", "v(xlane.data_n)", "v(vdd_lane)", "v(vss_die)", "i(vmeter)"]
     deck.append(control(stop, vectors, "lane.txt"))
