@@ -1,16 +1,27 @@
-PYTHON ?= python3
+# the project's own environment from .ci/setup, first on PATH so that signoff's python3 commands use it too
+VENV := $(CURDIR)/.venv
+export PATH := $(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest signoff pending channel lane bench headroom cold-lane design-benches plots clean
+.PHONY: test venv pytest signoff netcheck pending channel lane bench headroom cold-lane design-benches crossed plots clean
 
-test: pytest signoff
+test: pytest signoff netcheck
 
-pytest:
+venv:
+	@test -x $(PYTHON) || { echo "no $(PYTHON): run bash .ci/setup first" >&2; exit 1; }
+
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: pending
+signoff: venv pending
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# the lane decks as the sign-off run wrote and ran them, at every corner
+netcheck: venv
+	$(PYTHON) -m gabrel.netcheck $(sort $(wildcard build/signoff/gabrel/spec/lane/*/lane.sp) build/signoff/gabrel/spec/lane/tt/lane.sp)
 
 pending:
 	@echo "signoff/pending (open items, each with its reason):"
@@ -19,29 +30,56 @@ pending:
 channel:
 	$(PYTHON) -m gabrel.channel
 
-bench:
+bench: venv
 	signoff sim signoff/gabrel.toml $(BENCH) --corner $(CORNER)
 
-lane:
+lane: venv
 	signoff sim signoff/gabrel.toml lane --corner $(CORNER)
 
-headroom:
+headroom: venv
 	@mkdir -p doc/records
 	{ for bench in pulse_rx limiter; do \
 	    signoff sim signoff/gabrel.toml $$bench --corner ss --at vdd=1.68 --samples 0 --out build/signoff/trough_$$bench || echo "$$bench at the trough failed"; \
 	    signoff sim signoff/gabrel.toml $$bench --corner ss --at temp=0 --at vdd=1.68 --samples 0 --out build/signoff/cold_$$bench || echo "$$bench at cold ss failed"; \
 	  done; } 2>&1 | tee doc/records/headroom_ss.txt
 
-cold-lane:
+cold-lane: venv
 	@mkdir -p doc/records
 	{ signoff sim signoff/gabrel.toml lane --corner ss --at temp=0 --out build/signoff/cold_lane || echo "lane at cold ss: signoff sim exited non-zero, see the rows above"; \
 	} 2>&1 | tee doc/records/lane_cold_ss.txt
 
-design-benches:
+design-benches: venv
 	@mkdir -p doc/records
 	{ for bench in deser4 delay_ripple limiter; do \
 	    signoff sim signoff/gabrel.toml $$bench --corner ss --out build/signoff/design_$$bench || echo "$$bench at ss failed"; \
 	  done; } 2>&1 | tee doc/records/design_benches_ss.txt
+
+# crossed corners, one file a run so that make -j2 crossed runs two at once
+CROSSED_CORNERS := ss_cold ff_hot ss_rc_low ff_rc_high
+CROSSED_BENCHES := channel pulse_rx limiter delay_line deser4
+CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)_$(bench).txt))
+
+crossed_scripts_channel := gabrel/pulse_check.py
+crossed_scripts_pulse_rx := $(wildcard gabrel/pulse_rx_bench.py benches/cosim/*)
+crossed_scripts_delay_line := gabrel/delay_post.py
+crossed_scripts_deser4 := gabrel/deser_post.py
+
+# A run is redone when its deck, script or cells change, and the pulse_rx command bench's when any cell does.
+# Remove build/crossed to run everything again, e.g. after a change of benches/crossed.toml.
+crossed_cells = $(if $(filter pulse_rx,$(1)),$(wildcard spice/*.spice),$(shell sed -n 's|^\.include \.\./\(spice/[a-z_0-9]*\.spice\).*|\1|p' benches/$(1).sp))
+
+define crossed_run
+build/crossed/$(1)_$(2).txt: signoff/gabrel.limits.toml $(wildcard benches/$(2).sp) $(crossed_scripts_$(2)) $(call crossed_cells,$(2)) | venv
+	@mkdir -p build/crossed
+	{ signoff sim benches/crossed.toml $(2) --corner $(1) --samples 0 -j 1 --out build/crossed/$(1)_$(2) \
+	  || echo "$(2) at $(1): signoff sim exited non-zero, see the rows above"; } > $$@.part 2>&1
+	mv $$@.part $$@
+endef
+$(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),$(eval $(call crossed_run,$(corner),$(bench)))))
+
+crossed: $(CROSSED_RUNS)
+	@mkdir -p doc/records
+	cat $(CROSSED_RUNS) | tee doc/records/crossed_corners.txt
 
 plots:
 	$(PYTHON) -m gabrel.plot_channel

@@ -1,5 +1,6 @@
 delay line stepped through every phase code with the clock running
 .include ../spice/term.spice
+.include ../spice/bias.spice
 .include ../spice/clk_rx.spice
 .include ../spice/delay_line.spice
 .include ../spice/clk_drv.spice
@@ -11,8 +12,10 @@ delay line stepped through every phase code with the clock running
 vdd vdd 0 {vdd}
 vdd_load vdd_load 0 {vdd}
 vss vss 0 0
-iref vdd_load nbias 20u
-xbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias block as in the lane, on the load supply so that i(vdd) is the clock path's own current
+iref vdd_load iref 20u
+xbias iref nbias vb_in vdd_load vss bias
 
 * forwarded clock: the stimulus tool's clock levels, 600 mVppd open circuit, 60 ps edges, 50 ohm a side
 vclock_p drive_p 0 pwl(0 1.05 0.47n 1.05 0.53n 0.75 0.97n 0.75 1.03n 1.05 1.47n 1.05) r=0.47n
@@ -42,6 +45,9 @@ cwire_count0 count0 vss 8f
 clogic clk250 vss 50f
 
 * samplers and dividers as in the lane
+* Stand-ins: the samplers' data input is a fixed 100 mV from ideal sources, and each deserialiser
+* is its eight flops' clock inverters with their load (deser4_clock), because whole deserialisers
+* double the run time.
 vdata_p data_p 0 1.25
 vdata_n data_n 0 1.15
 xsample_even clk data_p data_n bit_even bit_even_b vdd_load vss strongarm
@@ -51,8 +57,6 @@ xdiv_odd clkb vss count0 count1 count_odd0 count_odd1 vdd_load vss div4
 xdeser_even clk vdd_load vss deser4_clock
 xdeser_odd clkb vdd_load vss deser4_clock
 
-* The deserialisers are stood in for by the clock inverters of their eight flops, with the load
-* that those inverters drive, because whole deserialisers double the run time.
 .subckt deser4_clock clk vdd vss
 xn clock_n clk vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3   $ eight flops
 xp clock_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=5.12 l=0.15 nf=2 ad=0.7424 as=1.4848 pd=3.14 ps=6.28   $ eight flops

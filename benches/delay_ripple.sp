@@ -1,5 +1,6 @@
 clock path delay under supply ripple, longest delay code
 .include ../spice/term.spice
+.include ../spice/bias.spice
 .include ../spice/clk_rx.spice
 .include ../spice/delay_line.spice
 .include ../spice/clk_drv.spice
@@ -12,8 +13,10 @@ clock path delay under supply ripple, longest delay code
 vdd vdd 0 sin({vdd} 0.03 {ripple_frequency} 25n)
 vdd_load vdd_load 0 {vdd}
 vss vss 0 0
-iref vdd_load nbias 20u
-xbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias block as in the lane, on the rippled supply
+iref vdd_load iref 20u
+xbias iref nbias vb_in vdd vss bias
 
 * forwarded clock: the stimulus tool's clock levels, 600 mVppd open circuit, 60 ps edges, 50 ohm a side
 vclock_p drive_p 0 pwl(0 1.05 0.47n 1.05 0.53n 0.75 0.97n 0.75 1.03n 1.05 1.47n 1.05) r=0.47n
@@ -107,6 +110,9 @@ cwire_count0 count0 vss 8f
 clogic clk250 vss 50f
 
 * samplers and dividers as in the lane
+* Stand-ins: the samplers' data input is a fixed 100 mV from ideal sources, and each deserialiser
+* is its eight flops' clock inverters with their load (deser4_clock), because whole deserialisers
+* double the run time.
 vdata_p data_p 0 1.25
 vdata_n data_n 0 1.15
 xsample_even clk data_p data_n bit_even bit_even_b vdd_load vss strongarm

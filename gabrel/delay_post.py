@@ -92,19 +92,38 @@ def code_delays(waves, codes=CODES, settle=SETTLE, window=WINDOW):
 
 
 def divider_errors(time, divided, start, ratio=4):
-    """Divider output edges lost or gained: each interval between edges of one sense should be ratio clock periods."""
+    """Divider output edges gained or lost after start, plus clock counts slipped.
+
+    Each sense is walked on its own from one kept edge to the next, which is the edge nearest one divided period on.
+    Other edges within one and a half periods are gained, a period with no edge has lost one, and a kept interval
+    that is whole clock periods off has slipped the count by that many. A slip shows in both senses, so the larger
+    of the two is counted once.
+    """
+    period = ratio * PERIOD
     supply = np.max(divided)
-    errors = 0
+    changed, slipped = 0, []
     for crossings in edges(time, divided, supply / 2, 0.2 * supply):
         crossings = crossings[crossings >= start]
         if len(crossings) == 0:
-            return max(1, int((time[-1] - start) / (ratio * PERIOD)))
-        intervals = np.diff(np.concatenate(([start], crossings, [time[-1]])))
-        counts = np.rint(intervals[1:-1] / PERIOD).astype(int)
-        errors += int(np.sum(np.abs(counts - ratio)))
-        # a divider that stops or starts late shows as a long gap at either end
-        errors += int(intervals[0] // (ratio * PERIOD + UI)) + int(intervals[-1] // (ratio * PERIOD + UI))
-    return errors
+            return max(1, int((time[-1] - start) / period))
+        # a divider that starts late shows as a long gap before its first edge
+        changed += int((crossings[0] - start) // (period + UI))
+        kept, index, slip = crossings[0], 1, 0
+        while True:
+            candidates = crossings[index:][crossings[index:] <= kept + 1.5 * period]
+            if len(candidates) == 0:
+                if kept + period + UI > time[-1]:
+                    break
+                changed += 1
+                kept += period
+                continue
+            nearest = int(np.argmin(np.abs(candidates - kept - period)))
+            changed += len(candidates) - 1
+            slip += abs(int(np.rint((candidates[nearest] - kept) / PERIOD)) - ratio)
+            kept = candidates[nearest]
+            index += len(candidates)
+        slipped.append(slip)
+    return changed + max(slipped)
 
 
 def figures(waves, codes=CODES):

@@ -74,14 +74,18 @@ def pulse_response(frequency, s21, **pulse):
 def pulse_error(frequency, s21, time, voltage, **pulse):
     """Largest difference of the transient from the pulse response over the response's peak, in %."""
     reference_time, reference = pulse_response(frequency, s21, **pulse)
-    window = (reference_time >= time[0]) & (reference_time <= time[-1])
-    if np.count_nonzero(window) < 8:
-        raise InputError("transient does not overlap the pulse response")
-    transient = np.interp(reference_time[window], time, voltage)
+    time = np.asarray(time, dtype=float)
+    spacing = reference_time[1] - reference_time[0]
+    if time[0] > reference_time[0] or time[-1] < reference_time[-1]:
+        raise InputError(f"transient covers {time[0]:.4g} to {time[-1]:.4g} s, "
+                         f"not the whole window {reference_time[0]:.4g} to {reference_time[-1]:.4g} s")
+    if np.max(np.diff(time)) > 1.001 * spacing:
+        raise InputError(f"transient has a gap of {np.max(np.diff(time)):.4g} s, wider than the response's {spacing:.4g} s")
+    transient = np.interp(reference_time, time, voltage)
     peak = np.max(np.abs(reference))
     if peak == 0:
         raise InputError("pulse response is zero")
-    return 100 * np.max(np.abs(transient - reference[window])) / peak
+    return 100 * np.max(np.abs(transient - reference)) / peak
 
 
 def main():

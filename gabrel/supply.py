@@ -20,7 +20,10 @@ def energy_per_bit(times, rail, current, start, unit):
     span = times[window][-1] - times[window][0]
     if span < unit:
         raise ValueError("the window is shorter than one bit")
-    return float(np.trapezoid(power, times[window]) / (span / unit))
+    energy = float(np.trapezoid(power, times[window]) / (span / unit))
+    if not energy > 0:
+        raise ValueError(f"supply energy {energy:.4g} J a bit is not positive: the meter's current is reversed or absent")
+    return energy
 
 
 def neighbour_current(seed, stop, base=6e-3, peak=36e-3, period=1e-9, width=0.3e-9, burst=2):

@@ -99,17 +99,48 @@ def test_inverted_clock_is_seen():
     assert values["spacing_error_ps"] > 400
 
 
+def divider_wave(codes, change):
+    """The synthetic divider output after change() has moved, added or removed its edges."""
+    stop = delay_post.SETTLE + codes * delay_post.WINDOW
+    time = np.arange(0.0, stop, STEP)
+    # edges run on past the record, so that a shifted edge leaves no gap at its end
+    divided_edges = np.arange(1, int(stop / 2e-9) + 2) * 2e-9 + 0.3e-9
+    return time, ramp_wave(time, np.sort(change(divided_edges)), 0.0, SUPPLY)
+
+
+def test_steady_divider_has_no_errors():
+    time, divided = divider_wave(6, lambda edges: edges)
+    assert delay_post.divider_errors(time, divided, delay_post.SETTLE) == 0
+
+
 def test_gained_divider_edges_are_counted():
     rise = 1.5e-9 + 15e-12 * np.arange(6)
     waves = synthetic(6, rise, divider_extra=20.9e-9)
-    assert delay_post.divider_errors(waves["time"], waves["divided"], delay_post.SETTLE) >= 2
+    assert delay_post.divider_errors(waves["time"], waves["divided"], delay_post.SETTLE) == 2
+
+
+def test_lost_divider_pulse_is_counted():
+    time, divided = divider_wave(6, lambda edges: np.delete(edges, [9, 10]))
+    assert delay_post.divider_errors(time, divided, delay_post.SETTLE) == 2
+
+
+@pytest.mark.parametrize("shift", [-1e-9, 1e-9], ids=["gained_clock_edge", "lost_clock_edge"])
+def test_slipped_count_is_counted_once(shift):
+    time, divided = divider_wave(6, lambda edges: np.where(edges > 20e-9, edges + shift, edges))
+    assert delay_post.divider_errors(time, divided, delay_post.SETTLE) == 1
 
 
 def test_stopped_divider_is_counted():
     rise = 1.5e-9 + 15e-12 * np.arange(6)
     waves = synthetic(6, rise)
     waves["divided"] = np.where(waves["time"] > 18e-9, SUPPLY, waves["divided"])
-    assert delay_post.divider_errors(waves["time"], waves["divided"], delay_post.SETTLE) >= 2
+    # edges from 18.3 ns to 30.3 ns every 2 ns are missing
+    assert delay_post.divider_errors(waves["time"], waves["divided"], delay_post.SETTLE) == 7
+
+
+def test_dead_divider_is_counted():
+    time, divided = divider_wave(6, lambda edges: edges[edges < 5e-9])
+    assert delay_post.divider_errors(time, divided, delay_post.SETTLE) >= 1
 
 
 def test_missing_edges_fail():
@@ -134,16 +165,21 @@ def test_garbled_and_missing_tables_fail(tmp_path):
     assert run.returncode != 0
 
 
-def test_ripple_peak_to_peak(tmp_path):
+@pytest.mark.parametrize("wobbles", [
+    {"100e6": (12e-12, 8e-12), "500e6": (20e-12, 26e-12)},
+    {"100e6": (26e-12, 20e-12), "500e6": (8e-12, 12e-12)},
+], ids=["worst_late_clkb", "worst_early_clk"])
+def test_ripple_peak_to_peak(tmp_path, wobbles):
     rise = np.full(7, 1.5e-9)
-    for tone, wobble in (("100e6", 12e-12), ("500e6", 20e-12)):
+    for tone, (clock_wobble, clockb_wobble) in wobbles.items():
         waves = synthetic(7, rise)
         stop = waves["time"][-1]
         pad_edges = np.arange(1, int(stop / 0.5e-9)) * 0.5e-9
-        delay = 1.5e-9 + wobble / 2 * np.sin(2 * np.pi * float(tone) * pad_edges)
-        falling = np.arange(len(pad_edges)) % 2 == 0
+        wave = np.sin(2 * np.pi * float(tone) * pad_edges)
+        delay = 1.5e-9 + clock_wobble / 2 * wave
+        delay_b = 1.5e-9 + clockb_wobble / 2 * wave
         waves["clock"] = ramp_wave(waves["time"], pad_edges + delay, 0.0, SUPPLY)
-        waves["clock_b"] = SUPPLY - ramp_wave(waves["time"], pad_edges + delay, 0.0, SUPPLY)
+        waves["clock_b"] = SUPPLY - ramp_wave(waves["time"], pad_edges + delay_b, 0.0, SUPPLY)
         for net, share in zip(delay_post.CHAIN, delay_post_fractions()):
             swing = 0.15 if net == "pad" else 0.4
             waves[net] = ramp_wave(waves["time"], pad_edges + share * delay, -swing, swing)
@@ -151,11 +187,24 @@ def test_ripple_peak_to_peak(tmp_path):
         names = ["time"] + [name for name in waves if name != "time"]
         np.savetxt(tmp_path / f"ripple_{tone}.txt", np.column_stack([waves[name] for name in names]),
                    header=" ".join(names), comments="")
-        assert falling.any()
     values = delay_post.ripple_figures({"100mhz": tmp_path / "ripple_100e6.txt", "500mhz": tmp_path / "ripple_500e6.txt"})
-    assert values["ripple_delay_pp_100mhz_ps"] == pytest.approx(12, abs=1.0)
-    assert values["ripple_delay_pp_500mhz_ps"] == pytest.approx(20, abs=1.0)
-    assert values["ripple_delay_pp_ps"] == pytest.approx(20, abs=1.0)
+    # clk rises every 1 ns, which samples the 100 MHz tone 5 % short of its peaks
+    worst = {tone: max(pair) * 1e12 for tone, pair in wobbles.items()}
+    assert values["ripple_delay_pp_100mhz_ps"] == pytest.approx(worst["100e6"], abs=2.0)
+    assert values["ripple_delay_pp_500mhz_ps"] == pytest.approx(worst["500e6"], abs=1.0)
+    assert values["ripple_delay_pp_ps"] == pytest.approx(26, abs=2.0)
+
+
+def test_range_rise_fall_and_spacing_take_the_worst_in_either_order():
+    base = 1.2e-9 + 15e-12 * np.arange(6)
+    longer = base + np.linspace(0, 20e-12, 6)
+    for rise, fall in ((base, longer), (longer, base)):
+        values, _ = delay_post.figures(synthetic(6, rise, fall, fall), codes=6)
+        assert values["range_ui"] == pytest.approx(75e-12 / 500e-12, abs=0.002)
+        assert values["rise_fall_diff_ps"] == pytest.approx(20, abs=0.5)
+        assert values["spacing_error_ps"] == pytest.approx(20, abs=0.5)
+        assert values["delay_min_ps"] == pytest.approx(1200, abs=0.5)
+        assert values["delay_max_ps"] == pytest.approx(1295, abs=0.5)
 
 
 def delay_post_fractions():

@@ -70,7 +70,7 @@ def test_missing_or_garbled_file_fails(tmp_path):
         deser_post.read_named_table(garbled)
 
 
-def bench_waves(flip=None, even_word_late=0.0, odd_next_late=0.0):
+def bench_waves(flip=None, even_word_late=0.0, odd_next_late=0.0, odd_bit_at=1.05e-9, odd_skew=0.0):
     """Waveforms of an ideal bench run with known timing: clk rises at 0.25 ns + k ns, clkb half a period later."""
     time = np.arange(0, 60e-9, 5e-12)
     clock = np.arange(0.25e-9, 60e-9, 0.5e-9)
@@ -83,11 +83,11 @@ def bench_waves(flip=None, even_word_late=0.0, odd_next_late=0.0):
     for path, offset, change in (("even", 0, 0.5e-9 + even_word_late), ("odd", 1, 1.0e-9)):
         for bit in range(4):
             values = [sent[8 * k + 2 * bit + offset] for k in range(15)]
-            skew = 0.4e-9 if (path, bit) == ("even", 3) else 0.0
+            skew = {("even", 3): 0.4e-9, ("odd", 3): odd_skew}.get((path, bit), 0.0)
             edges = [change + skew + 4e-9 * (k - 1) for k in range(1, 15) if values[k] != values[k - 1]]
             waves[f"v({path}{bit})"] = square(time, edges, first=values[0])
     waves["v(bit_even)"] = square(time, np.arange(0.45e-9, 60e-9, 2e-9))
-    waves["v(bit_odd)"] = square(time, np.arange(1.05e-9, 60e-9, 2e-9))
+    waves["v(bit_odd)"] = square(time, np.arange(odd_bit_at, 60e-9, 2e-9))
     for path in ("even", "odd"):
         start = 0.25e-9 if path == "even" else 0.75e-9
         for k in range(3):
@@ -102,7 +102,7 @@ def test_bench_figures_known_answer():
     waves, sent = bench_waves()
     result = deser_post.figures(waves, sent, 10e-9)
     assert result["bit_errors"] == 0
-    assert result["bits_checked"] >= 80
+    assert result["bits_checked"] == 96
     assert result["sampler_delay_ps"] == pytest.approx(300, abs=3)
     assert result["register_setup_ps"] == pytest.approx(400, abs=3)
     assert result["register_hold_ps"] == pytest.approx(200, abs=3)
@@ -123,6 +123,26 @@ def test_bench_figures_worst_from_either_path_and_errors():
     result = deser_post.figures(waves, sent, 10e-9)
     assert result["word_setup_ps"] == pytest.approx(400, abs=3)
     assert result["word_valid_ns"] == pytest.approx(3.6, abs=0.01)
+
+
+def test_sampler_delay_and_hold_take_the_worse_path_in_either_order():
+    waves, sent = bench_waves()
+    result = deser_post.figures(waves, sent, 10e-9)
+    assert result["sampler_delay_ps"] == pytest.approx(300, abs=3)
+    assert result["register_hold_ps"] == pytest.approx(200, abs=3)
+    waves, sent = bench_waves(odd_bit_at=0.85e-9)
+    result = deser_post.figures(waves, sent, 10e-9)
+    assert result["sampler_delay_ps"] == pytest.approx(200, abs=3)
+    assert result["register_hold_ps"] == pytest.approx(100, abs=3)
+
+
+def test_word_window_and_setup_margin_take_the_worst_in_either_order():
+    waves, sent = bench_waves(odd_skew=0.45e-9)
+    assert deser_post.figures(waves, sent, 10e-9)["word_valid_ns"] == pytest.approx(3.55, abs=0.01)
+    waves, sent = bench_waves(even_word_late=1.1e-9)
+    result = deser_post.figures(waves, sent, 10e-9)
+    assert result["word_setup_ps"] == pytest.approx(300, abs=3)
+    assert result["setup_margin_ps"] == pytest.approx(300, abs=3)
 
 
 def test_bench_figures_refuse_a_dead_clock():

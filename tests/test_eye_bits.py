@@ -62,6 +62,13 @@ def inner_height_value(folded, carried):
     return float(eye.inner_height(folded, carried)[0])
 
 
+def test_open_width_takes_the_wider_run_in_either_order():
+    carried = np.array([1, 0])
+    narrow_then_wide = np.array([-1, 1, 1, -1, -1, 1, 1, 1, 1, -1], dtype=float)
+    for good, centre in ((narrow_then_wide, 0.7), (narrow_then_wide[::-1], 0.3)):
+        assert eye.open_width(np.vstack([good, -good]), carried) == pytest.approx((0.4, centre))
+
+
 def test_short_or_one_sided_input_fails():
     pattern = prbs.prbs(7, 127)
     times, values = waveform(pattern)

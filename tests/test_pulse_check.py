@@ -25,7 +25,7 @@ def low_pass_s21():
 
 
 def transient_time():
-    uneven = np.cumsum(np.where(np.arange(4000) % 3 == 0, 2e-12, 5e-12))
+    uneven = np.cumsum(np.where(np.arange(5100) % 3 == 0, 2e-12, 5e-12))
     return np.concatenate(([0.0], uneven))
 
 
@@ -76,6 +76,21 @@ def test_largest_error_is_found_early_or_late(place):
     assert error == pytest.approx(100 * 0.1 / np.max(low_pass_pulse(time)), abs=1.0)
 
 
+@pytest.mark.parametrize("keep", [(0.0, 0.5e-9), (0.0, 15e-9), (1.5e-9, 25e-9)], ids=["cut_at_half_ns", "cut_late", "late_start"])
+def test_short_transient_fails(keep):
+    time = transient_time()
+    inside = (time >= keep[0]) & (time <= keep[1])
+    with pytest.raises(pulse_check.InputError):
+        pulse_check.pulse_error(FREQUENCY, low_pass_s21(), time[inside], low_pass_pulse(time[inside]))
+
+
+def test_transient_with_a_hole_fails():
+    time = transient_time()
+    kept = (time < 3e-9) | (time > 3.1e-9)
+    with pytest.raises(pulse_check.InputError):
+        pulse_check.pulse_error(FREQUENCY, low_pass_s21(), time[kept], low_pass_pulse(time[kept]))
+
+
 def test_main_prints_error(tmp_path, monkeypatch, capsys):
     time = transient_time()
     write_s21(tmp_path / "s21.txt", FREQUENCY + 1, low_pass_s21())
@@ -88,7 +103,7 @@ def test_main_prints_error(tmp_path, monkeypatch, capsys):
     assert float(value) < 0.5
 
 
-@pytest.mark.parametrize("damage", ["missing_s21", "missing_pulse", "text", "columns", "empty", "uneven", "nan"])
+@pytest.mark.parametrize("damage", ["missing_s21", "missing_pulse", "text", "columns", "empty", "uneven", "nan", "cut_short"])
 def test_bad_input_fails(tmp_path, monkeypatch, damage):
     time = transient_time()
     frequency = FREQUENCY.copy()
@@ -110,6 +125,8 @@ def test_bad_input_fails(tmp_path, monkeypatch, damage):
         (tmp_path / "s21.txt").write_text("\n".join(lines))
     if damage == "empty":
         (tmp_path / "pulse.txt").write_text("")
+    if damage == "cut_short":
+        write_pulse(tmp_path / "pulse.txt", time[time <= 0.5e-9], low_pass_pulse(time[time <= 0.5e-9]))
     if damage == "nan":
         lines = (tmp_path / "pulse.txt").read_text().splitlines()
         lines[50] = lines[50].split()[0] + " nan"

@@ -30,6 +30,17 @@ def test_energy_counts_unequal_halves_in_either_order():
         assert supply.energy_per_bit(times, rail, current, 0.0, 500e-12) == pytest.approx(1.8 * 10e-3 * 500e-12, rel=0.01)
 
 
+def test_reversed_or_dead_meter_fails():
+    times = np.linspace(0, 10e-9, 1001)
+    rail = np.full(times.shape, 1.8)
+    current = np.full(times.shape, 10e-3)
+    assert supply.energy_per_bit(times, rail, current, 0.0, 500e-12) == pytest.approx(9e-12, rel=1e-6)
+    with pytest.raises(ValueError):
+        supply.energy_per_bit(times, rail, -current, 0.0, 500e-12)
+    with pytest.raises(ValueError):
+        supply.energy_per_bit(times, rail, 0 * current, 0.0, 500e-12)
+
+
 def test_empty_windows_fail():
     times = np.linspace(0, 1e-9, 11)
     with pytest.raises(ValueError):

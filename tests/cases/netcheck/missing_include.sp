@@ -1,0 +1,3 @@
+an include that is not there
+.include absent.spice
+.end
