@@ -1,9 +1,170 @@
 Logic
 =====
 
-The logic is synthesisable SystemVerilog on clk250 and clk125 and is not built yet. This page holds the rules that
-its design must follow, so that they are in place when it is written. Each rule has a case in the pending list until
-the logic bench covers it.
+The logic is synthesisable SystemVerilog in rtl/, one module a file, with gabrel_logic as its top. It runs on
+clk250 from the lane, and its outputs drive the lane's offset DAC, delay line and divider sync. It forms the 16-bit
+word, checks PRBS7 or PRBS31, trims the pulse receiver's offset, centres the sampling phase and scans the eye. A host
+controls it through a small register port that is synchronous to clk250.
+
+Every flip-flop has an asynchronous reset, and the release of reset_n is synchronised to clk250 by two flip-flops, so
+every output is known from the moment reset_n falls. Immediate assertions sit beside the state that they guard and
+are left out of synthesis by ``ifndef SYNTHESIS``.
+
+Ports
+-----
+
+=================  =====  ===========================================================================
+Port               Dir    Description
+=================  =====  ===========================================================================
+clk250             in     word clock from the lane
+reset_n            in     asynchronous assert, release synchronised to clk250
+even[3:0]          in     even deserialiser word, captured on the falling edge of clk250
+odd[3:0]           in     odd deserialiser word, captured on the falling edge of clk250
+reg_write          in     one-cycle write strobe
+reg_address[6:0]   in     register address
+reg_write_data     in     16-bit write data
+reg_read_data      out    16-bit read data of reg_address, combinational
+offset_unit[14:0]  out    offset DAC thermometer units, offset_unit[i] = (i < code / 8)
+offset_lsb[2:0]    out    offset DAC binary bits, code mod 8
+phase_unit[62:0]   out    delay line units, phase_unit[i] = (i < code)
+div_sync           out    while high, the odd divider loads the even divider's state
+clk125             out    clk250 divided by two
+data[15:0]         out    received word on the rising edge of clk125, bit 0 earliest
+=================  =====  ===========================================================================
+
+Offset codes are offset-binary from 0 to 127, with 64 as zero, and a higher code raises out_p. Phase codes run from
+0 (the shortest delay) to 63. The code outputs, div_sync, clk125 and data come straight from flip-flops.
+
+Modules
+-------
+
+==============  ==============================================================================================
+Module          Function
+==============  ==============================================================================================
+word_stage      captures even and odd on the falling edge of clk250, interleaves them even bit first
+                (e0 o0 e1 o1 ...) and forms data from two captures at clk125; bit 0 of even is the latch
+                reading for calibration
+prbs_check      self-synchronising PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1) checker with a
+                saturating 16-bit error count
+code_slew       moves a code one step a clk250 cycle toward its target; one instance each for offset and phase
+offset_encode   offset code to offset_unit and offset_lsb
+phase_encode    phase code to phase_unit
+offset_cal      offset calibration
+phase_centre    phase centring
+eye_scan        eye scan and its contour memory
+dwell_test      counts the errors of a dwell of checked words at settled codes, for centring, scan and sequencer
+sequencer       training steps, time-outs and status
+registers       register map, control bits and the manual code targets
+gabrel_logic    top: reset release, code target selection, output registers
+==============  ==============================================================================================
+
+Every code change goes through code_slew, host writes included. The offset target comes from the host's register in
+manual mode, from the eye scan while it runs, and from offset_cal otherwise, which holds the trim code when it is
+idle. The phase target is chosen the same way between the host, the eye scan and phase_centre.
+
+The checker predicts every bit from the 31 bits before it, so it needs no word alignment. A wrong bit gives up to
+three mismatches, one where it arrives and one at each tap that uses it. An all-zero stream satisfies both
+polynomials, so the third all-zero word in a row, and every one after it, adds one error. After every code step or
+divider sync the checker flushes FLUSH words before it counts again.
+
+Parameters
+----------
+
+==============  =======  ===================================================================================
+Parameter       Default  Meaning
+==============  =======  ===================================================================================
+SETTLE          8        clk250 cycles at each calibration code before the latch is read
+FLUSH           4        words skipped after a code step or a divider sync
+DWELL           16       words checked for each pass or fail, two PRBS7 periods
+HOST_TIMEOUT    65535    clk250 cycles that the sequencer waits for the host's PRBS
+==============  =======  ===================================================================================
+
+The other time-outs are set in each module from these values (offset_cal 320 (SETTLE + 3) cycles, phase_centre
+64 (2 DWELL + 64), eye_scan 1280 (2 DWELL + 160), sequencer steps between 512 and 1048575 cycles). Each is longer than
+the longest normal duration of its step.
+
+Registers
+---------
+
+=========  ===================  ======  ===============================================================================
+Address    Name                 Access  Fields
+=========  ===================  ======  ===============================================================================
+0x00       control              rw      bit 0 start_training, bit 1 prbs_running, bit 2 pattern (0 PRBS7, 1 PRBS31),
+                                        bit 3 start_scan, bit 4 clear_errors, bit 5 manual
+0x01       status               ro      [3:0] state, [7:4] status code, bit 8 trained, bit 9 scan_done,
+                                        bit 10 waiting_for_host, bit 11 busy
+0x02       offset_code          rw      [6:0] read: code at the DAC; write: target in manual mode
+0x03       phase_code           rw      [5:0] read: code at the delay line; write: target in manual mode
+0x04       trim_code            ro      [6:0] calibration result
+0x05       threshold_up_code    ro      [6:0] first code that read 1 going up
+0x06       threshold_down_code  ro      [6:0] first code that read 0 going down
+0x07       error_count          ro      saturating PRBS error count
+0x08-0x0b  pass_map             ro      centring pass (1) or fail per phase code, bit n of register k is code 16k + n
+0x0c       centre_code          ro      [5:0] phase code chosen by centring
+0x40+p     contour              ro      phase p: [6:0] first failing offset code above the trim, bit 7 set when no
+                                        code above fails (field 127); [14:8] first failing code below the trim,
+                                        bit 15 set when no code below fails (field 0)
+=========  ===================  ======  ===============================================================================
+
+Bits 0, 3 and 4 of control are self-clearing and read as 0. Start_training and start_scan are ignored in manual
+mode. Outside manual mode the manual targets follow the present codes, so that setting manual moves nothing, and
+writes to offset_code and phase_code are ignored. Other addresses read 0 and ignore writes. Entering run clears the
+error count.
+
+Sequencer
+---------
+
+The sequencer runs sync, offset calibration, a wait, centring, sync again and run, each with a time-out and a status
+code. Calibration needs an idle line and centring needs PRBS, so after calibration the sequencer waits, with the wait
+visible in the status register, until the host sets a "PRBS running" bit in the control register. Centring then
+starts at code 0. The wait has its own time-out and status code. The logic bench must include a host that starts
+PRBS late, after the sequencer has left calibration.
+
+After the second sync the sequencer checks one dwell of words at the chosen codes, and sets trained only when it has
+no error. A failure returns the sequencer to idle with its status code, and the codes go to trim_code (64 after a failed
+calibration) and centre_code, which keeps its old value when centring fails. Start_scan is accepted in idle and in run, and the scan returns to the state
+that it left.
+
+=====  ==========  ===============================================================================
+State  Name        Action
+=====  ==========  ===============================================================================
+0      idle        waits for start_training or start_scan
+1      sync        div_sync high for 8 cycles, then waits for the codes to settle
+2      calibrate   offset calibration on the idle line
+3      wait_host   waits for prbs_running; waiting_for_host is set
+4      centre      phase centring
+5      sync_again  div_sync high for 8 cycles, then waits for the codes to settle
+6      confirm     one dwell at the chosen codes must have no error
+7      run         trained; the error count runs from zero
+8      scan        eye scan
+=====  ==========  ===============================================================================
+
+======  ===============================================================
+Status  Meaning
+======  ===============================================================
+0       ok
+1       calibration: the latch read 1 at code 0
+2       calibration: the latch never read 1 up to code 127
+3       calibration time-out
+4       the host did not set prbs_running within HOST_TIMEOUT
+5       centring: no phase code passed
+6       centring time-out
+7       sync time-out (the codes did not settle)
+8       errors at the chosen codes after the second sync
+9       confirm time-out (no word was checked)
+10      eye-scan time-out
+======  ===============================================================
+
+Offset calibration
+------------------
+
+Calibration runs with the line idle, so the latch holds its state and every sampled bit shows it. It sets offset
+code 0 (the most negative) and requires the latch to read 0, steps up one code at a time to the first code that reads
+1 (threshold_up_code), then steps down to the first code that reads 0 (threshold_down_code). Each code is held for
+SETTLE cycles after it reaches the DAC before the latch is read. The trim is the midpoint, (up + down + 1) / 2 rounded
+down. The search never trusts the latch's starting state. It fails, restores code 64 and reports a status when the
+latch reads 1 at code 0 (also on the way down) or never reads 1 at code 127. Offset_cal depends on nothing but its
+ports, so that the pulse_rx bench can run the same calibration against the transistors through ngspice's d_cosim.
 
 Phase centring
 --------------
@@ -15,11 +176,97 @@ because that run's margin on each side is still at least half its visible width.
 is wider than 0.7 UI against an 850 ps range, for about one skew in eight. The logic bench must sweep the
 clock-to-data skew over a whole UI.
 
-Sequencer
----------
+A code passes when a dwell of DWELL words, counted after the code has settled and the checker has flushed, has no
+error. The middle of a run of even length is taken on its lower-delay side. The pass map and the chosen code stay in
+the registers.
 
-The sequencer runs sync, offset calibration, a wait, centring, sync again and run, each with a time-out and a status
-code. Calibration needs an idle line and centring needs PRBS, so after calibration the sequencer waits, with the wait
-visible in the status register, until the host sets a "PRBS running" bit in the control register. Centring then
-starts at code 0. The wait has its own time-out and status code. The logic bench must include a host that starts
-PRBS late, after the sequencer has left calibration.
+Eye scan
+--------
+
+The scan visits phase codes 0 to 63 in order, one step apart. At each it finds the first failing offset code above
+the trim and the first failing code below it, each as a distance from the trim. Failure grows monotonically with
+the distance, so each side is a search for the first failing distance. The search starts at the previous phase's
+result, steps away from it by 1, 2, 4 and so on until the outcome changes, and then bisects the bracket. Where the
+contour moves little from one phase to the next, a side takes two dwells. A phase at which the trim code itself fails
+records the trim on both sides. At the end the scan restores the trim and centre codes.
+
+The contour at each phase is about plus and minus min(h, A - h) less the timing loss, where h is the latch's half
+hysteresis and A the weakest pulse, and it narrows toward the edges of the eye, where the weakest pulses reach the
+latch late.
+
+Training time on the model
+--------------------------
+
+These figures come from the model, in the logic bench run ``signoff sim signoff/gabrel.toml logic`` with the
+hand-written tt parameter file (tests/cases/model_tt.params) and seed 1. Nothing here comes from transistors.
+
+=====================================================  ====================  ============
+Step                                                   clk250 cycles         Lane time
+=====================================================  ====================  ============
+training on PRBS7, start_training to run               3947                  15.8 µs
+training with the host 3000 cycles late                6947                  27.8 µs
+eye scan, 64 phases                                    14700                 58.8 µs
+=====================================================  ====================  ============
+
+The eye_scan case, which trains, runs 512 words and scans, took 47 CPU seconds in Icarus, and a training case
+with its 512-word run took 9.5 to 15 CPU seconds. The whole bench took 3.4 CPU minutes, 1.8 minutes on two
+cores. With +offset_mv=300 calibration stopped with status 2 and left code 64. Trained at tt, the logic chose trim code 64 (thresholds at codes 72
+and 56) and phase code 17, with phase codes 0, 1, 34 and 35 failing. The scan's contour is 72 and 56, plus and
+minus 8 codes, over most of both passing runs and narrows to 66 and 62 at phase 33, next to the closed part.
+
+Logic bench
+-----------
+
+The logic bench (tb/logic_bench.sv, run by ``python3 -m gabrel.logic_bench``) closes the logic's loops around the
+model (model/lane_model.sv) and the host transmitter (tb/host_tx.sv), with the parameter file
+tests/cases/model_tt.params and seed 1. Each case is one Icarus run, two at a time. A case prints a verdict line and
+every problem that it found, and the bench prints failures, cases and reset_unknown_outputs. A case that cannot
+compile, run or print its verdict stops the bench with a non-zero exit. A monitor in every case counts any cycle in
+which a code output moves by more than one step or leaves a thermometer illegal, and a second PRBS checker of the
+bench's own, with no flush, checks the data word where a case asks for it.
+
+The expected trim and eye-scan half width come from the parameter file. The trim is the code, interpolated, at which
+the DAC shift equals the midpoint of latch_up_v and latch_down_v. The half width is min(h, A - h) / dac_lsb_v codes,
+with A the weakest PRBS7 pulse at the latch input by superposition of step_response over one UI after each edge. The
+measured half width is (up - down - 1) / 2, between the last passing codes and the first failing ones, and it must lie
+within 1 code plus 25% of the expectation at the centre phase and its two neighbours.
+
+=================  ===================  ============================================================================
+Case               Model plusargs       Passes when
+=================  ===================  ============================================================================
+train_prbs7        none                 trained with status 0, centre as the centring rule gives it from the pass
+                                        map, trim the midpoint of the two thresholds, no error in 512 words
+train_prbs31       none                 as train_prbs7 with PRBS31
+calibration_fails  +offset_mv=300       not trained, status 1 to 3, offset code and trim back at 64
+latch_start_one    +latch_start=1       as train_prbs7, and the trim within one code of the expected trim
+dead_pad           +dead=1              not trained, a failing status, no phase code passes, the words all zero
+                                        and the error count (from the all-zero rule) above 0
+late_host          none                 host starts PRBS 3000 cycles after the wait begins; the status shows the
+                                        wait all along, then as train_prbs7
+steps_in_traffic   none                 after training, in manual mode, single phase and offset steps around the
+                                        centre and trim give no error in the logic's count or the bench's own
+                                        checker; a jump of 8 codes takes 8 cycles
+eye_scan           none                 after training, the scan ends, restores trim and centre, the half width at
+                                        the centre phases matches the expectation, the contour narrows toward the
+                                        edges of the centre's passing run, and no failing phase is wider than the
+                                        centre
+registers          none                 every rw register reads back what was written, self-clearing bits read 0,
+                                        and read-only registers ignore writes
+skew_0 to skew_7   +skew_ps, 8 values   as train_prbs7 at eight clock-to-data skews UI / 8 apart; skew_0 must
+                   UI / 8 apart         leave no passing run clear of both ends
+=================  ===================  ============================================================================
+
+The reset test (tb/reset_test.sv) asserts reset_n with no clock, releases it, and then runs 8 clocks. At each of the
+three points it counts the unknown (x or z) bits of every output, reading reg_read_data at all 128 addresses, and it
+prints their sum as reset_unknown_outputs.
+
+In that run all 17 cases passed and the reset test found no unknown output bit. The first skew case put the
+closed part of the eye at phase codes 31 and 32, so that both passing runs touched an end and centring took code
+15, the middle of the lower-delay one.
+
+The skews are placed from the train_prbs7 case, which runs at no skew. The bench takes the middle of its first closed
+run clear of both ends, and the first skew moves it, through the clock_delay_s table, to phase code 31.5. The other
+seven follow at UI / 8 steps. A case given this skew fails unless centring had no passing run clear of both ends.
+
+The fault tests/faults/logic_centre_at_run_edge.patch makes centring take the first code of the widest inner run
+instead of its middle. The logic bench catches it through the centring rule that the training cases check.

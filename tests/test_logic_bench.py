@@ -1,0 +1,104 @@
+import numpy as np
+import pytest
+
+from gabrel import logic_bench
+from gabrel.logic_bench import BenchError
+
+CASE_OUTPUT = """training_cycles = 4025
+trained = 1
+status = 0
+slew_violations = 0
+verdict train_prbs7 pass 0
+logic_bench.sv:505: $finish called at 20574781000 (1fs)
+"""
+
+
+def test_verdict_of_a_known_output():
+    assert logic_bench.verdict("train_prbs7", 0, CASE_OUTPUT) is True
+    failing = CASE_OUTPUT.replace("verdict train_prbs7 pass 0", "problem: x\nverdict train_prbs7 fail 1")
+    assert logic_bench.verdict("train_prbs7", 0, failing) is False
+
+
+@pytest.mark.parametrize("text", [
+    "trained = 1\n",
+    "verdict train_prbs7 passed 0\n",
+    "verdict train_prbs7 pass\n",
+    "verdict train_prbs31 pass 0\n",
+    "verdict train_prbs7 pass 2\n",
+    "verdict train_prbs7 fail 0\n",
+    "verdict train_prbs7 pass 0\nverdict train_prbs7 pass 0\n",
+])
+def test_garbled_or_missing_verdict_fails(text):
+    with pytest.raises(BenchError):
+        logic_bench.verdict("train_prbs7", 0, text)
+
+
+def test_verdict_of_a_crashed_run_fails():
+    with pytest.raises(BenchError):
+        logic_bench.verdict("train_prbs7", 1, CASE_OUTPUT)
+
+
+def test_unknown_output_count():
+    assert logic_bench.unknown_outputs(0, "unknown_outputs_in_reset = 3\nreset_unknown_outputs = 3\n") == 3
+    with pytest.raises(BenchError):
+        logic_bench.unknown_outputs(0, "unknown_outputs_in_reset = 3\n")
+    with pytest.raises(BenchError):
+        logic_bench.unknown_outputs(0, "reset_unknown_outputs = x\n")
+
+
+def test_trim_code_centres_the_thresholds():
+    assert logic_bench.trim_code(0.020, -0.010, 0.001, 0.008) == pytest.approx(69.0)
+    assert logic_bench.trim_code(0.010, -0.020, 0.001, 0.008) == pytest.approx(59.0)
+    with pytest.raises(BenchError):
+        logic_bench.trim_code(0.200, 0.150, 0.001, 0.008)
+
+
+def test_weakest_pulse_of_a_fast_edge_response():
+    step_dt = 5e-12
+    index = np.arange(400)
+    response = np.where(index >= 20, 0.1 * np.exp(-(index - 20) * step_dt / 40e-12), 0.0)
+    assert logic_bench.weakest_pulse(step_dt, response) == pytest.approx(0.1, rel=0.02)
+
+
+def test_weakest_pulse_falls_with_a_long_tail():
+    step_dt = 5e-12
+    time = np.arange(800) * step_dt
+    fast = logic_bench.weakest_pulse(step_dt, 0.1 * np.exp(-time / 40e-12))
+    slow = logic_bench.weakest_pulse(step_dt, 0.1 * np.exp(-time / 400e-12))
+    assert fast > slow
+    # after a run of six, an isolated edge meets the tail of the previous one: 0.1 (1 - e^-1.25) at most
+    assert slow < 0.1 * (1 - np.exp(-500e-12 / 400e-12)) + 1e-3
+
+
+def test_parameter_file_needs_its_keys(tmp_path):
+    path = tmp_path / "model.params"
+    path.write_text("# hand-written\ncorner tt\nlatch_up_v 0.02\nlatch_down_v -0.02\ndac_lsb_v 0.0015\n"
+                    "dac_unit_v 0.012\nstep_dt 5e-12\nstep_response 0 0.1 0.05\n")
+    assert logic_bench.read_parameters(path)["step_response"].size == 3
+    path.write_text(path.read_text().replace("dac_unit_v 0.012\n", ""))
+    with pytest.raises(BenchError):
+        logic_bench.read_parameters(path)
+    path.write_text(path.read_text() + "dac_unit_v twelve\n")
+    with pytest.raises(BenchError):
+        logic_bench.read_parameters(path)
+
+
+def test_pass_map_reading():
+    passes = logic_bench.pass_map("centre_code = 17\npass_map = fffffff3fffffffc\n")
+    assert passes[:3] == [False, False, True]
+    assert passes[34] is False and passes[35] is False and passes[36] is True
+    assert logic_bench.pass_map("pass_map = fffffff3\n") is None
+    assert logic_bench.pass_map("") is None
+
+
+def test_end_skew_moves_the_closed_part_to_the_middle():
+    codes = np.array([0.0, 63.0])
+    delays = np.array([600e-12, 600e-12 + 63 * 15e-12])
+    passes = [not 34 <= code <= 35 and code > 1 for code in range(64)]
+    # the closed part at 34.5 must move 3 codes (45 ps) lower, which a skew of 45 ps does
+    assert logic_bench.end_skew(passes, codes, delays) == pytest.approx(45e-12)
+    passes = [not 20 <= code <= 21 for code in range(64)]
+    assert logic_bench.end_skew(passes, codes, delays) == pytest.approx(500e-12 - 165e-12)
+    assert logic_bench.end_skew([True] * 64, codes, delays) is None
+    assert logic_bench.end_skew([code > 2 for code in range(64)], codes, delays) is None
+    assert logic_bench.end_skew(None, codes, delays) is None
