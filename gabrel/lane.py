@@ -1,47 +1,11 @@
 import argparse
 import os
 import resource
-from pathlib import Path
 
 import numpy as np
 
-from . import bits, eye, prbs, spice, stimulus, supply
-
-UNIT = 500e-12
-EDGE = 60e-12
-SWING = 0.6
-COMMON = 0.9
-OFFSET_UNITS, OFFSET_LSBS, PHASE_UNITS = 15, 3, 63
-ROOT = Path.cwd()
-
-
-def includes(header, netlist):
-    models = ROOT / "benches" / "models"
-    return "\n".join([
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'spice' / 'pulse_frontend.spice'}",
-        f".include {ROOT / 'spice' / 'rx_lane.spice'}",
-        f".include {models / 'channel.spice'}",
-        f".include {models / 'pad.spice'}",
-    ])
-
-
-def driver(name, pattern, stop):
-    """A voltage-mode driver through its channel copy and the pads: 50 ohm a side, 60 ps edges."""
-    times, values = stimulus.nrz_pwl(pattern, UNIT, EDGE, -SWING / 4, SWING / 4)
-    if stop > times[-1]:
-        times = np.append(times, stop)
-        values = np.append(values, values[-1])
-    lines = []
-    for side, sign in (("p", 1), ("n", -1)):
-        points = list(zip(times, COMMON + sign * values))
-        lines += [f"v{name}_{side} {name}_source_{side} 0 {spice.pwl(points)}",
-                  f"r{name}_{side} {name}_source_{side} {name}_tx_{side} 50"]
-    lines += [f"x{name}_channel {name}_tx_p {name}_tx_n {name}_p {name}_n 0 channel",
-              f"x{name}_pad_p {name}_p vdd_die vss_die pad",
-              f"x{name}_pad_n {name}_n vdd_die vss_die pad"]
-    return lines
+from . import bits, eye, model_bench, prbs, spice, stimulus, supply
+from .characterise import UNIT, code_nets, control, driver, includes
 
 
 def feed(seed, stop, neighbours=True):
@@ -62,32 +26,6 @@ def feed(seed, stop, neighbours=True):
     return lines
 
 
-def code_nets(offset_code, phase_code):
-    units, lsb = divmod(offset_code, 8)
-    offset = ["high" if index < units else "low" for index in range(OFFSET_UNITS)]
-    offset += ["high" if lsb >> index & 1 else "low" for index in range(OFFSET_LSBS)]
-    phase = ["high" if index < phase_code else "low" for index in range(PHASE_UNITS)]
-    return offset, phase
-
-
-def phase_steps(codes, starts):
-    """Phase inputs that step through increasing codes at the given times, one CMOS-level source a group of units."""
-    lines, phase = [], []
-    for index in range(PHASE_UNITS):
-        window = next((number for number, code in enumerate(codes) if code > index), None)
-        if window is None:
-            phase.append("low")
-        elif window == 0:
-            phase.append("high")
-        else:
-            phase.append(f"phase_step{window}")
-    for window in sorted({int(net[10:]) for net in phase if net.startswith("phase_step")}):
-        time = starts[window]
-        lines += [f"vphase_step{window} phase_source{window} vss_die pwl(0 0 {time:.4e} 0 {time + 0.1e-9:.4e} {{vdd}})",
-                  f"rphase_step{window} phase_source{window} phase_step{window} 1k"]
-    return lines, phase
-
-
 def lane_instance(offset_code, phase, sync_until):
     """The lane with its code inputs, div_sync and output loads; phase is the list of 63 phase-unit nets."""
     offset, _ = code_nets(offset_code, 0)
@@ -105,79 +43,13 @@ def lane_instance(offset_code, phase, sync_until):
     ]
 
 
-def control(stop, vectors, table):
-    return "\n".join([
-        ".control", "set num_threads=1", "set wr_singlescale",
-        "save " + " ".join(vectors),
-        "option klu",
-        f"tran 5p {stop:.4e} 0 20p",
-        f"wrdata {table} " + " ".join(vectors),
-        ".endc", ".end"])
-
-
-def characterise(paths, folder, seed, codes, settle=8e-9, window=4e-9):
-    """One run on a quiet supply that steps the phase code: the eye centre at the limiter output (time after the
-    driver's bit boundaries) and the delay from the forwarded clock's rising edge at the driver to clk, each code."""
-    header, netlist = paths
-    starts = [0.0] + [settle + index * window for index in range(len(codes) - 1)]
-    stop = starts[-1] + window
-    count = int(round(stop / UNIT))
-    pattern = prbs.prbs(7, count, seed)
-    steps, phase = phase_steps(codes, starts)
-    deck = ["lane characterisation", includes(header, netlist), *feed(seed, stop, neighbours=False),
-            *driver("data", pattern, stop), *driver("clock", stimulus.clock_bits(count), stop), *steps,
-            *lane_instance(64, phase, 2e-9)]
-    vectors = ["v(xlane.data_p)", "v(xlane.data_n)", "v(xlane.clk)", "v(vdd_lane)", "v(vss_die)"]
-    deck.append(control(stop, vectors, "characterise.txt"))
-    spice.run("\n".join(deck), folder, "characterise")
-    times, (data_p, data_n, clock, rail, ground) = spice.read_table(folder / "characterise.txt", len(vectors))
-    keep = times > settle
-    data = eye.measure(times[keep], (data_p - data_n)[keep], UNIT, 0.0, pattern, (0, 8))
-    if not data["width"] > 0:
-        raise spice.SimulationError("the data path's eye at the limiter output is closed at this corner")
-    rising = rising_edges(times, clock - (ground + rail) / 2)
-    delays = []
-    for code, end in zip(codes, starts[1:] + [stop]):
-        edges = rising[(rising > end - 2.3e-9) & (rising < end)]
-        spacing = np.diff(edges)
-        if len(edges) < 2 or np.any(np.abs(spacing - 1e-9) > 0.1e-9):
-            delays.append(float("nan"))
-        else:
-            delays.append(float(np.median(np.mod(edges, 1e-9))))
-    delays = np.array(delays)
-    good = np.isfinite(delays)
-    if np.count_nonzero(good) < 2:
-        raise spice.SimulationError(f"clk keeps a 1 ns period at fewer than two of the phase codes {codes}")
-    delays[good] = np.unwrap(delays[good], period=1e-9)
-    return data, delays
-
-
-def rising_edges(times, values):
-    return bits.falling_edges(times, -np.asarray(values), 0.0)
-
-
-def pick_phase(codes, delays, centre):
-    """Phase code whose clk edge lands nearest the eye centre, modulo one UI (either sampler may take a bit).
-
-    Codes whose clock lost or gained edges carry no delay (nan); the pick stays between the good codes.
-    """
-    codes, delays = np.asarray(codes), np.asarray(delays, dtype=float)
-    good = np.isfinite(delays)
-    codes, delays = codes[good], delays[good]
-    every = np.arange(codes[0], codes[-1] + 1)
-    table = np.interp(every, codes, delays)
-    miss = np.mod(table - centre + UNIT / 2, UNIT) - UNIT / 2
-    best = int(np.argmin(np.abs(miss)))
-    return int(every[best]), float(miss[best])
-
-
-def run_lane(paths, folder, seed, phase_code, count, settle):
+def run_lane(paths, folder, seed, codes, count, settle):
     header, netlist = paths
     pattern = prbs.prbs(7, count, seed)
     stop = count * UNIT
     deck = ["transistor lane", includes(header, netlist), *feed(seed, stop), *driver("data", pattern, stop),
             *driver("clock", stimulus.clock_bits(count), stop),
-            *lane_instance(64, code_nets(64, phase_code)[1], settle / 2)]
+            *lane_instance(codes[0], code_nets(codes[0], codes[1])[1], settle / 2)]
     words = [f"v(even{index})" for index in range(4)] + [f"v(odd{index})" for index in range(4)]
     vectors = words + ["v(clk250)", "v(xlane.data_p)", "v(xlane.data_n)", "v(vdd_lane)", "v(vss_die)", "i(vmeter)"]
     deck.append(control(stop, vectors, "lane.txt"))
@@ -204,41 +76,72 @@ def compare(pattern, times, waves, settle):
     return received.size, errors, offset
 
 
+def ripple_frequency(times, rail, start, step=10e-12):
+    """Frequency of the largest spectral line of the supply after the start time, its mean removed."""
+    times = np.asarray(times, dtype=float)
+    window = times >= start
+    if times[window][-1] - times[window][0] < 10e-9:
+        raise ValueError("less than 10 ns of supply to find the ripple's frequency in")
+    grid = np.arange(times[window][0], times[window][-1], step)
+    values = np.interp(grid, times[window], np.asarray(rail)[window])
+    spectrum = np.abs(np.fft.rfft((values - values.mean()) * np.hanning(grid.size)))
+    frequencies = np.fft.rfftfreq(grid.size, step)
+    spectrum[0] = 0.0
+    return float(frequencies[int(np.argmax(spectrum))])
+
+
+def agreement(model, transistors, name):
+    """|model - transistors| / transistors in percent; the transistors' figure must be positive."""
+    if not transistors > 0:
+        raise spice.SimulationError(f"the transistor lane's {name} is {transistors}, so the model has nothing to meet")
+    if not model >= 0:
+        raise model_bench.ModelError(f"the model's {name} is {model}")
+    return abs(model - transistors) / transistors * 100
+
+
 def main():
-    parser = argparse.ArgumentParser(description="transistor lane bench: characterise, pick the phase, run the lane")
+    parser = argparse.ArgumentParser(description="lane bench: the model bench's steps, then the transistor lane on "
+                                                 "the codes that the logic found")
     parser.add_argument("--bits", type=int, default=166)
     parser.add_argument("--settle", type=float, default=12e-9)
     args = parser.parse_args()
     header, netlist, folder = spice.corner_paths()
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     pattern_seed = 0x5A
-    paths = (header, netlist)
+    try:
+        params, program, codes = model_bench.model_steps(header, netlist, folder)
 
-    codes = [0, 21, 42, 63]
-    data, delays = characterise(paths, folder, pattern_seed, codes)
-    centre = data["centre"] * UNIT
-    phase_code, miss = pick_phase(codes, delays, centre)
-    print(f"data_eye_centre_ps = {centre * 1e12:.1f}")
-    for code, delay in zip(codes, delays):
-        if np.isfinite(delay):
-            print(f"clock_delay_code{code}_ps = {delay * 1e12:.1f}")
-    print(f"clock_codes_lost = {int(np.count_nonzero(~np.isfinite(delays)))}")
-    print(f"phase_code = {phase_code}")
-    print(f"phase_miss_ps = {miss * 1e12:.1f}")
+        pattern, times, waves, cpu = run_lane((header, netlist), folder, pattern_seed, codes, args.bits, args.settle)
+        checked, errors, offset = compare(pattern, times, waves, args.settle)
+        window = times > args.settle
+        differential = (waves["v(xlane.data_p)"] - waves["v(xlane.data_n)"])[window]
+        result = eye.measure(times[window], differential, UNIT, 0.0, pattern, (0, 8))
+        rail = waves["v(vdd_lane)"] - waves["v(vss_die)"]
+        ripple = supply.ripple(times, rail, args.settle)
+        energy = supply.energy_per_bit(times, rail, waves["i(vmeter)"], args.settle, UNIT)
 
-    pattern, times, waves, cpu = run_lane(paths, folder, pattern_seed, phase_code, args.bits, args.settle)
-    checked, errors, offset = compare(pattern, times, waves, args.settle)
-    window = times > args.settle
-    result = eye.measure(times[window], (waves["v(xlane.data_p)"] - waves["v(xlane.data_n)"])[window], UNIT, 0.0, pattern, (0, 8))
-    rail = waves["v(vdd_lane)"] - waves["v(vss_die)"]
+        frequency = ripple_frequency(times, rail, args.settle)
+        model = model_bench.plain_eye(program, params, codes, ripple * 1e3, frequency / 1e6, folder / "model")
+        height_error = agreement(model["eye_height_mv"], result["height"] * 1e3, "eye height")
+        width_error = agreement(model["eye_width_ui"], result["width"], "eye width")
+    except (model_bench.ModelError, spice.SimulationError, ValueError) as error:
+        raise SystemExit(f"lane bench failed: {error}") from None
+
+    print(f"lane_offset_code = {codes[0]}")
+    print(f"lane_phase_code = {codes[1]}")
     print(f"bit_errors = {errors}")
     print(f"bits_checked = {checked}")
     print(f"alignment_offset = {offset}")
-    print(f"vdd_ripple_mvpp = {supply.ripple(times, rail, args.settle) * 1e3:.1f}")
+    print(f"vdd_ripple_mvpp = {ripple * 1e3:.1f}")
+    print(f"vdd_ripple_mhz = {frequency / 1e6:.0f}")
     print(f"eye_height_mv = {result['height'] * 1e3:.1f}")
     print(f"eye_width_ui = {result['width']:.3f}")
-    print(f"energy_pj_per_bit = {supply.energy_per_bit(times, rail, waves['i(vmeter)'], args.settle, UNIT) * 1e12:.2f}")
+    print(f"energy_pj_per_bit = {energy * 1e12:.2f}")
     print(f"cpu_s_per_bit = {cpu / args.bits:.2f}")
+    print(f"lane_model_eye_height_mv = {model['eye_height_mv']:.1f}")
+    print(f"lane_model_eye_width_ui = {model['eye_width_ui']:.3f}")
+    print(f"model_height_error_pct = {height_error:.1f}")
+    print(f"model_width_error_pct = {width_error:.1f}")
     print(f"seed = {seed}")
 
 

@@ -1,0 +1,127 @@
+import pytest
+
+from gabrel import model_bench
+
+TRAINED = """trained = 1
+status = 0
+state = 7
+offset_code = 66
+phase_code = 23
+trim_code = 66
+threshold_up_code = 74
+threshold_down_code = 58
+centre_code = 23
+cid_run_bits = 72
+cid_errors = 0
+long_run_bits = 1500
+eye_bits = 1400
+eye_height_mv = 612.5
+eye_width_ui = 0.812
+""" + "".join(f"contour {phase} {70 + phase % 3} {60 - phase % 2}\n" for phase in range(64))
+
+
+def test_figures_read_by_name():
+    figures = model_bench.read_figures(TRAINED, model_bench.TRAINING)
+    assert figures["offset_code"] == 66
+    assert figures["phase_code"] == 23
+    assert figures["eye_height_mv"] == pytest.approx(612.5)
+    assert figures["cid_errors"] == 0
+
+
+def test_missing_repeated_or_garbled_figure_fails():
+    with pytest.raises(model_bench.ModelError):
+        model_bench.read_figures(TRAINED.replace("cid_errors = 0\n", ""), model_bench.TRAINING)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.read_figures(TRAINED.replace("phase_code = 23", "phase_code = x23"), model_bench.TRAINING)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.read_figures(TRAINED + "offset_code = 12\n", model_bench.TRAINING)
+
+
+def test_contour_needs_every_phase():
+    rows = model_bench.read_contour(TRAINED)
+    assert rows[5] == (72, 59)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.read_contour(TRAINED.replace("contour 40 71 60\n", ""))
+    with pytest.raises(model_bench.ModelError):
+        model_bench.read_contour(TRAINED.replace("contour 40 71 60", "contour 40 71"))
+
+
+def test_bisect_finds_the_edge():
+    value, capped = model_bench.bisect(lambda ripple: ripple <= 137.0, 0.0, 400.0, 5.0)
+    assert 132.0 <= value <= 137.0
+    assert not capped
+    value, capped = model_bench.bisect(lambda ripple: ripple <= 37.0, 0.0, 400.0, 5.0)
+    assert 32.0 <= value <= 37.0
+
+
+def test_bisect_reports_a_miss_and_a_cap():
+    assert model_bench.bisect(lambda ripple: False, 0.0, 400.0, 5.0) == (None, False)
+    assert model_bench.bisect(lambda ripple: True, 0.0, 400.0, 5.0) == (400.0, True)
+
+
+def test_ripple_tolerance_fails_at_zero_as_zero(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(program, params, plusargs, folder, name):
+        calls.append(float(plusargs["ripple_mvpp"]))
+        errors = 0 if float(plusargs["ripple_mvpp"]) <= 90.0 else 3
+        return f"offset_code = 64\nphase_code = 20\nbit_errors = {errors}\nbits_checked = 1000\n" \
+               "eye_height_mv = 500\neye_width_ui = 0.7\n"
+
+    monkeypatch.setattr(model_bench, "run_model", fake)
+    value, capped, runs = model_bench.ripple_tolerance("p", "q", (64, 20), tmp_path, 0.5, 2.0)
+    assert 85.0 <= value <= 90.0 and not capped
+    assert calls[0] == 0.0 and len(runs) == len(calls)
+
+    monkeypatch.setattr(model_bench, "run_model", lambda *args: fake(*args).replace("bit_errors = 0", "bit_errors = 1"))
+    value, capped, _ = model_bench.ripple_tolerance("p", "q", (64, 20), tmp_path, 0.5, 2.0)
+    assert value == 0.0
+
+
+def test_ripple_run_with_too_few_bits_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "run_model", lambda *args: "offset_code = 64\nphase_code = 20\nbit_errors = 0\n"
+                        "bits_checked = 12\neye_height_mv = 500\neye_width_ui = 0.7\n")
+    with pytest.raises(model_bench.ModelError):
+        model_bench.ripple_tolerance("p", "q", (64, 20), tmp_path, 0.5, 2.0)
+
+
+def test_failed_training_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "run_model", lambda *args: TRAINED.replace("trained = 1", "trained = 0"))
+    with pytest.raises(model_bench.ModelError):
+        model_bench.train("p", "q", tmp_path)
+
+
+def test_run_model_fails_on_a_fatal_line(tmp_path):
+    script = tmp_path / "fake.vvp"
+    script.write_text("")
+    with pytest.raises(model_bench.ModelError):
+        model_bench.run_model(script, tmp_path / "none.params", {}, tmp_path, "broken")
+
+
+def test_sources_must_exist(tmp_path):
+    with pytest.raises(model_bench.ModelError):
+        model_bench.source_files(tmp_path)
+
+
+def test_stated_noise_from_the_budget(monkeypatch):
+    import sys
+    import types
+
+    budget = types.ModuleType("gabrel.budget")
+    budget.model_noise_mv = lambda: 0.8
+    budget.model_jitter_ps = lambda: 1.5
+    monkeypatch.setitem(sys.modules, "gabrel.budget", budget)
+    import gabrel
+    monkeypatch.setattr(gabrel, "budget", budget, raising=False)
+    assert model_bench.stated_noise() == (0.8, 1.5)
+    budget.model_jitter_ps = lambda: -1.5
+    with pytest.raises(model_bench.ModelError):
+        model_bench.stated_noise()
+    budget.model_jitter_ps = lambda: float("nan")
+    with pytest.raises(model_bench.ModelError):
+        model_bench.stated_noise()
+
+
+def test_received_run_only_without_errors():
+    assert model_bench.received_run({"cid_run_bits": 74.0, "cid_errors": 0.0}) == 74
+    assert model_bench.received_run({"cid_run_bits": 74.0, "cid_errors": 3.0}) == 0
