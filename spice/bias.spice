@@ -21,9 +21,9 @@ xstart cascode vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.12
 
 * input common mode
 * A diode at the input pair's current density sits on a poly resistor, so the
-* pulse receiver's tail keeps the resistor's drop (about 0.3 V) at every corner.
+* pulse receiver's tail keeps the resistor's drop (about 0.33 V) at every corner.
 xvb_in_source vb_in pmos_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 20 uA into the replica
 xreplica vb_in vb_in replica vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.15 ad=0.7743 as=0.7743 pd=5.92 ps=5.92   $ input pair density, 7.5 uA/um
-xdrop replica vss vss sky130_fd_pr__res_high_po_0p35 l=14   $ about 15 kohm, the tail's vds
+xdrop replica vss vss sky130_fd_pr__res_high_po_0p35 l=15.5   $ about 16.5 kohm, the tail's vds
 xvb_in_decap vb_in vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ about 1.9 pF, the input bias resistors' common-mode return
 .ends
