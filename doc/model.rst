@@ -7,8 +7,8 @@ ngspice. It runs in Icarus Verilog 13 (``-g2012``) with a time scale of 1 ps and
 that it needs comes from a parameter file of the corner, which the model bench writes from block simulations.
 
 The model is event-driven. Once a bit, at the driver's bit boundary, the channel gives the latch input at 20 points
-within the coming bit. The pulse receiver looks for threshold crossings among them and schedules its output
-transition at the crossing plus a delay that depends on the overdrive. Every later block works on edges: the limiter
+within the coming bit. The pulse receiver integrates a regenerative state from the overdrive over its threshold
+and schedules its output transition when that state reaches its level. Every later block works on edges: the limiter
 delays them, the clock path schedules the sampling edges, and the samplers, dividers and deserialisers are
 edge-triggered.
 
@@ -59,13 +59,25 @@ channel
 pulse_rx
    Both thresholds move with the DAC code (u thermometer units, l binary bits), the extra offset and the ripple:
    V\ :sub:`up` = latch_up_v − dac_unit_v·(u − 8) − dac_lsb_v·l + V\ :sub:`os` + latch_offset_per_v·v\ :sub:`r`,
-   V\ :sub:`down` = V\ :sub:`up` − (latch_up_v − latch_down_v). A latch that reads 0 sets when the input rises
-   through V\ :sub:`up`, and one that reads 1 resets when it falls through V\ :sub:`down`. The crossing instant
-   is interpolated between points. The output switches at the crossing plus the latch delay at the overdrive,
-   taken at the input's peak or, on a slow input, at the overdrive reached when the delay has run out. The delay
-   is interpolated in ln(overdrive) from latch_overdrive_v and latch_delay_s, held above the last point and
-   extended along the first segment below the first. The start state is random from the seed unless
-   +latch_start gives it.
+   V\ :sub:`down` = V\ :sub:`up` − (latch_up_v − latch_down_v). The overdrive u faces the present state,
+   u = v − V\ :sub:`up` for a latch that reads 0 and u = V\ :sub:`down` − v for one that reads 1. A regeneration
+   state y, 0 at rest, follows
+
+      dy/dt = y/τ + u/(a·τ)
+
+   from the instant that u turns positive, and is held at 0 whenever it would fall below. When y reaches 1 the
+   latch flips, y returns to 0, and the output switches t\ :sub:`0` later. A step of overdrive V from rest
+   therefore switches the output after t\ :sub:`d` = t\ :sub:`0` + τ·ln(1 + a/V), while an overdrive that
+   ends before y has grown lets y decay back to 0 and leaves the latch as it was. Between the 20 points of a bit u
+   is taken as linear and the equation is solved exactly, and the flip instant is bisected within its interval.
+   The start state is random from the seed unless +latch_start gives it.
+
+   t\ :sub:`0`, τ and a are fitted to latch_overdrive_v and latch_delay_s when the model starts. For each a on
+   a logarithmic grid from 0.1 mV to 100 V (80 points a decade), t\ :sub:`0` and τ follow by least squares in
+   relative error, with t\ :sub:`0` held at 0 where it would be negative, and the a with the smallest worst
+   relative error over the table is kept. A worst error above 5 % stops the run with $fatal. The model prints the
+   fit as latch_fit_output_delay_ps, latch_fit_time_constant_ps, latch_fit_overdrive_scale_mv and
+   latch_fit_error_pct.
 limiter
    The sign of the limiter output changes at the latch output transition plus limiter_delay_s +
    data_ripple_delay_per_v·v\ :sub:`r`. For its eye, the output is drawn as ±limiter_swing_v with a linear edge of
@@ -125,11 +137,26 @@ latch_offset_per_v        input-referred latch offset per volt of vdd
 data_ripple_delay_per_v   data-path delay per volt of vdd
 ========================  ==========================================================================================
 
-tests/cases/model_tt.params is written by hand at tt. Its step response is an ngspice run at tt of the channel
-bench's driver, channel, pads, term and couple into the bench's receiver stand-in (1 kΩ to a bias and 25 fF a
-side). The thresholds and DAC steps are the pulse_rx bench's at tt, and the swing is the limiter bench's at tt. The
-latch delay table, the clock delay table, the aperture and the three supply sensitivities are estimates, to be
-replaced by the characterisation at the corner.
+tests/cases/model_tt.params is the characterisation of the schematic blocks at tt, written by
+``python3 -m gabrel.characterise --out tests/cases/model_tt.params`` as the model bench's command under signoff,
+and its first line says so. The logic bench and the model's tests read it. On this file the logic bench's case
+skew_0 fails, because the skew that the case picks still leaves a passing run clear of both ends of the phase range
+(pass map 3ffffffc3ffffffc). The latch that switched at each crossing gives the same miss on this file, so the
+miss comes from the characterised parameters, not from the regenerative latch. Its latch delay table and the fit that
+the model makes of it are:
+
+=========  ===========  ==========  =======
+Overdrive  Table        Fit         Error
+=========  ===========  ==========  =======
+5 mV       540.6 ps     535.9 ps    −0.9 %
+10 mV      420.5 ps     422.3 ps    +0.4 %
+20 mV      317.2 ps     320.4 ps    +1.0 %
+40 mV      235.9 ps     235.9 ps    0.0 %
+80 mV      174.6 ps     172.7 ps    −1.1 %
+160 mV     130.1 ps     130.7 ps    +0.5 %
+=========  ===========  ==========  =======
+
+with t\ :sub:`0` = 76.2 ps, τ = 185.5 ps and a = 54.64 mV, a worst error of 1.08 %.
 
 Latch failures
 --------------
@@ -138,14 +165,22 @@ The eye scan moves the latch offset by x from the trim, and the model's latch fa
 transistors do, with h the half hysteresis and A the weakest pulse at the latch input.
 
 * Once \|x\| exceeds h, one threshold lies on the wrong side of 0 V. After a pulse sets that state, the input
-  decays towards 0 V, crosses the threshold again and the latch returns with the long delay of a small overdrive.
-  Every run of two or more identical bits of that polarity is then lost from its second bit on.
+  decays towards 0 V and leaves a lasting overdrive over the other threshold, and the latch returns with the long
+  delay of a small overdrive. Every run of two or more identical bits of that polarity is then lost from its
+  second bit on.
 * Once \|x\| exceeds A − h, the weakest pulse of one polarity no longer reaches its threshold and that bit is lost.
+  Because the latch must regenerate before the pulse falls back below the threshold, a pulse that only just
+  crosses is lost too, so this failure comes some millivolts before A − h.
 
-With the hand-written tt file (h = 11.7 mV, A about 79 mV), the first failure bounds the contour at ±8 codes from
-the trim over the open phases, as finding R1 of the review of the first transistor lane predicts for h well below A/2. The second failure was
-checked with the same file and both thresholds moved to ±50 mV, so that A − h is about 29 mV: plain runs of 1000
-bits at phase code 17 gave no error at +offset_mv=20 and 255 errors at +offset_mv=35.
+Both were checked with tests/cases/model_tt.params (h = 20.4 mV, A = 77.2 mV for PRBS7) in plain runs of 1000
+bits at codes 64 and 27. The first failure bounds the contour at ±17 codes from the trim, and +offset_mv of ±18
+and +20 gave no error where −22 gave 24 errors and +22 gave 32. For the second, both thresholds were moved to
+±40 mV, so that A − h is about 37 mV and the hold failure lies beyond it: +offset_mv of 0 and ±5 gave no error,
+−10 and +10 gave 88 and 84 errors and +15 gave 255. With both coupling capacitors ten times too small
+(tests/faults/couple_cap_slip.patch on a copy), the characterised step peak is about 25 mV, about 5 mV over the
+threshold for about 50 ps. The model latch then sets on no pulse (504 errors in 1000 bits at phase codes 16, 24 and
+32), and in the model bench at tt training stops in centring. The transistor lane with the same fault made 16
+errors in 40 bits.
 
 Bench
 -----
@@ -161,6 +196,14 @@ and stops with $fatal. +trace=FILE writes the offset code, phase code and sequen
 With +no_logic the bench drives +offset_code and +phase_code itself, syncs the dividers, sends +bits bits (2000) of
 PRBS7 and prints bit_errors, bits_checked and the eye. The model bench uses this run for the ripple tolerance, and
 the lane bench for the comparison with the transistors at the trained codes.
+
+The model bench (gabrel/model_bench.py) characterises the blocks at the corner, writes the parameter file, runs
+tb/train.sv on it and then searches the ripple tolerance. The search bisects the ripple (100 MHz) to 5 mVpp between
+0 and 360 mVpp in plain runs of 1000 bits at the trained codes with the stated noise and jitter, and
+ripple_tolerance_mvpp is the largest ripple that gives no error. 360 mVpp is the top because lane_model stops on
++ripple_mvpp of 400 or more (an amplitude of 0.2 V). A search that finds no edge prints ripple_tolerance_mvpp =
+nan, which fails its row: either 0 mVpp already gives an error, or 360 mVpp still gives none. A capped search also
+prints ripple_tolerance_capped = 1 and the bound that it reached as ripple_tolerance_lower_bound_mvpp.
 
 host_tx updates tx_bit on every bit_tick. Its pattern input selects idle (held at 0), PRBS7, PRBS31, the long runs
 or stuck (held at 1), and +tx_pattern=idle, prbs7, prbs31, long_runs or stuck overrides it.
@@ -196,36 +239,45 @@ through clock_delay_per_v − data_ripple_delay_per_v off each margin. ``python3
 Results at tt
 -------------
 
-Two runs at tt with seed 1 are given. The first is tb/train.sv on the hand-written tests/cases/model_tt.params. The
-second is the model bench (``signoff sim signoff/gabrel.toml model --corner tt``), whose characterisation of the
-schematic blocks wrote its own parameter file (h = 25.3 mV, 0.80 mV a code). Both ran on this machine while other
-simulations shared it.
+The model bench at tt (``signoff sim signoff/gabrel.toml model --corner tt``, seed 1) characterised the schematic
+blocks, wrote the same parameters as tests/cases/model_tt.params (h = 20.4 mV, 1.24 mV a code), and gave the figures
+below. It ran on this machine while other simulations shared it.
 
-==================================  =======================  =========================
-Figure                              Hand-written parameters  Model bench
-==================================  =======================  =========================
-trained, status                     1, 0                     1, 0
-trim code (up, down thresholds)     64 (72, 56)              64 (96, 32)
-phase code                          17                       26
-long run: bits, longest run         1504, 79                 1504, 73
-long run: errors                    0                        0
-eye at the limiter output           923 mV, 0.94 UI          894.5 mV, 0.88 UI
-contour at the trained phase        +8, −8 codes             +32, −32 codes
-Icarus CPU time                     36 to 47 s               71.7 s with two ripple runs
-==================================  =======================  =========================
+==================================  ===============================
+Figure                              Model bench, tt
+==================================  ===============================
+trained, status                     1, 0
+trim code (up, down thresholds)     64 (81, 47)
+phase code                          27
+long run: bits, longest run         1504, 74
+long run: errors                    0
+eye at the limiter output           893.8 mV, 0.90 UI
+contour at the trained phase        +17, −17 codes
+ripple search                       capped: nan, no error at 360 mVpp
+CPU time                            116 s characterisation, 58 s Icarus with two ripple runs
+==================================  ===============================
 
-The transistor lane's eye at tt in the sign-off run of the schematic is 917 mV and 0.87 UI. With the hand-written
-file the model's eye is wider, because its estimated latch delay table spreads the delay by about 5 ps over the
-pulses that the channel gives, while the crossings at the transistor lane's limiter output spread over about 65 ps
-(0.13 UI). The characterised delay table (140 to 540 ps from 160 to 5 mV of overdrive) brings the width to 0.88 UI.
-A plain run of 2000 bits takes about 2.5 CPU seconds, of which about 1 s goes to tabulating the channel when the
-run starts.
+The contour at ±17 codes is the first latch failure, h over the code step (16.5 codes). On the lane bench's own
+parameter file of its last run at tt, a plain run of 2000 bits at the lane's codes (64, 25) and ripple (70.9 mVpp at
+253 MHz) gives 0.89 UI against the transistor lane's 0.88 UI.
 
-The link budget reads the hand-written run as 10.6 mV of voltage margin and 235 ps of timing margin, and the model
-bench's run as 24.9 mV and 220 ps. Both leave the estimate far below 10\ :sup:`−12` at 400 mVpp of ripple, so the
-ripple tolerance is set by the supply sensitivities and by what the model leaves out, not by the stated noise and
-jitter. In plain runs of 1000 bits at the trained codes, the model bench found no error up to its search limit of
-360 mVpp.
+The characterised supply sensitivities at tt are −268 ps/V for the clock path, −88 ps/V for the data path and
+1.1 mV/V of input-referred latch offset, each from steps of ±30 mV on vdd. At 360 mVpp they move the sampling
+instant against the data by ±32 ps and the thresholds by ±0.2 mV, against a timing margin of about ±200 ps and a
+hysteresis of 20 mV, so the linear model would need well over a volt of ripple to fail, and the search is capped.
+The clock figure is of the order of the delay_ripple bench's (23.6 ps peak to peak for 60 mVpp at ss, 0.39 ns/V). The offset
+figure changes sign between characterisations of the schematic (−1.5, +2.1 and +1.1 mV/V at tt), so it is read as
+zero within the threshold measurement, as expected of a latch without mismatch whose two sides share the supply.
+The sensitivities are plausible for small ripple, but the model holds no loss of headroom, gain, hysteresis or
+pulse height at a low supply, and the transistors are shown only to 64 mVpp (lane bench) and at 1.68 V (headroom
+runs). A ripple tolerance far above 100 mVpp from this model would be an extrapolation.
+
+The link budget (``python3 -m gabrel.budget --params tests/cases/model_tt.params --run`` on the bench's training
+log) reads 19.8 mV of voltage margin and 225 ps of timing margin, and an estimate far below 10\ :sup:`−12` even at
+400 mVpp of ripple, the top of its own search. The ripple tolerance is therefore set by the supply sensitivities and
+by what the model leaves out, not by the stated noise and jitter.
+
+The training plot and the contour below come from tb/train.sv on tests/cases/model_tt.params at tt, seed 1.
 
 .. image:: plots/training_tt.png
 
@@ -237,8 +289,9 @@ What the model leaves out
 * Thermal noise only as the stated Gaussian figures; no flicker noise and no crosstalk.
 * Ripple moves only the clock delay, the latch offset and the data delay. The hysteresis, the DAC steps, the pulse
   and the limiter swing stay at their quiet values.
-* The latch delay depends on the overdrive alone, not on how long the overdrive lasts, and a crossing always sets
-  the latch.
+* The latch is one first-order regenerative state with a fixed output delay t\ :sub:`0` after its flip. The
+  delay table is measured with overdrive steps only, so the response to a pulse that ends early rests on the
+  fitted τ and a.
 * The limiter is a delay and a sign; a runt latch pulse shorter than its edge is passed whole.
 * The samplers have no offset and no metastability, and decide in a fixed 200 ps. The dividers and deserialisers
   have fixed 150 ps clock-to-q and no setup or hold checks.

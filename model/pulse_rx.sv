@@ -20,11 +20,11 @@ module pulse_rx #(parameter int POINTS = 20) (
   localparam real UNIT = 500.0;
   localparam real SPACING = UNIT / POINTS;
 
+  localparam real FIT_LIMIT = 0.05;
+
   int state_random;
   logic decided;
-  logic pending;
-  real pending_cross;
-  real pending_overdrive;
+  real regeneration;
   real previous_input;
   real previous_time;
   real threshold_up;
@@ -35,12 +35,19 @@ module pulse_rx #(parameter int POINTS = 20) (
   real dac_unit;
   real dac_lsb;
   real offset_per_volt;
-  real log_overdrive [];
+  real overdrive_table [];
   real delay_table [];
+  real output_delay;
+  real time_constant;
+  real overdrive_scale;
+  real fit_error;
   int units;
-  real sample_time;
   real sample_input;
-  real overdrive;
+  real facing_previous;
+  real facing;
+  real sample_time;
+  real flip;
+  real switch_time;
 
   function automatic real uniform();
     return (($random(state_random) & 32'h7fffffff) + 0.5) / 2147483648.0;
@@ -50,22 +57,87 @@ module pulse_rx #(parameter int POINTS = 20) (
     return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
   endfunction
 
-  // delay against overdrive, linear in ln(overdrive) and extended below the first point
-  function automatic real delay_ps(real overdrive);
-    int points = log_overdrive.size();
-    real x = $ln(overdrive);
-    int segment = 0;
-    if (x >= log_overdrive[points - 1]) return delay_table[points - 1];
-    while (segment < points - 2 && x > log_overdrive[segment + 1]) segment++;
-    return delay_table[segment] + (delay_table[segment + 1] - delay_table[segment]) * (x - log_overdrive[segment])
-                                  / (log_overdrive[segment + 1] - log_overdrive[segment]);
+  // step delay from rest
+  function automatic real step_delay(real start, real tau, real scale, real v);
+    return start + tau * $ln(1.0 + scale / v);
   endfunction
 
-  task automatic switch_output(real crossing, real overdrive, logic value);
-    real when = crossing + delay_ps(overdrive);
-    if (when < $realtime) when = $realtime;
-    latch_out <= #(when - $realtime) value;
+  // delay table fit, relative least squares for each a on a log grid
+  task automatic fit_delay();
+    real scale, weight, g, sxx, sx, s1, sxy, sy, start, tau, error, worst;
+    fit_error = 1.0e30;
+    for (int n = 0; n < 481; n++) begin
+      scale = 1.0e-4 * $pow(10.0, n / 80.0);
+      sxx = 0.0; sx = 0.0; s1 = 0.0; sxy = 0.0; sy = 0.0;
+      foreach (delay_table[i]) begin
+        weight = 1.0 / (delay_table[i] * delay_table[i]);
+        g = $ln(1.0 + scale / overdrive_table[i]);
+        sxx += weight * g * g;
+        sx += weight * g;
+        s1 += weight;
+        sxy += weight * g * delay_table[i];
+        sy += weight * delay_table[i];
+      end
+      tau = (s1 * sxy - sx * sy) / (s1 * sxx - sx * sx);
+      start = (sy - tau * sx) / s1;
+      if (start < 0.0) begin
+        start = 0.0;
+        tau = sxy / sxx;
+      end
+      worst = 0.0;
+      foreach (delay_table[i]) begin
+        error = step_delay(start, tau, scale, overdrive_table[i]) / delay_table[i] - 1.0;
+        if (error < 0.0) error = -error;
+        if (error > worst) worst = error;
+      end
+      if (tau > 0.0 && worst < fit_error) begin
+        fit_error = worst;
+        output_delay = start;
+        time_constant = tau;
+        overdrive_scale = scale;
+      end
+    end
   endtask
+
+  // dy/dt = y / tau + u / (a tau) over h ps, u linear from u0 to u1
+  function automatic real advance(real y, real u0, real u1, real h);
+    real growth = $exp(h / time_constant) - 1.0;
+    if (h <= 0.0) return y;
+    return y * (growth + 1.0)
+           + (u0 * growth + (u1 - u0) * (time_constant / h) * (growth - h / time_constant)) / overdrive_scale;
+  endfunction
+
+  // one sample span; the flip time, or -1 without a flip
+  function automatic real integrate(real t0, real u0, real t1, real u1);
+    real low, high, middle, span, start;
+    real flip = -1.0;
+    if (regeneration <= 0.0 && u0 <= 0.0 && u1 <= 0.0) begin
+      regeneration = 0.0;
+    end else begin
+      start = t0;
+      if (regeneration <= 0.0 && u0 < 0.0) begin
+        start = t0 + (t1 - t0) * (-u0) / (u1 - u0);
+        u0 = 0.0;
+        regeneration = 0.0;
+      end
+      span = t1 - start;
+      if (span > 0.0 && advance(regeneration, u0, u1, span) >= 1.0) begin
+        low = 0.0;
+        high = 1.0;
+        for (int i = 0; i < 12; i++) begin
+          middle = 0.5 * (low + high);
+          if (advance(regeneration, u0, u0 + (u1 - u0) * middle, middle * span) >= 1.0) high = middle;
+          else low = middle;
+        end
+        flip = start + high * span;
+        regeneration = 0.0;
+      end else if (span > 0.0) begin
+        regeneration = advance(regeneration, u0, u1, span);
+        if (regeneration < 0.0) regeneration = 0.0;
+      end
+    end
+    return flip;
+  endfunction
 
   initial begin
     wait (loaded);
@@ -74,17 +146,24 @@ module pulse_rx #(parameter int POINTS = 20) (
     dac_unit = scalar("dac_unit_v");
     dac_lsb = scalar("dac_lsb_v");
     offset_per_volt = scalar("latch_offset_per_v");
-    log_overdrive = new[size("latch_overdrive_v")];
+    overdrive_table = new[size("latch_overdrive_v")];
     delay_table = new[size("latch_overdrive_v")];
-    foreach (log_overdrive[i]) begin
-      log_overdrive[i] = $ln(element("latch_overdrive_v", i));
+    foreach (overdrive_table[i]) begin
+      overdrive_table[i] = element("latch_overdrive_v", i);
       delay_table[i] = element("latch_delay_s", i) * 1.0e12;
     end
+    fit_delay();
+    $display("latch_fit_output_delay_ps = %.1f", output_delay);
+    $display("latch_fit_time_constant_ps = %.1f", time_constant);
+    $display("latch_fit_overdrive_scale_mv = %.2f", overdrive_scale * 1.0e3);
+    $display("latch_fit_error_pct = %.2f", fit_error * 100.0);
+    assert (fit_error <= FIT_LIMIT)
+      else $fatal(1, "the regenerative latch misses the delay table by %.1f %%", fit_error * 100.0);
     state_random = 7919 * seed + 17;
     repeat (8) void'(uniform());
     decided = start_given ? start_state : (uniform() < 0.5);
     latch_out = decided;
-    pending = 0;
+    regeneration = 0.0;
     previous_input = 0.0;
     previous_time = 0.0;
     assert ((scalar("latch_hold") == 1.0) == (scalar("latch_up_v") > 0.0 && scalar("latch_down_v") < 0.0))
@@ -104,40 +183,30 @@ module pulse_rx #(parameter int POINTS = 20) (
                    + offset_per_volt * supply_ripple($realtime);
     threshold_down = threshold_up - hysteresis;
 
-    // a bit that cannot cross the threshold facing the state is skipped
-    if (pending || (decided ? block_low - 6.0 * noise_v < threshold_down : block_high + 6.0 * noise_v > threshold_up)) begin
+    // a bit at rest that cannot cross the threshold facing the state is skipped
+    if (regeneration > 0.0
+        || (decided ? block_low - 6.0 * noise_v < threshold_down : block_high + 6.0 * noise_v > threshold_up)) begin
       for (int m = 0; m < POINTS; m++)
         noisy[m] = (noise_v > 0.0) ? latch_input[m] + noise_v * normal() : latch_input[m];
 
-      // crossings; the delay is taken at the overdrive reached by its peak or by the switching time
+      // regeneration, output t0 after a flip
       for (int m = 0; m < POINTS; m++) begin
         sample_time = block_start + m * SPACING;
         sample_input = noisy[m];
-        if (pending) begin
-          overdrive = decided ? sample_input - threshold_up : threshold_down - sample_input;
-          if (overdrive > pending_overdrive && sample_time < pending_cross + delay_ps(pending_overdrive))
-            pending_overdrive = overdrive;
-          else begin
-            switch_output(pending_cross, pending_overdrive, decided);
-            pending = 0;
-          end
-        end else if (!decided && sample_input > threshold_up) begin
-          decided = 1;
-          pending = 1;
-          pending_cross = previous_time
-                          + (sample_time - previous_time) * (threshold_up - previous_input) / (sample_input - previous_input);
-          pending_overdrive = sample_input - threshold_up;
-        end else if (decided && sample_input < threshold_down) begin
-          decided = 0;
-          pending = 1;
-          pending_cross = previous_time
-                          + (sample_time - previous_time) * (previous_input - threshold_down) / (previous_input - sample_input);
-          pending_overdrive = threshold_down - sample_input;
+        facing_previous = decided ? threshold_down - previous_input : previous_input - threshold_up;
+        facing = decided ? threshold_down - sample_input : sample_input - threshold_up;
+        flip = integrate(previous_time, facing_previous, sample_time, facing);
+        if (flip >= 0.0) begin
+          decided = !decided;
+          switch_time = flip + output_delay;
+          if (switch_time < $realtime) switch_time = $realtime;
+          latch_out <= #(switch_time - $realtime) decided;
         end
         previous_input = sample_input;
         previous_time = sample_time;
       end
     end else begin
+      regeneration = 0.0;
       previous_input = latch_input[POINTS - 1];
       previous_time = block_start + (POINTS - 1) * SPACING;
     end

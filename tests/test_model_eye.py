@@ -5,8 +5,12 @@ from pathlib import Path
 
 import pytest
 
+from gabrel import characterise
+
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(eye_height_mv|eye_width_ui) = (\S+)$", re.M)
+
+PARAMS = ROOT / "tests" / "cases" / "model_tt.params"
 
 pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
 
@@ -22,17 +26,18 @@ def program(tmp_path_factory):
     return output
 
 
-def measure(program, *plusargs, params=ROOT / "tests" / "cases" / "model_tt.params"):
+def measure(program, *plusargs, params=PARAMS):
     done = subprocess.run(["vvp", "-n", str(program), f"+params={params}", *plusargs], capture_output=True, text=True)
     return done, dict((name, float(value)) for name, value in FIGURE.findall(done.stdout))
 
 
 def test_width_shrinks_by_the_crossing_spread(program):
+    swing_mv = characterise.read_params(PARAMS)["limiter_swing_v"][0] * 1.0e3
     for spread, width in ((0, 1.00), (25, 0.90), (50, 0.80)):
         done, figures = measure(program, f"+spread_ps={spread}")
         assert done.returncode == 0
         assert figures["eye_width_ui"] == pytest.approx(width, abs=0.015)
-        assert figures["eye_height_mv"] == pytest.approx(2 * 461.5, abs=1.0)
+        assert figures["eye_height_mv"] == pytest.approx(2 * swing_mv, abs=1.0)
 
 
 def test_inverted_data_closes_the_eye(program):
