@@ -215,7 +215,12 @@ def main():
     rate = log10_error_rate(voltage, timing, noise, jitter, ripple, offset_per_volt, timing_per_volt)
     print(f"error_rate_estimate_at_{args.ripple_mvpp:.0f}_mvpp = {rate_text(rate)}")
     tolerance, capped = ripple_tolerance(voltage, timing, noise, jitter, offset_per_volt, timing_per_volt)
-    print(f"ripple_tolerance_estimate_mvpp = {tolerance * 1e3:.0f}")
+    # a capped search found no edge, so its limit is printed only as a bound
+    if capped:
+        print("ripple_tolerance_estimate_mvpp = nan")
+        print(f"ripple_tolerance_estimate_lower_bound_mvpp = {tolerance * 1e3:.0f}")
+    else:
+        print(f"ripple_tolerance_estimate_mvpp = {tolerance * 1e3:.0f}")
     print(f"ripple_tolerance_capped = {int(capped)}")
 
 
