@@ -10,6 +10,8 @@ ROOT = Path.cwd()
 SOURCES = ["rtl/*.sv", "model/*.sv", "tb/host_tx.sv", "tb/train.sv"]
 TRAINING = ["trained", "status", "offset_code", "phase_code", "trim_code", "threshold_up_code", "threshold_down_code",
             "centre_code", "cid_run_bits", "cid_errors", "long_run_bits", "eye_height_mv", "eye_width_ui"]
+FAILED_TRAINING = ["trained", "status", "held_offset_code", "held_phase_code", "cid_run_bits", "cid_errors",
+                   "long_run_bits"]
 PLAIN = ["offset_code", "phase_code", "bit_errors", "bits_checked", "eye_height_mv", "eye_width_ui"]
 RIPPLE_LIMIT_MVPP = 360.0
 RIPPLE_RESOLUTION_MVPP = 5.0
@@ -18,6 +20,7 @@ SEED = 1
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 PACKAGE = re.compile(r"(?m)^\s*package\s+\w+\s*;")
 FAILURE = re.compile(r"(?im)^\s*(fatal|error)\b|assertion .*fail")
+TRAINING_FAILED = re.compile(r"(?m)^FATAL: \S+: training failed: ")
 
 
 class ModelError(RuntimeError):
@@ -48,15 +51,22 @@ def compile_model(folder, root=ROOT):
     return program
 
 
-def run_model(program, params, plusargs, folder, name):
-    """One vvp run; its printed lines, or an error when it exits non-zero or reports an error or fatal."""
+def run_model(program, params, plusargs, folder, name, failed_training=False):
+    """One vvp run; its printed lines, or an error when it exits non-zero or reports an error or fatal.
+
+    With failed_training, a run whose one failure is the fatal of a failed training returns its lines as well.
+    """
     arguments = [f"+params={params}", f"+seed={SEED}"] + [f"+{key}={value}" if value is not None else f"+{key}"
                                                           for key, value in plusargs.items()]
     done = subprocess.run(["vvp", "-n", str(program)] + arguments, capture_output=True, text=True,
                           cwd=folder)
     text = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(" ".join(["vvp", str(program)] + arguments) + "\n" + text)
-    problem = FAILURE.search(text)
+    problems = list(FAILURE.finditer(text))
+    if failed_training and len(problems) == 1 and problems[0].group(1) \
+            and TRAINING_FAILED.match(text, problems[0].start(1)):
+        return text
+    problem = problems[0] if problems else None
     if done.returncode != 0 or problem:
         detail = problem.group(0) if problem else f"exit {done.returncode}"
         raise ModelError(f"the model run {name} failed: {detail}; see {Path(folder) / (name + '.log')}")
@@ -143,11 +153,31 @@ def ripple_tolerance(program, params, codes, folder, noise, jitter):
         return figures["bit_errors"] == 0
 
     value, capped = bisect(passes, 0.0, RIPPLE_LIMIT_MVPP, RIPPLE_RESOLUTION_MVPP)
-    return (0.0 if value is None else value), capped, runs
+    return value, capped, runs
 
 
-def train(program, params, folder):
-    text = run_model(program, params, {"trace": "trace.txt"}, folder, "train")
+def ripple_lines(value, capped):
+    """The ripple search's printed figures. A search that found no edge prints nan as the tolerance, because neither
+    end of the search is a measured tolerance; a capped one adds the bound that it reached under its own name."""
+    lines = [f"ripple_tolerance_capped = {int(capped)}"]
+    if value is None or capped:
+        lines.append("ripple_tolerance_mvpp = nan")
+    else:
+        lines.append(f"ripple_tolerance_mvpp = {value:.1f}")
+    if capped:
+        lines.append(f"ripple_tolerance_lower_bound_mvpp = {value:.1f}")
+    return lines
+
+
+def train(program, params, folder, failed_training=False):
+    """The training run's figures. With failed_training, a failed training that ran its long run gives its
+    figures with trained = 0 instead of an error."""
+    text = run_model(program, params, {"trace": "trace.txt"}, folder, "train", failed_training)
+    if failed_training and TRAINING_FAILED.search(text):
+        figures = read_figures(text, FAILED_TRAINING)
+        if figures["trained"] != 0:
+            raise ModelError("the model run reports a failed training with trained = 1")
+        return figures
     figures = read_figures(text, TRAINING)
     if figures["trained"] != 1:
         raise ModelError("the logic did not train the model")
@@ -170,13 +200,24 @@ def received_run(figures):
     return int(figures["cid_run_bits"]) if figures["cid_errors"] == 0 else 0
 
 
+def print_failed_training(figures):
+    """A failed training has no codes to search ripple on, so the tolerance prints nan."""
+    for name in ("trained", "status", "cid_errors", "long_run_bits"):
+        print(f"{name} = {int(figures[name])}")
+    print(f"cid_run_bits = {received_run(figures)}")
+    print("ripple_tolerance_mvpp = nan")
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def model_steps(header, netlist, folder):
-    """Characterise at the corner, write the parameters, compile and train; prints the model's figures."""
+def model_steps(header, netlist, folder, failed_training=False):
+    """Characterise at the corner, write the parameters, compile and train; prints the model's figures.
+
+    With failed_training, a failed training prints its long run's figures and returns None.
+    """
     folder = Path(folder)
     corner = characterise.corner_name()
     start = cpu_seconds()
@@ -189,7 +230,11 @@ def model_steps(header, netlist, folder):
     print(f"characterise_cpu_s = {measured - start:.1f}")
 
     program = compile_model(folder / "model")
-    figures = train(program, path.resolve(), folder / "model")
+    figures = train(program, path.resolve(), folder / "model", failed_training)
+    if figures["trained"] == 0:
+        print_failed_training(figures)
+        print(f"model_cpu_s = {cpu_seconds() - measured:.1f}")
+        return None
     codes = (int(figures["offset_code"]), int(figures["phase_code"]))
     noise, jitter = stated_noise()
     tolerance, capped, runs = ripple_tolerance(program, path.resolve(), codes, folder / "model", noise, jitter)
@@ -201,8 +246,8 @@ def model_steps(header, netlist, folder):
     print(f"noise_mv = {noise:.3f}")
     print(f"jitter_ps = {jitter:.3f}")
     print(f"ripple_runs = {len(runs)}")
-    print(f"ripple_tolerance_capped = {int(capped)}")
-    print(f"ripple_tolerance_mvpp = {tolerance:.1f}")
+    for line in ripple_lines(tolerance, capped):
+        print(line)
     print(f"model_cpu_s = {cpu_seconds() - measured:.1f}")
     return path.resolve(), program, codes
 
@@ -211,7 +256,7 @@ def main():
     argparse.ArgumentParser(description="model bench: characterise, train the logic on the model, long run, ripple").parse_args()
     header, netlist, folder = spice.corner_paths()
     try:
-        model_steps(header, netlist, folder)
+        model_steps(header, netlist, folder, failed_training=True)
     except (ModelError, spice.SimulationError, ValueError) as error:
         raise SystemExit(f"model bench failed: {error}") from None
 

@@ -173,10 +173,18 @@ module train;
     end while ((status & bit_mask) == 0 && status[7:4] == 0 && cycles < limit);
   endtask
 
+  // the long run on the codes held at the failure, so that a failed lane still shows its errors; no eye, as the
+  // limiter may not switch at all
   task automatic fail_training(logic [15:0] status, string reason);
+    logic [15:0] value;
     $display("trained = 0");
     $display("status = %0d", status[7:4]);
     $display("state = %0d", status[3:0]);
+    read_register(OFFSET_CODE, value);
+    $display("held_offset_code = %0d", value[6:0]);
+    read_register(PHASE_CODE, value);
+    $display("held_phase_code = %0d", value[5:0]);
+    long_run();
     $fatal(1, "training failed: %s", reason);
   endtask
 
@@ -189,12 +197,32 @@ module train;
     return best;
   endfunction
 
+  task automatic long_run();
+    int long_bits = 1500, checked, errors, latency;
+    void'($value$plusargs("long_bits=%d", long_bits));
+    pattern = LONG_RUNS;
+    repeat (32) @(posedge bit_tick);
+    host.sent.delete();
+    received.delete();
+    record = 1;
+    lane.eye.start();
+    repeat (64) @(posedge bit_tick);
+    capture = 1;
+    repeat (long_bits) @(posedge bit_tick);
+    capture = 0;
+    repeat (64) @(posedge bit_tick);
+    record = 0;
+    compare(256, checked, errors, latency);
+    $display("cid_run_bits = %0d", longest_run(latency, checked));
+    $display("cid_errors = %0d", errors);
+    $display("long_run_bits = %0d", checked);
+  endtask
+
   task automatic training_run();
     logic [15:0] status, value, contour;
     logic [15:0] pattern_bit;
     logic [2:0] training_pattern;
     string pattern_name;
-    int long_bits = 1500, checked, errors, latency;
 
     training_pattern = PRBS7;
     pattern_bit = 0;
@@ -204,7 +232,6 @@ module train;
         pattern_bit = 16'h0004;
       end else if (pattern_name != "prbs7") $fatal(1, "+pattern=%s: training runs on prbs7 or prbs31", pattern_name);
     end
-    void'($value$plusargs("long_bits=%d", long_bits));
 
     // reset, calibration on an idle line
     pattern = IDLE;
@@ -241,23 +268,7 @@ module train;
     read_register(CENTRE_CODE, value);
     $display("centre_code = %0d", value[5:0]);
 
-    // long run
-    pattern = LONG_RUNS;
-    repeat (32) @(posedge bit_tick);
-    host.sent.delete();
-    received.delete();
-    record = 1;
-    lane.eye.start();
-    repeat (64) @(posedge bit_tick);
-    capture = 1;
-    repeat (long_bits) @(posedge bit_tick);
-    capture = 0;
-    repeat (64) @(posedge bit_tick);
-    record = 0;
-    compare(256, checked, errors, latency);
-    $display("cid_run_bits = %0d", longest_run(latency, checked));
-    $display("cid_errors = %0d", errors);
-    $display("long_run_bits = %0d", checked);
+    long_run();
     print_eye();
 
     // eye scan

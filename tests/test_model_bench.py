@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from gabrel import model_bench
@@ -59,7 +61,7 @@ def test_bisect_reports_a_miss_and_a_cap():
     assert model_bench.bisect(lambda ripple: True, 0.0, 400.0, 5.0) == (400.0, True)
 
 
-def test_ripple_tolerance_fails_at_zero_as_zero(tmp_path, monkeypatch):
+def test_ripple_tolerance_miss_at_zero(tmp_path, monkeypatch):
     calls = []
 
     def fake(program, params, plusargs, folder, name):
@@ -75,7 +77,30 @@ def test_ripple_tolerance_fails_at_zero_as_zero(tmp_path, monkeypatch):
 
     monkeypatch.setattr(model_bench, "run_model", lambda *args: fake(*args).replace("bit_errors = 0", "bit_errors = 1"))
     value, capped, _ = model_bench.ripple_tolerance("p", "q", (64, 20), tmp_path, 0.5, 2.0)
-    assert value == 0.0
+    assert value is None and not capped
+    assert model_bench.ripple_lines(value, capped) == ["ripple_tolerance_capped = 0", "ripple_tolerance_mvpp = nan"]
+
+
+def test_capped_ripple_search_prints_a_failing_figure(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(program, params, plusargs, folder, name):
+        calls.append(float(plusargs["ripple_mvpp"]))
+        return "offset_code = 64\nphase_code = 20\nbit_errors = 0\nbits_checked = 1000\n" \
+               "eye_height_mv = 500\neye_width_ui = 0.7\n"
+
+    monkeypatch.setattr(model_bench, "run_model", fake)
+    value, capped, runs = model_bench.ripple_tolerance("p", "q", (64, 20), tmp_path, 0.5, 2.0)
+    assert capped and calls == [0.0, model_bench.RIPPLE_LIMIT_MVPP]
+    lines = model_bench.ripple_lines(value, capped)
+    assert "ripple_tolerance_mvpp = nan" in lines
+    assert f"ripple_tolerance_lower_bound_mvpp = {model_bench.RIPPLE_LIMIT_MVPP:.1f}" in lines
+    assert not any(line.startswith("ripple_tolerance_mvpp = 3") for line in lines)
+
+
+def test_found_ripple_edge_prints_no_bound():
+    lines = model_bench.ripple_lines(137.5, False)
+    assert lines == ["ripple_tolerance_capped = 0", "ripple_tolerance_mvpp = 137.5"]
 
 
 def test_ripple_run_with_too_few_bits_fails(tmp_path, monkeypatch):
@@ -89,6 +114,80 @@ def test_failed_training_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "run_model", lambda *args: TRAINED.replace("trained = 1", "trained = 0"))
     with pytest.raises(model_bench.ModelError):
         model_bench.train("p", "q", tmp_path)
+
+
+FAILED = """trained = 0
+status = 5
+state = 0
+held_offset_code = 65
+held_phase_code = 60
+cid_run_bits = 76
+cid_errors = 754
+long_run_bits = 1504
+FATAL: /work/main/tb/train.sv:188: training failed: centring
+       Time: 17389500000  Scope: train.fail_training
+"""
+
+
+def fake_bench(monkeypatch, tmp_path, log, returncode=1):
+    import subprocess
+    import sys
+
+    from gabrel import characterise, spice
+
+    monkeypatch.setattr(sys, "argv", ["bench"])
+    monkeypatch.setattr(spice, "corner_paths", lambda: ("header", "netlist", tmp_path))
+    monkeypatch.setattr(characterise, "corner_name", lambda: "tt")
+    monkeypatch.setattr(characterise, "supply_volts", lambda: 1.8)
+    monkeypatch.setattr(characterise, "characterise", lambda *args: {})
+    monkeypatch.setattr(characterise, "write_params", lambda *args: None)
+    monkeypatch.setattr(characterise, "read_params", lambda *args: {})
+
+    def compiled(folder):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        return Path(folder) / "train.vvp"
+
+    monkeypatch.setattr(model_bench, "compile_model", compiled)
+    monkeypatch.setattr(model_bench, "stated_noise", lambda: (0.4, 1.1))
+    monkeypatch.setattr(model_bench.subprocess, "run",
+                        lambda command, **options: subprocess.CompletedProcess(command, returncode, log, ""))
+
+
+def test_failed_training_with_its_long_run_gives_failing_figures(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, tmp_path, FAILED)
+    model_bench.main()
+    lines = capsys.readouterr().out.splitlines()
+    for line in ("trained = 0", "status = 5", "cid_errors = 754", "long_run_bits = 1504", "cid_run_bits = 0",
+                 "ripple_tolerance_mvpp = nan"):
+        assert line in lines
+    assert not any(line.startswith(("offset_code", "phase_code")) for line in lines)
+
+
+def test_failed_training_without_its_long_run_fails(tmp_path, monkeypatch):
+    fake_bench(monkeypatch, tmp_path, FAILED.replace("cid_errors = 754\n", ""))
+    with pytest.raises(SystemExit, match="cid_errors"):
+        model_bench.main()
+    fake_bench(monkeypatch, tmp_path, FAILED.replace("long_run_bits = 1504", "FATAL: /work/main/tb/train.sv:"
+                                                     "123: 0 bits received against 0 sent leave nothing to compare"))
+    with pytest.raises(SystemExit, match="FATAL"):
+        model_bench.main()
+
+
+def test_failed_training_with_another_error_fails(tmp_path, monkeypatch):
+    fake_bench(monkeypatch, tmp_path, "ERROR: register 02 reads unknown\n" + FAILED)
+    with pytest.raises(SystemExit, match="ERROR"):
+        model_bench.main()
+    fake_bench(monkeypatch, tmp_path, FAILED.replace("training failed: centring", "eye scan failed with status 3"))
+    with pytest.raises(SystemExit, match="FATAL"):
+        model_bench.main()
+
+
+def test_lane_refuses_a_failed_training(tmp_path, monkeypatch):
+    from gabrel import lane
+
+    fake_bench(monkeypatch, tmp_path, FAILED)
+    with pytest.raises(SystemExit, match="lane bench failed"):
+        lane.main()
 
 
 def test_run_model_fails_on_a_fatal_line(tmp_path):
