@@ -12,6 +12,7 @@ from . import prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = ROOT / "tests" / "cases" / "model_tt.params"
+END_PARAMETERS = ROOT / "tests" / "cases" / "model_ff.params"
 HOST = ROOT / "tb" / "host_tx.sv"
 IVERILOG = "/usr/local/bin/iverilog"
 VVP = "/usr/local/bin/vvp"
@@ -114,8 +115,9 @@ def expectations(path):
     }
 
 
-def cases(expected):
-    common = [f"+params={PARAMETERS}", f"+seed={SEED}"]
+def cases(expected, path=PARAMETERS):
+    """The fixed cases, all on the parameter file whose expectations they are given."""
+    common = [f"+params={path}", f"+seed={SEED}"]
     listed = [
         ("train_prbs7", []),
         ("train_prbs31", []),
@@ -131,14 +133,24 @@ def cases(expected):
     return [(name, [f"+case={name}"] + common + extra) for name, extra in listed]
 
 
-def skew_cases(end_skew):
-    """Eight skews a UI / 8 apart; the first puts the closed part of the eye in the middle of the phase range."""
-    common = [f"+params={PARAMETERS}", f"+seed={SEED}"]
-    listed = []
-    for index in range(SKEWS):
-        skew = (end_skew + index * UNIT / SKEWS) % UNIT * 1e12
-        extra = ["+expect_end_rule=1"] if index == 0 else []
-        listed.append((f"skew_{index}", [f"+case=skew_{index}", f"+skew_ps={skew:.1f}"] + common + extra))
+def probe_case(path=END_PARAMETERS):
+    """Training at no skew on the file of the end-run case, whose pass map places that case's skew."""
+    return ("train_prbs7_ff", ["+case=train_prbs7_ff", f"+params={path}", f"+seed={SEED}"])
+
+
+def skew_cases(sweep_skew, end_skew, path=PARAMETERS, end_path=END_PARAMETERS):
+    """The end-run case skew_0 on its own file, then skew_1 to skew_8 a UI / 8 apart over a whole UI.
+
+    skew_0 puts the closed part of the eye in the middle of the phase range. That leaves no passing run clear of
+    both ends only when the range is at most 2 - g UI, g the closed part in UI, which the tt range of
+    1.95 UI never is; the ff file's range, 1.82 UI, is shorter.
+    """
+    listed = [("skew_0", ["+case=skew_0", f"+skew_ps={end_skew % UNIT * 1e12:.1f}", f"+params={end_path}",
+                          f"+seed={SEED}", "+expect_end_rule=1"])]
+    for index in range(1, SKEWS + 1):
+        skew = (sweep_skew + index * UNIT / SKEWS) % UNIT * 1e12
+        listed.append((f"skew_{index}", [f"+case=skew_{index}", f"+skew_ps={skew:.1f}", f"+params={path}",
+                                         f"+seed={SEED}"]))
     return listed
 
 
@@ -262,13 +274,17 @@ def main():
               f"+- {expected['half_width_tolerance']:.2f} codes")
         compile_bench(work)
         codes, delays = clock_table(PARAMETERS)
-        listed = cases(expected)
+        end_codes, end_delays = clock_table(END_PARAMETERS)
+        listed = [probe_case()] + cases(expected)
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
             futures = [pool.submit(run, work, "bench.vvp", case[1], f"{case[0]}.log") for case in listed]
-            probe = end_skew(pass_map(futures[0].result()[1]), codes, delays)
+            probe = end_skew(pass_map(futures[0].result()[1]), end_codes, end_delays)
             if probe is None:
+                print("no closed part of the eye clear of both ends at no skew on the ff file; skew_0 runs at 0 ps")
+            sweep = end_skew(pass_map(futures[1].result()[1]), codes, delays)
+            if sweep is None:
                 print("no closed part of the eye clear of both ends at no skew; the skew sweep starts at 0 ps")
-            skews = skew_cases(probe or 0.0)
+            skews = skew_cases(sweep or 0.0, probe or 0.0)
             futures += [pool.submit(run, work, "bench.vvp", case[1], f"{case[0]}.log") for case in skews]
             listed += skews
             outcomes = [future.result() for future in futures]

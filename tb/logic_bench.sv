@@ -490,7 +490,7 @@ module logic_bench;
     reset_n = 1'b1;
     cycles(10);
 
-    if (case_name == "train_prbs7") check_trained_run(1'b0, 0);
+    if (case_name == "train_prbs7" || case_name == "train_prbs7_ff") check_trained_run(1'b0, 0);
     else if (case_name == "train_prbs31") check_trained_run(1'b1, 0);
     else if (case_name == "calibration_fails") case_calibration_fails();
     else if (case_name == "latch_start_one") case_latch_start();

@@ -102,3 +102,43 @@ def test_end_skew_moves_the_closed_part_to_the_middle():
     assert logic_bench.end_skew([True] * 64, codes, delays) is None
     assert logic_bench.end_skew([code > 2 for code in range(64)], codes, delays) is None
     assert logic_bench.end_skew(None, codes, delays) is None
+
+
+def test_end_run_case_alone_on_the_ff_file():
+    listed = logic_bench.skew_cases(100e-12, 450e-12)
+    names = [name for name, _ in listed]
+    assert names == [f"skew_{index}" for index in range(9)]
+    arguments = dict(listed)
+    assert f"+params={logic_bench.END_PARAMETERS}" in arguments["skew_0"]
+    assert "+expect_end_rule=1" in arguments["skew_0"]
+    assert "+skew_ps=450.0" in arguments["skew_0"]
+    for name in names[1:]:
+        assert f"+params={logic_bench.PARAMETERS}" in arguments[name]
+        assert not any(word.startswith("+expect_end_rule") for word in arguments[name])
+    assert logic_bench.END_PARAMETERS.name == "model_ff.params"
+    assert logic_bench.PARAMETERS.name == "model_tt.params"
+
+
+def test_sweep_covers_a_whole_unit_interval():
+    listed = logic_bench.skew_cases(100e-12, 0.0)
+    skews = sorted(float(next(word for word in words if word.startswith("+skew_ps="))[9:])
+                   for name, words in listed if name != "skew_0")
+    assert skews == pytest.approx(sorted((100 + 62.5 * step) % 500 for step in range(1, 9)), abs=0.05)
+    assert len(set(round(skew) for skew in skews)) == 8
+
+
+def test_probe_and_fixed_cases_read_their_own_file(tmp_path):
+    name, words = logic_bench.probe_case()
+    assert name == "train_prbs7_ff" and f"+params={logic_bench.END_PARAMETERS}" in words
+    expected = {"expected_trim": 64.0, "expected_half_width": 16.0, "half_width_tolerance": 5.0}
+    for _, words in logic_bench.cases(expected):
+        assert f"+params={logic_bench.PARAMETERS}" in words
+    for _, words in logic_bench.cases(expected, tmp_path / "other.params"):
+        assert f"+params={tmp_path / 'other.params'}" in words
+
+
+def test_generated_files_name_their_corner():
+    for path, corner in ((logic_bench.PARAMETERS, "tt"), (logic_bench.END_PARAMETERS, "ff")):
+        first = path.read_text().splitlines()[0]
+        assert first.startswith(f"# generated at {corner} by python3 -m gabrel.characterise")
+        assert f"\ncorner {corner}\n" in path.read_text()
