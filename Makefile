@@ -72,7 +72,9 @@ define crossed_run
 build/crossed/$(1)_$(2).txt: signoff/gabrel.limits.toml $(wildcard benches/$(2).sp) $(crossed_scripts_$(2)) $(call crossed_cells,$(2)) | venv
 	@mkdir -p build/crossed
 	{ signoff sim benches/crossed.toml $(2) --corner $(1) --samples 0 -j 1 --out build/crossed/$(1)_$(2) \
-	  || echo "$(2) at $(1): signoff sim exited non-zero, see the rows above"; } > $$@.part 2>&1
+	  || echo "$(2) at $(1): signoff sim exited non-zero, see the rows above"; \
+	  log=build/crossed/$(1)_$(2)/spec/$(2)/$(1)/command.log; \
+	  if [ -f $$$$log ]; then echo "$(2) $(1), every figure of the command:"; grep -E '^[a-z_0-9]+ = ' $$$$log; fi; } > $$@.part 2>&1
 	mv $$@.part $$@
 endef
 $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),$(eval $(call crossed_run,$(corner),$(bench)))))

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed against the specification before any design work, by reviewers who had no part in it. They
 worked concrete cases through it by hand and reported only faults that they could show. A second review of the plan
-added three cases (S1 to S3). The table keeps each finding with its fix and the test or run that covers it. Where that
-test or run is not built yet, the row says so, and the item stands in the pending list.
+added three cases (S1 to S3). The first transistor lane was then reviewed by reading its netlists, benches,
+waveforms, measurement code and sign-off run, which gave findings R1 to R12. The table keeps each finding with its fix
+and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item stands in
+the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +23,8 @@ test or run is not built yet, the row says so, and the item stands in the pendin
      - blocks offset and PRBS rows
      - Start at code 0 and require a 0, step up to the first 1, down to the first 0, trim to the midpoint; fail with a
        status and code 64 when either end reads wrong.
-     - The pulse_rx bench runs this sequence on the transistors. The logic bench case with the latch starting at 1 is
-       not built yet.
+     - The pulse_rx bench trims every mismatch sample with the logic's own calibration through d_cosim. The logic
+       bench's case latch_start_one starts the model latch at 1, and the model latch starts in a random state.
    * - 2
      - The latch output common mode is too low for the limiter's input pair at ss at the ripple trough (0.81 V with
        standard PMOS loads), and a clock at 0.9 V common mode has the same fault in clk_rx.
@@ -51,8 +53,8 @@ test or run is not built yet, the row says so, and the item stands in the pendin
      - risks PRBS, centring and eye scan
      - Thermometer delay units no larger than a quarter of their node, a segmented DAC, one step per clk250 cycle,
        div_sync again after centring.
-     - delay_line bench steps every code with the clock running and counts divider edges (clock_edges row). The model
-       bench that steps codes during traffic is not built yet.
+     - delay_line bench steps every code with the clock running and counts divider edges (clock_edges row). The logic
+       bench's case steps_in_traffic steps the phase and offset codes one unit at a time while PRBS runs.
    * - 6
      - With 75 fF against 25 fF of input capacitance the weakest PRBS7 pulse is 62 to 72 mV, leaving 12 to 22 mV of
        overdrive over a 50 mV corner threshold.
@@ -63,8 +65,8 @@ test or run is not built yet, the row says so, and the item stands in the pendin
      - A phase range of 550 ps at ff splits an eye that sits just after code 0 into two half runs.
      - risks PRBS at ff
      - Range of at least 850 ps at ff, centring on the widest run that touches neither end.
-     - delay_line bench (phase_range row). The logic bench case with the eye at the end of the range is not built
-       yet.
+     - delay_line bench (phase_range row). The logic bench sweeps the clock-to-data skew over a whole UI (cases
+       skew_0 to skew_7).
    * - 8
      - A word register clocked from the divider output races its own shift register at ss and swaps word pairs.
      - blocks PRBS at some corners
@@ -76,7 +78,7 @@ test or run is not built yet, the row says so, and the item stands in the pendin
      - An all-zero stream satisfies the self-synchronising checker, so a dead pad reads as a clean link.
      - minor
      - Three all-zero words in a row count as an error.
-     - Logic bench case with a stuck input: not built yet.
+     - The logic bench's case dead_pad: the all-zero rule counts errors and training ends with a failing status.
    * - 10
      - The latch thresholds cannot be reached on the drawn block, whose latch input is an inner net.
      - risks offset rows after layout
@@ -86,13 +88,14 @@ test or run is not built yet, the row says so, and the item stands in the pendin
      - Wire-load estimates inside the drawn block would fail its LVS.
      - minor
      - Estimates sit in the level above and are deleted from a level when it is drawn.
-     - LVS in the front end's analog configuration: not built yet.
+     - LVS in the front end's analog configuration: not built yet. The estimates of the DAC's new core nets sit in
+       pulse_frontend with the others.
    * - 12
      - The offset sigma budget is short with a 1 um² input pair and standard loads (7.5 to 9 mV against 6).
      - minor
      - Input pair of at least 2 um², lvt loads of at least 8 um²; DAC range from max(h + 3 sigma, 3 sigma + 40 mV).
-     - The 16 mismatch samples of the pulse_rx bench print the raw offset and the residual. The hold pair is NMOS,
-       so the lvt load area does not apply; the input pair is 3.6 um².
+     - The 16 mismatch samples of the pulse_rx bench print the raw offset and the residual. The hold pair is NMOS
+       and the loads are poly, so the lvt load area does not apply; the input pair is 3.6 um².
    * - 13
      - Planted faults rerun their rows at every corner, so slow benches would push CI past its time.
      - minor
@@ -103,8 +106,8 @@ test or run is not built yet, the row says so, and the item stands in the pendin
        rejects both and training fails on a healthy link (about 12% of skews).
      - risks training at ff
      - When no passing run is clear of both ends, take the middle of the widest run that touches one.
-     - The rule is in the Logic page, section Phase centring. The logic bench over a whole UI of skew is not built
-       yet.
+     - The rule is in the Logic page, section Phase centring. The logic bench's case skew_0 places the eye so that no
+       passing run is clear of both ends.
    * - S2
      - Headroom was budgeted at ss and 100 C, but thresholds rise as the die cools, so ss at 1.71 V and 0 C leaves the
        limiter tail near 0.1 V.
@@ -121,4 +124,81 @@ test or run is not built yet, the row says so, and the item stands in the pendin
      - risks centring
      - A wait state after calibration, visible in the status register; centring starts at code 0 only after the host
        sets a "PRBS running" bit, with a time-out.
-     - The rule is in the Logic page, section Sequencer. The logic bench with a late host is not built yet.
+     - The rule is in the Logic page, section Sequencer. The logic bench's case late_host.
+   * - R1
+     - With h of 9 to 15 mV, an offset beyond h leaves the latch unable to hold one state, so the eye scan's vertical
+       contour reads h and not the pulse, and a fall of the weakest pulse from 75 to 30 mV would not show.
+     - risks the eye scan's use and the noise margin
+     - h raised as far as the weakest pulse allows; pulse margin min(h, A - h) less the residual offset of at least
+       12 mV; the model's latch fails in both ways.
+     - The pulse_rx bench prints h, the hold range, the set range of each polarity and the pulse margin; the
+       project's own rows pulse_rx_half_hysteresis and pulse_rx_pulse_margin hold them. The logic bench's
+       eye_scan case compares the contour with the model's known h and A.
+   * - R2
+     - A hold loop gain near 1.6 lets h fall to 4 or 5 mV with resistors low and transistors slow, a crossing the
+       three corners miss.
+     - risks long run, PRBS and eye width at the crossings
+     - Hold loop gain of at least 2.5; the tails come from a constant-gm reference on the loads' poly, so gm R
+       tracks the load resistor.
+     - ``make crossed`` runs each block's shortest bench at the crossings and records it in doc/records; h is an own
+       row at every corner.
+   * - R3
+     - The control-language pulse_rx bench printed met-looking figures after a failed search, and a failed
+       calibration silently trimmed to code 64.
+     - risks the three offset rows
+     - A Python bench of short decks; every missed search and failed calibration exits non-zero; the logic's own
+       calibration trims each mismatch sample through d_cosim.
+     - pulse_rx bench and its tests (tests/test_pulse_rx_bench.py).
+   * - R4
+     - The channel pulse check compared only where the two records overlap, so a transient cut at 0.5 ns passed.
+     - risks channel_pulse_agreement
+     - The whole window is required.
+     - tests/test_pulse_check.py, with a cut-short record.
+   * - R5
+     - A reversed supply meter gave -9 pJ/bit, which met the energy row.
+     - risks the energy row
+     - A negative energy fails.
+     - tests/test_supply.py, with the current reversed.
+   * - R6
+     - The divider edge count returned 8 for two gained edges, some tests could not fail, and two worsts were tested
+       in one order.
+     - minor
+     - Edges are counted; the tests are tightened and every worst is tested in both orders.
+     - tests/test_delay_post.py, tests/test_deser_post.py, tests/test_eye_bits.py.
+   * - R7
+     - The netcheck accepted any wire-estimate element and any name with the kit's prefix, read spice/ rather than
+       the deck that ran, and kept the last of duplicate definitions.
+     - risks the claim that the lane is all transistors
+     - It reads the deck of the run, the kit's own device list, wire estimates only as capacitors to ground within a
+       bound, and the first definition.
+     - tests/test_netcheck.py with planted cases in tests/cases/netcheck.
+   * - R8
+     - The set-up failed on a stock machine, README and pending figures differed from the run, and the delay_line
+       bench's ideal bias and loads were not listed.
+     - minor
+     - Set-up in a virtual environment with numpy 2; figures from the sign-off run; the delay_line bench's stand-ins
+       replaced or listed.
+     - Clean-clone CI.
+   * - R9
+     - The first revision's h of 25 to 41 mV cannot be set by the weakest pulse within the eye width.
+     - would block the PRBS rows
+     - h from a sweep against the weakest pulse, at least 15 mV; the input tail may reach 300 ps.
+     - pulse_rx bench (h, set range, delay spread) at every corner; the lane rows.
+   * - R10
+     - A model latch with a fixed delay would show about 0.97 UI at ss against the transistors' 0.79 UI.
+     - risks model_eye_width
+     - The model latch's delay is a function of overdrive, fitted at the corner by the characterisation.
+     - model_eye_height and model_eye_width rows of the lane bench at every corner.
+   * - R11
+     - A single-ended bridge on the latch output reads a constant at one corner, and ideal code sources with 1 ns
+       ramps drive the DAC.
+     - blocks the d_cosim calibration
+     - The latch is read through the real limiter stage and a StrongARM on a bench clock, the codes go through kit
+       inverters, and the bridges' delays are set.
+     - pulse_rx bench at every corner.
+   * - R12
+     - An eye scan of 64 phases by 56 offsets by one PRBS7 period is about 380k bits a corner, too slow for a fixed
+       step model in Icarus.
+     - risks the 30-minute CI
+     - Event-driven model; bisection from the previous phase's contour.
+     - CPU time of the model bench, recorded with the sign-off run.

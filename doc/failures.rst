@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the first lane was designed is kept here with its cause and its fix. Figures come from
-ngspice runs of the schematic at the corner named.
+Each failure met while the lane was designed is kept here with its cause and its fix. Figures come from
+ngspice runs of the schematic at the corner named, or from the model in Icarus where the entry says so. A
+folder under build/ names the run that gave a figure; those folders are not kept in the project.
 
 Channel and pads
 ----------------
@@ -47,6 +48,151 @@ DAC steps at the carries
 Bias mirror out of headroom
    A stacked diode cascode on iref pushed the iref pin to 1.8 V through body effect, and a standard PMOS mirror
    needed 1.3 V of source-gate voltage. A separate cascode-bias leg with a start-up pull-up and lvt PMOS fixed both.
+
+One poly load could not give both the loop gain and the output swing
+   With the hold pair on a single poly load, the loop gain is gm·R and the held swing is R·I, so a loop gain of 2.5
+   at 325 mVppd asks for a gm/I of 31 /V in each hold device, beyond weak inversion at 100 °C. The first lane had a
+   loop gain of 1.72 at tt with 351 mVppd (build/circuit/static.sp at tt on the first lane). The hold pair now works on the whole load
+   (2.2 kohm) and the output is taken at a tap at 0.4 of it, which gives a loop gain of 3.5 to 4.5 with 201 to 294
+   mVppd over every corner and crossing.
+
+The tapped load starved the hold tail at ss
+   The full input-pair current through 2.2 to 2.9 kohm put the core near 0.6 V at ss, the hold tail at 0.17 V, and
+   at ss on the 1.68 V trough h fell to 6.5 to 9.6 mV (build/circuit/static.sp, ss at 1.68 V). PMOS bleed sources
+   from the reference now supply part of the input pair's current, and the hold tail keeps 0.28 V there.
+
+Short-channel tails lost their ratio over the corners
+   Both tails mirrored the l = 0.15 reference diode directly. At ff the input tail (0.30 V across it) carried 54%
+   of its share and the hold tail (0.85 V) 108%, at ss 77% and 80%, so h ran from 17.1 mV at ss and 0 °C to 36.7 mV
+   at ff (static deck at every corner, an earlier run in build/circuit/run_table). The tails are now l = 0.5
+   devices fed from a long-l copy of the reference current, and h runs from 16.9 to 25.2 mV over every corner and
+   crossing.
+
+A one-finger reference spread h over the mismatch samples
+   With a w = 4 reference diode, 16 mismatch samples at tt gave h from 13.3 to 27.1 mV (first mismatch run in
+   build/circuit/run_mismatch). A four-finger reference with four parallel resistors and the long-l tails give 17.6
+   to 22.5 mV, and a raw offset sigma of 4.2 mV.
+
+An offset DAC on the load's tap moved the output, not the flip point
+   The DAC steers into out_p and out_n, which became the load's tap. Its first-cut sources gave 0.65 mV a code at
+   tt, and sources of l = 2.5 instead of 4.5 (about 3 uA an LSB) gave 0.92 to 1.63 mV a code, but both figures were
+   read where out_p - out_n crosses zero on a slow ramp at codes 0 and 127. Away from code 64 that crossing is the
+   DAC's own offset at the tap, linear and without a flip: at code 0 of one mismatch sample the down threshold read
+   above the up threshold (first mismatch run at tt, sample 6; the folder build/circuit/run_mismatch was reused
+   since). The DAC must inject at the core nodes, where the output and the core cross zero together.
+
+A symmetric operating point is not the balance point without care
+   An operating point at zero input landed on a held state and read the hold pair's gm as 0.24 mS. The
+   characterisation deck shorts the outputs for that one operating point, so gm is read at balance (1.78 mS on the
+   first lane at tt).
+
+Offset DAC on the receiver's load tap: the output crosses zero without a flip
+   With the offset DAC moved to the tap of the pulse receiver's load, out_p - out_n carries the DAC's own offset of about 4.8 mV a
+   code on top of the held swing of 230 mVppd, while the DAC moves the latch's own flip point by about
+   0.5 mV a code input-referred. At tt, zero input, latch at 0, the code stepped from 64 upwards every
+   20 ns: the core (core_p - core_n) flips only at code 92, but out_p - out_n already crosses zero at
+   code 87. The logic's calibration, which reads the output through the limiter stage and the StrongARM,
+   therefore found code_up 87 and code_down 86 (ff: 94 and 93), and a slow input ramp at code 0 makes the
+   output cross zero linearly (20 mV in 2 ns at the crossing) with no flip at all. The pulse_rx bench now
+   requires a regenerative jump of at least 100 mV within 2 ns at every threshold crossing and exits
+   non-zero on this design ("the output crosses zero ... without regenerating"). Runs:
+   build/rxbench/sim_tt, sim_ff (signoff sim, schematic) and build/rxbench/step_idle, step_clock.
+   The DAC now injects at the latch's core nodes, and the bench runs to the end at tt, ss and ff on it (h 19.7, 22.9 and 17.8 mV
+   on the version of 04:27; build/rxbench/final_tt, final_ss, final_ff).
+
+Offset DAC on the core nodes: the core common mode falls
+   The offset DAC was moved from the pulse receiver's load tap back to its core (hold) nodes, because at the
+   tap the output crossed zero about 5 codes before the latch flipped. The DAC's whole current (128 LSBs,
+   about 320 µA) then flows through the full 2.2 kΩ loads instead of the 880 Ω top part, which lowered the
+   core by about 0.35 V. At ss on the 1.68 V trough the hold tail fell to 0.12 V and h to 14.3 mV (DAC
+   sources at l = 3.0, 7 bleed units). Doubling the PMOS bleed to 14 units, so that the bleed carries the
+   DAC's current, brought the hold tail back to 0.44 V and h to 25 mV. Runs (schematic, build/circuit2/):
+   qA_ss and qA2_ss, quick ramp deck through signoff sim at ss, vdd = 1.68 V.
+
+Delay spread after the DAC and bleed change
+   With the DAC on the core and 14 bleed units, the pulse_rx bench measured a delay spread of 136 ps at
+   ss (weakest rise 794 ps, strongest 658 ps). The weakest pulse follows a single-bit run and starts from
+   an output 301 mV deep, against 139 mV held, because the raised core common mode gives the low side
+   more room to fall. Returning to 7 bleed units gave 119 ps and the hold tail problem above. A clamp
+   NMOS (lvt, gate at vdd) across the core nodes limits the depth: 104 ps at w = 0.42, l = 1; 92 ps at
+   w = 1, l = 0.5; 80 ps at w = 2; 67 ps at w = 4; 57 ps at w = 8 (ss, 1.71 V). At w = 8 h fell to
+   14.7 mV and the held swing to 155 mVppd at ss on the 1.68 V trough, so w = 4 was kept (h 18.5 mV,
+   197 mVppd, 65.6 ps at ss on the trough). Runs (schematic, build/circuit2/): b1_ss (pulse_rx bench),
+   pA_ss to pH_ss and pG2_ss (the bench's own pulse stretches at code 64), qF_ss, qH_ss, qG2_ss.
+
+Hysteresis grows at the far codes at ss and 0 °C
+   With the DAC sources at l = 2.7 (and 3.0), the pulse_rx bench stopped at ss and 0 °C on a fine ramp at a
+   far code: "the latch does not start the rising ramp ... in the opposite state". The DAC current at code 0
+   or 127 must be balanced by the input pair at about 190 mV of input, where its gm is low, so h there was
+   47.7 mV against 18.3 mV at code 64 (l = 2.7, coarse ramps), and the bench's kick (the predicted up threshold
+   less the code-64 span and 30 mV) no longer reached the other state. The coarse steps between codes 7 and 8
+   and 15 and 16 were also near 3.4 and 3.2 mV. Sources at l = 3.2 lower the full-scale current. The bench then
+   passed at ss and 0 °C with a scan step of 2.74 mV and a range of 93.5 mV; the range at ff is 64.9 mV.
+   Runs (schematic, build/circuit2/): c2_ss_cold (l = 2.7), c3_ss_cold (l = 3.0), c4_ss_cold (l = 3.2),
+   q2_ss_cold and q3_ss_cold (coarse ramps), b4_ff.
+
+Latch delay spread at ss, recorded attempts
+   The budget allows 60 ps from the weakest to the strongest PRBS7 pulse at ss. The first five attempts used a
+   pulse deck of channel, pads, term, couple, pulse receiver and DAC at code 64 with the first limiter stage as its
+   load, at ss on the 1.68 V trough (total spread from the driver edge, then the latch's share after the input
+   crosses h). The later ones used the pulse_rx bench at ss (1.71 V, 100 C), on which the first lane reads 95.0 ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - #
+        - What was tried
+        - h at ss
+        - Spread at ss
+      * - 0
+        - first lane, single poly load, loop gain 1.6
+        - 14.2 mV
+        - 108.8 / 81.3 ps
+      * - 1
+        - tapped load, constant-gm tails, PMOS bleed of l = 1, lvt hold pair
+        - 17.1 mV
+        - 102.2 / 76.3 ps
+      * - 2
+        - as 1, with an lvt clamp across the outputs, or lvt diodes across the core
+        - about 18 mV
+        - 107.7 / 84.0 and 109.1 / 82.9 ps
+      * - 3
+        - as 1, bleed at l = 0.5
+        - about 18 mV
+        - 93.6 / 68.1 ps
+      * - 4
+        - as 3, input bias resistor of about 920 ohm instead of 1 kohm
+        - about 18 mV
+        - 86.2 / 63.1 ps
+      * - 5
+        - as 4 with drawn junction areas, four-finger reference, long-l tails
+        - 20.7 mV
+        - 86.7 / 65.1 ps
+      * - 6
+        - as 5, DAC on the core nodes, 14 bleed units carry its current, clamp w = 0.42 across the outputs (bench)
+        - 22.9 mV
+        - 136 ps
+      * - 7
+        - as 6, bleed back to 7 units (hold tail 0.12 V on the trough, not kept)
+        - not taken
+        - 118.8 ps
+      * - 8
+        - as 6, lvt clamp across the core nodes, gate at vdd, w = 0.42 to 8
+        - 14.7 mV at w = 8 on the trough
+        - 104 ps down to 57 ps
+      * - 9
+        - as 8 at w = 4, DAC sources l = 3.0
+        - 19.1 mV
+        - 67.3 ps
+      * - 10
+        - as 9, DAC sources l = 3.2 (the design as built)
+        - 20.3 mV
+        - 69.3 ps
+
+   A shorter input time constant (a 2.5 um bias resistor) gave 59 ps at ss but puts R Cc near 104 ps at ff, under
+   the 130 ps floor, and a clamp of w = 8 gave 57 ps but dropped h to 14.7 mV and the held swing to 155 mVppd on the
+   trough. Most of the spread comes after single-bit runs, where the previous pulse still drives the input pair and
+   the output starts about 190 mV deep against 100 mV held. The spread stays listed with its figure.
 
 Limiter
 -------
@@ -115,6 +261,24 @@ Clock driver tail out of headroom
    comparator input bias to 1.17 V at ss gave only 0.14 V; it needed wider input pairs as well and a bias of 1.36 V
    at tt, which gives 0.25 V at ss and 0.21 V at ss and 0 C.
 
+The ideal bias of the delay_ripple bench read the ripple delay high
+   The delay_line and delay_ripple benches fed nbias from an ideal 20 µA source into a lone diode on the quiet
+   load supply, while the lane takes nbias from the bias block on its own rippled vdd. With the bias block in the
+   bench on the rippled supply, the clock-path delay change under 60 mVpp at ss fell from 23.6 ps to 20.3 ps at
+   100 MHz and from 15.6 ps to 14.9 ps at 500 MHz (schematic, the design-bench run at ss before the change and
+   ``signoff sim signoff/gabrel.toml delay_ripple --corner ss`` after it). The delay_line bench's rows hardly
+   moved with the same change: at ss the largest step is 18.6 ps and at ff the range is 1.78 UI.
+
+clk_drv's input pair can fail the kit's parameter check at ff
+   An nfet_01v8 of w=6, l=0.15, nf=2 (clk_drv's xm1a, xm1b, xm2a, xm2b) alone in a deck stops ngspice at ff
+   before its first time point: bin nshort_model.16 gets a negative u0 at temperature (-0.00151) from the ff
+   corner file that signoff includes. The same device passes alone at tt and ss, and at ff with nf=1 or with
+   l=0.18. Whole decks that hold clk_drv pass or fail at ff depending on the rest of the netlist: the
+   characterisation's clock deck failed with the cells of the first characterisation runs and passed, unchanged,
+   with the cells of the model bench's ff run (pulse_rx redesigned in between), and the delay_line bench's own
+   deck, re-headed for ff, failed with the first cells. Not mended, because clk_drv is outside the
+   characterisation; any ff run can stop on it.
+
 Lane
 ----
 
@@ -134,3 +298,154 @@ Even divider loaded from its own state
    The first lane tied the even divider's load inputs to its own outputs. They now come from the odd divider, so
    each divider's outputs drive exactly one foreign load, and the odd divider's first output carries a dummy wire for
    clk_drv's input.
+
+Benches and characterisation
+----------------------------
+
+Running sampler clocks made the threshold ramps cost five minutes
+   The first threshold deck loaded the second limiter stage with both samplers on 1 GHz bench clocks. Their
+   edges held ngspice to picosecond steps through every 240 ns ramp, and five ramps (code 64 at three supplies,
+   codes 71 and 72) took 320 CPU s at tt. The samplers' clocks are now held low in the latch decks, which keeps
+   their input load, and the same five ramps and the delay steps take 29 CPU s (characterisation at tt,
+   schematic).
+
+Clock edges read too soon after a phase step
+   The clock deck first read clk's edges in the last 2.2 ns of each 3 ns window. A step of 16 phase units shows
+   at clk about 1 to 2 ns later, through two edges of mixed delay (1.078 ns and 1.158 ns periods after the step
+   at 6 ns, tt), so the period check failed at code 16. The deck now reads only the last 1.6 ns of a window.
+
+A sampled supply sine doubled the clock deck's time
+   The clock deck's 100 MHz supply sine was first a PWL with a point every 25 ps, which held ngspice to 25 ps
+   steps through the whole run: 4075 time points and 175 CPU s at tt against 1966 points and about 100 CPU s
+   before. The sine is now an ngspice SIN source in series with the supply, delayed to the start of its window.
+
+A pulse_rx calibration report lost when the transient stops at done
+   The d_cosim wrapper first printed the calibration result on the clock edge after done rose, and the
+   deck stopped the transient as soon as done rose, so no report reached the log and the bench failed
+   with "the calibration reported 0 times". The wrapper now prints and flushes on the edge where it sees
+   done, and raises the output that stops the transient on that same edge.
+
+Calibration run time under d_cosim
+   Any XSPICE A device makes ngspice lower trtol from 7 to 1 for the whole circuit. The d_cosim
+   calibration run (front end, limiter stage, StrongARM and 18 code inverters on a 250 MHz clock) then
+   took 75 time points a clock cycle and 131 CPU s at tt. `set xtrtol=7` brings it to 42 points a cycle
+   (15.5 against 26.6 CPU s for the first 400 ns). The calibration runs with SETTLE = 1 (the StrongARM's
+   set-reset latch is the flop on the rising edge); with xtrtol it still takes 67 to 89 CPU s at tt, ss and
+   ff on the first lane's circuit (1.45 us of transient, 361 clock cycles at tt), and the whole bench 144
+   to 172 CPU s, against a budget of about 90.
+
+adc_bridge unknown band clocks the logic twice
+   An adc_bridge with in_low below in_high passes an unknown state while the clock crosses the band, and
+   Icarus counts 0 -> x and x -> 1 as two rising edges. The bridges into the logic use one threshold at
+   half the supply (in_low = in_high).
+
+Start-up ahead of the first kick
+   With the constant-gm reference inside pulse_rx, the operating point at time zero has the latch without
+   tail current, so a kick at 0 to 2 ns left the latch in the wrong state (tt: -3 mV differential under a
+   100 mV input at t = 0). The kicks that set the held states and the calibration's starting state now
+   come after 10 ns.
+
+The sign-off start-up file changes the results
+   signoff sets ngbehavior=hsa in the start-up file that its runs read. The same pulse_rx deck run in a
+   bare ngspice gave a held common mode of 1.376 V and thresholds of +9.4 and -12.8 mV at tt, and under
+   signoff 1.411 V and +12.4 and -12.4 mV (first lane's circuit). Figures are taken from signoff runs only.
+
+A threshold taken from a sparse record
+   With a 5 ns largest time step on the coarse ramps, a real flip fell between two recorded points, and
+   the test for regeneration (100 mV within 2 ns of the crossing) saw 97.6 mV and failed a mismatch sample
+   of the first lane's circuit (tt sample 2). The coarse ramps now run with the fine ramps' 1 ns step.
+
+A mismatch sample that cannot hold 0 at code 64
+   On the first lane's circuit, tt mismatch sample 2 (seed 2) does not hold state 0 at zero input at
+   code 64: after a -100 mV kick the output decays from -325 mV and flips back to +146 mV within 8 ns,
+   because its raw offset exceeds its half hysteresis of about 12 mV. The bench took the held swing, common
+   mode and tail headroom at code 64 and so failed the sample before the calibration could trim it. The
+   held states are now taken at the trim code, after the calibration, where the lane runs. Run:
+   build/rxbench/headcopy/build/rxbench/sample/spec/pulse_rx/tt_sample_2.
+
+Lane model
+----------
+
+Slow latch input hid the hold failure
+   The first model latch took its delay at the peak overdrive after a crossing and waited for the peak. An input
+   that decays slowly towards 0 V past a threshold has no peak, so after an offset beyond h the latch never
+   switched back and runs of zeros were received correctly. The eye scan of tb/train.sv at tt (hand-written
+   parameters, seed 1) then read the upper contour at 72 to 106 codes across phases 2 to 31 against a trim of 64
+   and h of 8 codes, and a plain run at offset code 106 gave no error in 1000 bits. The latch now switches at the
+   crossing plus the delay at the overdrive reached when that delay has run out, and the same scan reads 72 and 56
+   at every open phase.
+
+Long run compared with the wrong bits
+   tb/train.sv began to take words 16 bits after it began to record the bits sent, less than the lane's latency
+   from the driver to the words at phase 17, so no alignment matched and the long run at tt read 680 errors in
+   1504 bits. Recording now leads by 64 bits, and the same run reads 0 errors.
+
+Model at 2.7 ms a bit
+   The first model looked up every parameter by name in the per-bit path and summed the step response over the
+   transitions of every bit, which cost 2.7 CPU ms a bit in Icarus and would have put training, the long run and
+   the eye scan near 7 minutes. The blocks now copy their parameters once, the channel tabulates the latch input for
+   every pattern of the last bits when it starts, and the pulse receiver skips a bit whose samples cannot reach the
+   threshold that faces its state: 0.26 ms a bit, and 36 to 47 CPU seconds for the whole tt run.
+
+Icarus 13 faults met by the model
+   A ``break`` or a ``return`` inside a loop of a package function, and a declaration with an initialiser inside
+   a loop of an automatic function, crashed vvp at run time (a parameter file with a garbled value ended in a
+   segmentation fault); the parameter reader avoids all three. The string escape "\r" compared
+   equal to the letter r, which split "corner" in two; whitespace is compared by character code. $isunknown of a
+   concatenation of nets returned 1 for known values, which left the code trace empty; each vector is tested on
+   its own.
+
+The model latch set on an overdrive too brief for the transistors
+   The model latch switched at every threshold crossing, with its delay taken at the overdrive reached. With both
+   coupling capacitors ten times too small (tests/faults/couple_cap_slip.patch) the characterised step peak is
+   24.5 mV, about 5 mV over the 19.7 mV up threshold for about 50 ps. The model trained and ran the long run
+   without error on it (model bench at tt on a patched copy), while the transistor lane made 16 errors in 40 bits.
+   The latch is now a first-order regenerative state, dy/dt = y/τ + u/(a·τ) over the overdrive u that faces
+   its state, which flips the output t0 after y reaches 1 and decays back when the input falls below the
+   threshold. t0, τ and a are fitted at load time to the characterised delay table (76.2 ps, 185.5 ps and
+   54.6 mV at tt, 1.1 % worst error). With the patch the model bench at tt (schematic, on a patched copy) now stops
+   training in centring (status 5), so long_run, long_run_errors and ripple_tolerance read no value, and plain
+   runs of 1000 bits at phase codes 16, 24 and 32 make 504 errors each. The clean project still meets both
+   long-run rows in the model bench at tt: 74 bits, 0 errors, eye 893.8 mV and 0.90 UI.
+
+A capped ripple search printed its own limit
+   The model bench printed ripple_tolerance_mvpp = 360 when no ripple up to the top of its search gave an error,
+   which reads as a measured tolerance. The top is 360 mVpp because lane_model stops on +ripple_mvpp of 400 or
+   more. A capped or missed search now prints nan for ripple_tolerance_mvpp, which fails the stretch row, and a
+   capped one prints the bound reached as ripple_tolerance_lower_bound_mvpp (360 at tt, build/model2/clean_tt).
+
+A failed training left the long-run rows without a value
+   With both coupling capacitors ten times too small (tests/faults/couple_cap_slip.patch) the logic stops training
+   the model in centring (status 5). The training run then ended in its fatal before the long run, the model bench
+   exited non-zero, and long_run, long_run_errors and ripple_tolerance read no value, so the fault was not caught
+   by a failing figure. A failed training now reads the offset and phase codes that the logic holds, runs the same
+   long run on them and then ends in its fatal; the model bench prints trained = 0, the long run's figures and
+   ripple_tolerance_mvpp = nan, and exits 0. The lane bench still stops on a failed training. Model bench at tt
+   (schematic) on a patched copy (build/fixmodel/fault): held codes 65 and 60, 754 errors in 1504 bits,
+   cid_run_bits = 0, so long_run and long_run_errors fail. The clean project at tt (build/fixmodel/clean) still
+   meets both rows: 74 bits, 0 errors in 1504 bits.
+
+Logic
+-----
+
+Offset calibration trimmed with the previous down code
+   The first offset_cal computed the trim from code_up and the code_down register in the same clock edge that
+   stored code_down, so the midpoint used the down code of the run before (code 64 after reset). A hysteretic
+   latch stand-in with thresholds at plus and minus 15 mV, an offset of 5 mV and a 1.5 mV step gave up = 71 and
+   down = 50, and a trim of 68 where the midpoint is 61 (a 10 mV residual). The trim now takes the down code from
+   the code at the DAC when the latch first reads 0. The same stand-in then gave 61, and +offset_mv of -20 and -30
+   gave 78 and 84 against 77.3 and 84.0. Run: the early offset_cal bench in Icarus, before the model existed.
+
+Logic case skew_0 could not leave only end runs on the tt parameter file
+   With tests/cases/model_tt.params regenerated from the characterisation at tt (schematic), skew_0 failed with
+   pass map 3ffffffc3ffffffc: inner runs at phase codes 2 to 29 and 34 to 61. The case puts the closed part of the
+   eye in the middle of the phase range, and no skew can leave every passing run touching an end unless the range R
+   is at most 2 - g UI, g the closed part in UI. The tt file's clock_delay_s table spans 975.7 ps (1.95 UI) and its
+   closed parts are 4 to 5 codes (0.12 to 0.15 UI), so the premise was out of reach at any skew: a fault of the
+   bench, not of the logic. The bench now runs skew_0 on a second file, tests/cases/model_ff.params, generated at
+   ff by the characterisation (model bench command replaced on a copy, signoff sim ... model --corner ff, 140 CPU s),
+   whose range is 908.7 ps (1.82 UI) with closed parts of 2 to 3 codes; a new case train_prbs7_ff places the skew.
+   skew_1 to skew_8 stay on the tt file a UI / 8 apart over a whole UI. In the logic bench run (signoff sim
+   signoff/gabrel.toml logic, model, build/fixskew/logic) all 19 cases passed: skew_0 at 393.0 ps gave pass map
+   fffffffe7fffffff, end_rule 1, centre 15 and no error in 512 words. With centring patched on a copy to take the
+   first code of an end run, skew_0 failed with centre 0 against the rule's 15.
