@@ -21,8 +21,8 @@ a real-number model of the lane lets it train in Icarus on parameters measured f
 
 The transistor figures come from ngspice runs of the schematic (no block is drawn yet), the model figures from the
 real-number model in Icarus on parameters that the same run measured from the schematic, and the logic figures from
-Icarus. All come from the sign-off run named below (`signoff run signoff/gabrel.toml` in a clean clone, as CI runs
-it), at tt (1.80 V, 27 C), ss (1.71 V, 100 C, resistors and capacitors high) and ff (1.89 V, 0 C, low). The worst
+Icarus. All come from the sign-off run of 2026-12-20 on commit d7a9905 (`bash .ci/run` in a clean clone with an
+empty HOME, as CI runs it), at tt (1.80 V, 27 C), ss (1.71 V, 100 C, resistors and capacitors high) and ff (1.89 V, 0 C, low). The worst
 corner is named. The sign-off tool labels every row "on the schematic"; the rows marked model below come from the
 model.
 
@@ -31,12 +31,12 @@ model.
 | Channel loss, SDD21 at 1 GHz | 3.8 to 4.2 dB | 4.00 dB | every corner | schematic | met |
 | Pad and ESD capacitance a side | 180 to 220 fF | 210.2 fF | ss | schematic | met |
 | Channel pulse against the inverse FFT of S21 | ≤ 5 % | 1.62 % | every corner | schematic | met |
-| Offset residual after the logic's trim, 16 mismatch samples | ≤ 10 mV | 0.88 mV | tt | schematic | met |
-| Offset scan range from the trim code | ≥ 40 mV | 64.9 mV | ff | schematic | met |
-| Offset scan step | ≤ 3 mV | 1.85 mV | tt | schematic | met |
+| Offset residual after the logic's trim, 16 mismatch samples | ≤ 10 mV | 0.88 mV | tt, sample 2 | schematic | met |
+| Offset scan range from the trim code | ≥ 40 mV | 64.7 mV | ff | schematic | met |
+| Offset scan step | ≤ 3 mV | 1.90 mV | ss | schematic | met |
 | Phase step | ≤ 31.25 ps | 18.6 ps | ss | schematic | met |
 | Phase range | ≥ 1 UI | 1.78 UI | ff | schematic | met |
-| clk to clkb spacing error | ≤ 25 ps | 2.8 ps | ss | schematic | met |
+| clk to clkb spacing error | ≤ 25 ps | 2.77 ps | ss | schematic | met |
 | Divider edges lost or gained while the code steps | 0 | 0 | every corner | schematic | met |
 | PRBS7 bit errors, transistor lane on the logic's codes | 0 | 0 | every corner | schematic | met |
 | Bits compared | ≥ 127 | 136 | tt, ff | schematic | met |
@@ -48,18 +48,23 @@ model.
 | Model eye width against the transistors | ≤ 20 % | 2.3 % | ss | model and schematic | met |
 | Longest run of identical bits received | ≥ 72 bits | 73 bits | ss | model | met |
 | Bit errors over the long-run pattern | 0 | 0 | every corner | model | met |
-| Ripple tolerance (stretch) | ≥ 100 mVpp | no edge found up to 360 mVpp | every corner | model estimate | pending |
+| Ripple tolerance (stretch) | ≥ 100 mVpp | no error up to 360 mVpp, so no figure | every corner | model estimate | pending |
 | Logic bench failures | 0 | 0 of 19 cases | one run | Icarus, model | met |
 | Unknown outputs after reset | 0 | 0 | one run | Icarus | met |
 | Pulse receiver half hysteresis (own row) | ≥ 15 mV | 17.7 mV | ff | schematic | met |
-| Pulse margin, 16 mismatch samples (own row) | ≥ 12 mV | 17.5 mV | ff | schematic | met |
+| Pulse margin, 16 mismatch samples (own row) | ≥ 12 mV | 17.7 mV | tt, sample 15 | schematic | met |
+| Half hysteresis at ss and 0 C (own row) | ≥ 15 mV | 17.4 mV | ss, 0 C | schematic | met |
 | Latch delay spread at ss (own row) | ≤ 60 ps | 69.3 ps | ss | schematic | pending |
 
 The flow rows, the layout of the pulse front end and the other open items stand in `signoff/pending`, each with its
 reason and figure.
 
 The lane is trained on the model: the logic's calibration and centring run in Icarus against the model at the
-corner, and the transistor lane then runs on the offset and phase codes that they found. The transistor lane
+corner, and the transistor lane then runs on the offset and phase codes that they found (offset 64 at every corner,
+phase 27 at tt, 17 at ss and 41 at ff, all without mismatch). The three planted slips were caught in the same run: a
+DAC unit of twice the size by the offset scan step (9.1 to 11.4 mV), coupling capacitors ten times too small by the
+model's long run (750 to 754 errors in 1504 bits), and centring on a run's edge by the logic bench (15 failures).
+The transistor lane
 compares 136 to 144 bits of PRBS7 a corner. A run this short proves no low error rate, and ngspice's devices are
 silent in transient, so no noise is in these runs. The model's ripple tolerance is an estimate that assumes
 0.405 mV rms of input noise and 1.127 ps rms of sampling jitter (gabrel/budget.py); its search found no error up to
@@ -72,6 +77,11 @@ silent in transient, so no noise is in these runs. The model's ripple tolerance 
 ![Eye-scan contour at tt, model](doc/plots/contour_tt.png)
 
 ![Channel loss](doc/plots/channel_loss.png)
+
+The four crossings that the locked corners miss were run with `make -j2 crossed` (record in
+`doc/records/crossed_corners.txt`, schematic). Every bench ran to its end there and every locked row held. The pulse
+receiver's half hysteresis is 16.1 to 22.3 mV and its pulse margin 14.7 to 17.1 mV over the crossings; its delay
+spread reaches 84.5 ps at ss and 0 C, which stands with the ss figure in the pending list.
 
 ## Setting up and testing
 
@@ -88,7 +98,7 @@ configuration in `signoff/`, then `gabrel.netcheck` on the lane decks that the s
 `signoff` is a tool that the project needs on the machine; it is not part of the project, and neither are ngspice,
 Icarus Verilog, Yosys and the SKY130 kit, which `.ci/setup` checks for. Only the last line of `signoff run`,
 `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its
-reason, and `make test` prints that list first. A whole run takes about 25 minutes on 8 cores.
+reason, and `make test` prints that list first. The sign-off run above took 25 minutes on 8 cores (142 CPU minutes), the three planted slips included.
 
 While designing, one bench runs at one corner with `make bench BENCH=channel CORNER=tt`. `make headroom` runs the
 pulse_rx and limiter benches at ss with vdd at the ripple trough (1.68 V), at 100 C and at 0 C, and `make
