@@ -1,6 +1,5 @@
 import argparse
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -208,11 +207,6 @@ def print_failed_training(figures):
     print("ripple_tolerance_mvpp = nan")
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def model_steps(header, netlist, folder, failed_training=False):
     """Characterise at the corner, write the parameters, compile and train; prints the model's figures.
 
@@ -220,20 +214,20 @@ def model_steps(header, netlist, folder, failed_training=False):
     """
     folder = Path(folder)
     corner = characterise.corner_name()
-    start = cpu_seconds()
+    start = characterise.cpu_seconds()
     params = characterise.characterise((header, netlist), folder / "characterise", corner,
                                        characterise.supply_volts())
     path = folder / "model.params"
     characterise.write_params(path, params, f"generated at {corner} by the model bench (python3 -m gabrel.model_bench)")
     characterise.read_params(path)
-    measured = cpu_seconds()
+    measured = characterise.cpu_seconds()
     print(f"characterise_cpu_s = {measured - start:.1f}")
 
     program = compile_model(folder / "model")
     figures = train(program, path.resolve(), folder / "model", failed_training)
     if figures["trained"] == 0:
         print_failed_training(figures)
-        print(f"model_cpu_s = {cpu_seconds() - measured:.1f}")
+        print(f"model_cpu_s = {characterise.cpu_seconds() - measured:.1f}")
         return None
     codes = (int(figures["offset_code"]), int(figures["phase_code"]))
     noise, jitter = stated_noise()
@@ -248,7 +242,7 @@ def model_steps(header, netlist, folder, failed_training=False):
     print(f"ripple_runs = {len(runs)}")
     for line in ripple_lines(tolerance, capped):
         print(line)
-    print(f"model_cpu_s = {cpu_seconds() - measured:.1f}")
+    print(f"model_cpu_s = {characterise.cpu_seconds() - measured:.1f}")
     return path.resolve(), program, codes
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import prbs, spice, stimulus
+from .characterise import offset_levels, quiet_line
 
 ROOT = Path.cwd()
 UNITS, LSBS = 15, 3
@@ -80,8 +81,7 @@ def code_bits(code):
     """The DAC's 18 inputs for an offset code: 15 thermometer units, then 3 binary LSBs."""
     if not 0 <= code <= 127:
         raise ValueError(f"offset code {code} is outside 0..127")
-    units, lsb = divmod(code, 8)
-    return [index < units for index in range(UNITS)] + [bool(lsb >> index & 1) for index in range(LSBS)]
+    return offset_levels(code)
 
 
 def code_nets():
@@ -119,11 +119,6 @@ def core(header, netlist, extra_includes=()):
         "xterm pad_p pad_n 0 term",
     ]
     return lines
-
-
-def quiet_line():
-    return ["vline_p line_p 0 dc 0.9", "vline_n line_n 0 dc 0.9",
-            "rline_p line_p pad_p 50", "rline_n line_n pad_n 50"]
 
 
 def idle_sampler():

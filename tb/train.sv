@@ -123,6 +123,19 @@ module train;
     for (int i = 0; i < received.size(); i++) if (received[i] !== host.sent[i + latency]) errors++;
   endtask
 
+  // recording leads the capture by 64 bits, longer than the lane's latency
+  task automatic capture_bits(input int count, output int checked, output int errors, output int latency);
+    record = 1;
+    lane.eye.start();
+    repeat (64) @(posedge bit_tick);
+    capture = 1;
+    repeat (count) @(posedge bit_tick);
+    capture = 0;
+    repeat (64) @(posedge bit_tick);
+    record = 0;
+    compare(256, checked, errors, latency);
+  endtask
+
   task automatic print_eye();
     real height, width;
     int bits_used;
@@ -148,15 +161,7 @@ module train;
     repeat (8) @(posedge clk250);
     fixed_div_sync = 0;
     repeat (4) @(posedge clk250);
-    record = 1;
-    lane.eye.start();
-    repeat (64) @(posedge bit_tick);
-    capture = 1;
-    repeat (bits) @(posedge bit_tick);
-    capture = 0;
-    repeat (64) @(posedge bit_tick);
-    record = 0;
-    compare(256, checked, errors, latency);
+    capture_bits(bits, checked, errors, latency);
     $display("offset_code = %0d", offset_code);
     $display("phase_code = %0d", phase_code);
     $display("bit_errors = %0d", errors);
@@ -204,15 +209,7 @@ module train;
     repeat (32) @(posedge bit_tick);
     host.sent.delete();
     received.delete();
-    record = 1;
-    lane.eye.start();
-    repeat (64) @(posedge bit_tick);
-    capture = 1;
-    repeat (long_bits) @(posedge bit_tick);
-    capture = 0;
-    repeat (64) @(posedge bit_tick);
-    record = 0;
-    compare(256, checked, errors, latency);
+    capture_bits(long_bits, checked, errors, latency);
     $display("cid_run_bits = %0d", longest_run(latency, checked));
     $display("cid_errors = %0d", errors);
     $display("long_run_bits = %0d", checked);
