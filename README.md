@@ -21,7 +21,7 @@ a real-number model of the lane lets it train in Icarus on parameters measured f
 
 The transistor figures come from ngspice runs of the schematic (no block is drawn yet), the model figures from the
 real-number model in Icarus on parameters that the same run measured from the schematic, and the logic figures from
-Icarus. All come from the sign-off run of 2026-12-20 on commit d7a9905 (`bash .ci/run` in a clean clone with an
+Icarus. All come from the sign-off run of 2026-12-20 on commit c5f0f98 (`bash .ci/run` in a clean clone with an
 empty HOME, as CI runs it), at tt (1.80 V, 27 C), ss (1.71 V, 100 C, resistors and capacitors high) and ff (1.89 V, 0 C, low). The worst
 corner is named. The sign-off tool labels every row "on the schematic"; the rows marked model below come from the
 model.
@@ -98,7 +98,7 @@ configuration in `signoff/`, then `gabrel.netcheck` on the lane decks that the s
 `signoff` is a tool that the project needs on the machine; it is not part of the project, and neither are ngspice,
 Icarus Verilog, Yosys and the SKY130 kit, which `.ci/setup` checks for. Only the last line of `signoff run`,
 `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its
-reason, and `make test` prints that list first. The sign-off run above took 25 minutes on 8 cores (142 CPU minutes), the three planted slips included.
+reason, and `make test` prints that list first. The sign-off run above took 21 minutes on 8 cores (122 CPU minutes), the three planted slips included.
 
 While designing, one bench runs at one corner with `make bench BENCH=channel CORNER=tt`. `make headroom` runs the
 pulse_rx and limiter benches at ss with vdd at the ripple trough (1.68 V), at 100 C and at 0 C, and `make
