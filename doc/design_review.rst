@@ -83,13 +83,14 @@ the pending list.
      - The latch thresholds cannot be reached on the drawn block, whose latch input is an inner net.
      - risks offset rows after layout
      - vb_in_p and vb_in_n are ports of pulse_frontend.
-     - The pulse_rx bench ramps vb_in_p and vb_in_n; its run on the extracted front end waits for the layout.
+     - The pulse_rx bench ramps vb_in_p and vb_in_n of the drawn block; the sign-off run simulates the extracted
+       front end (capacitance only) at every corner.
    * - 11
      - Wire-load estimates inside the drawn block would fail its LVS.
      - minor
      - Estimates sit in the level above and are deleted from a level when it is drawn.
-     - LVS in the front end's analog configuration: not built yet. The estimates of the DAC's new core nets sit in
-       pulse_frontend with the others.
+     - LVS in the front end's analog configuration (signoff/frontend.toml). The estimates inside pulse_frontend
+       are gone, and the 4 fF of each output wire to the second stage sits in rx_lane.
    * - 12
      - The offset sigma budget is short with a 1 um² input pair and standard loads (7.5 to 9 mV against 6).
      - minor

@@ -279,6 +279,94 @@ clk_drv's input pair can fail the kit's parameter check at ff
    deck, re-headed for ff, failed with the first cells. Not mended, because clk_drv is outside the
    characterisation; any ff run can stop on it.
 
+Layout of the pulse front end
+-----------------------------
+
+Wire estimates inside the drawn level failed LVS
+   LVS of the front end refused its schematic while the wire estimates (cwire_plate, cwire_in, cwire_latch,
+   cwire_trim and cwire_out) stood inside pulse_frontend, because an ideal capacitor cannot be drawn. The estimates
+   of the coupler plates and of the inner nets were deleted, since the extraction carries them, and the 4 fF of each
+   output wire to the second stage moved into rx_lane beside the front end's instance (cwire_front_p and
+   cwire_front_n), with the same load in the characterisation's data path.
+
+Poly resistors extracted as generic poly
+   A GDS written after Magic's DRC style was switched to ``drc(full)`` and checked carried no rpm layer, so every
+   ``res_high_po_1p41`` extracted as ``res_generic_po`` and LVS failed in the latch and in the limiter stage. KLayout
+   also reported rpm slivers between stacked resistors (rpm.1a). The script writes the GDS and runs no DRC itself.
+
+Generator cells with one row of gate contacts
+   With ``topc 0`` or ``botc 0`` the MOS generator centres the cell rather than the diffusion, which then sits
+   0.155 um (nfet) or 0.18 um (pfet) off the placement point towards the missing row. Gate bars drawn for a centred
+   diffusion missed the contacts, a DAC switch's gate pad came 0.085 um from its source strip (met1.2), and a hold
+   tail's poly reached the guard ring's tap (diff/tap.3). Such devices are placed offset by the shift and their bars
+   are drawn from the true diffusion centre.
+
+Source and drain metal named the other way round
+   The generator's ``viasrc`` switches the metal1 of the odd strips and ``viadrn`` that of strip 0 and the other even
+   strips. Taking them the other way round left via1 on bare li at the drains of the pairs, and LVS counted every
+   finger as its own device (22 devices for 6 in the limiter stage). The option is chosen per device from the strip
+   that carries the source.
+
+Generator pitch stretched at short gates
+   For nf above 1 and l under 0.185 um the generator widens the finger pitch to 0.475 um to make room for
+   interleaved gate contacts, so two-finger units came out with 0.33 um drain strips and 14% more drain area than
+   the schematic (3.96 against 3.48 um2 for the input pair). The pair rows are generated without gate contacts
+   (pitch l + 0.29 um) and each unit's two fingers are joined by a poly bar with one contact.
+
+DAC dummy rows shorted the edge units' tails
+   The row procedure carried every source strip to a tap 1.195 um away, the distance of the source rows, while the
+   dummy rows sit 0.415 um from theirs. The dummy strips ran into the drain strips of rows 0 and 7, and LVS put the
+   four units of that orbit on vss. The tap distance is now an argument of the row procedure. Extending every tail
+   track across the array later shorted lsb0 to unit 2, which share one track slot in row 4; lsb0 and the fixed cell
+   now rise once, right of unit 2's span.
+
+Latch-up check blind through the n-well
+   Magic's LU.2 check grows the substrate taps in steps that stop at every n-well, so the continuous well under the
+   DAC's switch inverters hid the middle switches from the array's taps 6 um away. A p-tap strip above the switch
+   row, tied to vss, mends it.
+
+Spacing rules between generator cells
+   Poly resistors at a 1.8 um pitch sit 0.39 um from a neighbour's head, under the 0.48 um of poly.9, and pass at
+   1.9 um. Butting one cell's gate contacts onto the next cell's gave poly spacing errors, so the rows stay 0.21 um
+   apart and share one metal1 band. Metal3 must stay 1.34 um from a MIM's capm edge (capm.11), which placed the
+   limiter's small capacitor's landing and the rail above it. The DAC inverter's facing gate contacts need 0.19 um
+   between mcon cuts, which set the gap between pfet and nfet.
+
+Coupler's metal4 strip on the latch side
+   The MIM generator brings the bottom plate up to metal4 in a strip along its right edge. With the latch to the
+   right, the top-plate wires would have crossed that strip. The couplers are placed mirrored, so the strip faces the
+   pad.
+
+Shorts at the top level
+   The first assembly ran a vss stub of the limiter stage through the DAC's vdd rail extension (vdd shorted to vss)
+   and a vss stub of the latch through trim_n's jog (trim_n on vss). The vss stubs now keep 2.5 um from every stub
+   that crosses the channel, and the core-node jog runs on metal4. The latch's outputs leave with out_p above out_n
+   while the stage takes in_p below in_n, so out_n crosses under out_p's jog on metal2.
+
+Every finger a device of its own
+   Magic's extraction writes each finger as its own transistor, 441 of them for the schematic's 137 devices (the
+   DAC's unit sources alone are 128 fingers and 56 dummies). The pulse_rx bench took 320 to 353 CPU s a run on it
+   (build/ext, tt and ss) against 80 s on the schematic, which would have carried the sign-off run past 30 minutes.
+   ``make extracted`` now writes each group of fingers on the same nets with the same size as one device with the
+   kit's multiplier (m for the simulator, mult for its mismatch scale) and the group's mean junction, 121 devices in
+   all, with every capacitor of Magic's extraction. The front end's eye at tt is 0.84 UI on either netlist, at 18
+   against 46 CPU s.
+
+The extracted latch was slow
+   On the first assembly (build/ext, extracted, capacitance only) each latch core node (trim_p, trim_n) carried
+   39.4 fF of wiring, 9.2 fF of it between the two nodes, against 6 fF estimated. The front end's eye at tt fell
+   from 0.91 UI (schematic) to 0.78 UI, the latch delay spread at ss rose from 60.5 ps to 141.9 ps, the pulse_rx
+   bench stopped at tt because the weakest pulse set, failed and set again as its offset grew, and the lane at ss
+   made one error in 144 bits. Dropping the core nodes' wiring from the extracted netlist gave back 0.875 UI, and
+   dropping only their mutual coupling 0.82 UI. Three changes followed. The latch's core-node columns now run 11.9 um
+   apart outside the other node's buses and the drains face their own sources (24.6 to 20.1 fF in the latch). The
+   DAC's switches split into an out_p and an out_n group, each under a straight bus of its own (13.5 to 5.8 fF a
+   bus, 4.1 to 0.1 fF between them). The input and hold pairs became two-finger units sharing one drain strip, so
+   the core nodes carry the schematic's drain junction (it had been twice that). The core nodes now carry 24.9 and
+   26.4 fF, 2.3 fF between them; the front end's eye at tt is 0.84 UI, the pulse_rx bench runs at every corner,
+   and the lane at ss makes no error in 144 bits with a 0.80 UI eye. The delay spread stays listed (attempts 11 to
+   14 above).
+
 Lane
 ----
 
@@ -397,7 +485,7 @@ Icarus 13 faults met by the model
 
 The model latch set on an overdrive too brief for the transistors
    The model latch switched at every threshold crossing, with its delay taken at the overdrive reached. With both
-   coupling capacitors ten times too small (tests/faults/couple_cap_slip.patch) the characterised step peak is
+   coupling capacitors ten times too small (a patch of the schematic couple, l = 0.9 um in place of 9 um, before the front end was drawn) the characterised step peak is
    24.5 mV, about 5 mV over the 19.7 mV up threshold for about 50 ps. The model trained and ran the long run
    without error on it (model bench at tt on a patched copy), while the transistor lane made 16 errors in 40 bits.
    The latch is now a first-order regenerative state, dy/dt = y/τ + u/(a·τ) over the overdrive u that faces
@@ -415,7 +503,7 @@ A capped ripple search printed its own limit
    capped one prints the bound reached as ripple_tolerance_lower_bound_mvpp (360 at tt, build/model2/clean_tt).
 
 A failed training left the long-run rows without a value
-   With both coupling capacitors ten times too small (tests/faults/couple_cap_slip.patch) the logic stops training
+   With both coupling capacitors ten times too small (a patch of the schematic couple, l = 0.9 um in place of 9 um, before the front end was drawn) the logic stops training
    the model in centring (status 5). The training run then ended in its fatal before the long run, the model bench
    exited non-zero, and long_run, long_run_errors and ripple_tolerance read no value, so the fault was not caught
    by a failing figure. A failed training now reads the offset and phase codes that the logic holds, runs the same

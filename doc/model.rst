@@ -177,7 +177,7 @@ bits at codes 64 and 27. The first failure bounds the contour at ±17 codes from
 and +20 gave no error where −22 gave 24 errors and +22 gave 32. For the second, both thresholds were moved to
 ±40 mV, so that A − h is about 37 mV and the hold failure lies beyond it: +offset_mv of 0 and ±5 gave no error,
 −10 and +10 gave 88 and 84 errors and +15 gave 255. With both coupling capacitors ten times too small
-(tests/faults/couple_cap_slip.patch on a copy), the characterised step peak is about 25 mV, about 5 mV over the
+(a patch of the schematic couple on a copy, l = 0.9 um in place of 9 um, before the front end was drawn), the characterised step peak is about 25 mV, about 5 mV over the
 threshold for about 50 ps. The model latch then sets on no pulse (504 errors in 1000 bits at phase codes 16, 24 and
 32), and in the model bench at tt training stops in centring. The transistor lane with the same fault made 16
 errors in 40 bits.

@@ -40,7 +40,7 @@ KICK = 0.1
 
 def includes(header, netlist, lane=True):
     models = ROOT / "benches" / "models"
-    lines = [f".include {header}", f".include {netlist}", f".include {ROOT / 'spice' / 'pulse_frontend.spice'}"]
+    lines = [f".include {header}", f".include {netlist}"]
     if lane:
         lines.append(f".include {ROOT / 'spice' / 'rx_lane.spice'}")
     lines += [f".include {models / 'channel.spice'}", f".include {models / 'pad.spice'}"]
@@ -125,30 +125,33 @@ def level_at(times, values, instant):
 
 # data path with the lane's loads
 
-def data_path(offset_source, ramp):
+def data_path(offset_source, ramp=None):
     """Bias, term, front end, second limiter stage and both samplers, wire loads as in rx_lane.
 
     The samplers' clocks are held low, because running clocks cost most of the time steps of a slow ramp.
 
     offset_source gives the line that drives one offset input; ramp is the PWL of half the differential level put
-    on vb_in_p and vb_in_n.
+    on vb_in_p and vb_in_n, which are tied to vb_in as in the lane without one.
     """
     front = " ".join(f"offset_unit{index}" for index in range(OFFSET_UNITS))
     front += " " + " ".join(f"offset_lsb{index}" for index in range(OFFSET_LSBS))
-    lines = ["iref vdd iref 20u",
-             "xbias iref nbias vb_in vdd 0 bias",
-             f"vramp_p vb_in_p vb_in {ramp}",
-             f"vramp_n vb_in vb_in_n {ramp}",
-             "xterm pad_p pad_n 0 term",
-             f"xfront pad_p pad_n vb_in_p vb_in_n {front} stage1_p stage1_n nbias vdd 0 pulse_frontend",
-             "xstage2 stage1_p stage1_n data_p data_n nbias vdd 0 limiter_stage",
-             "xsample_even 0 data_p data_n bit_even bit_even_b vdd 0 strongarm",
-             "xsample_odd 0 data_p data_n bit_odd bit_odd_b vdd 0 strongarm",
-             "cwire_nbias nbias 0 75f", "cwire_vb_in vb_in 0 15f",
-             "cwire_pad_p pad_p 0 21f", "cwire_pad_n pad_n 0 21f",
-             "cwire_stage1_p stage1_p 0 6f", "cwire_stage1_n stage1_n 0 6f",
-             "cwire_data_p data_p 0 10f", "cwire_data_n data_n 0 10f",
-             "cwire_bit_even bit_even 0 5f", "cwire_bit_odd bit_odd 0 5f"]
+    lines = ["iref vdd iref 20u", "xbias iref nbias vb_in vdd 0 bias"]
+    if ramp is None:
+        inputs = "vb_in vb_in"
+    else:
+        inputs = "vb_in_p vb_in_n"
+        lines += [f"vramp_p vb_in_p vb_in {ramp}", f"vramp_n vb_in vb_in_n {ramp}"]
+    lines += ["xterm pad_p pad_n 0 term",
+              f"xfront pad_p pad_n {inputs} {front} stage1_p stage1_n nbias vdd 0 pulse_frontend",
+              "xstage2 stage1_p stage1_n data_p data_n nbias vdd 0 limiter_stage",
+              "xsample_even 0 data_p data_n bit_even bit_even_b vdd 0 strongarm",
+              "xsample_odd 0 data_p data_n bit_odd bit_odd_b vdd 0 strongarm",
+              "cwire_nbias nbias 0 75f", "cwire_vb_in vb_in 0 15f",
+              "cwire_pad_p pad_p 0 21f", "cwire_pad_n pad_n 0 21f",
+              "cwire_front_p stage1_p 0 4f", "cwire_front_n stage1_n 0 4f",
+              "cwire_stage1_p stage1_p 0 6f", "cwire_stage1_n stage1_n 0 6f",
+              "cwire_data_p data_p 0 10f", "cwire_data_n data_n 0 10f",
+              "cwire_bit_even bit_even 0 5f", "cwire_bit_odd bit_odd 0 5f"]
     for index in range(OFFSET_UNITS):
         lines.append(offset_source(f"offset_unit{index}", index))
     for index in range(OFFSET_LSBS):

@@ -14,6 +14,10 @@ IDEAL = {"b": "behavioural source", "e": "controlled source", "f": "controlled s
          "u": "transmission line", "y": "transmission line", "k": "coupling", "n": "OSDI device",
          "q": "bipolar model card", "d": "diode model card", "m": "MOS model card", "j": "JFET", "z": "MESFET",
          "r": "resistor", "c": "capacitor"}
+# the sign-off tool's title of an extracted cell (Magic's own, or the project's netlist that it took in), above its
+# .subckt line with nothing but comments between
+EXTRACTED = re.compile(r"(?i)^\*\s*(\S+), extracted by (?:Magic|the project)\s*$")
+PARASITIC = {"c", "r"}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -64,8 +68,8 @@ def logical_lines(path):
 def read_deck(deck, kit=None):
     """Every .subckt that a deck defines or includes, the kit's files left out.
 
-    Returns the cells by lower-case name as (ports, element lines, where) and notes on ignored duplicates.
-    ngspice keeps the first definition of a name, so a later one that differs is only noted.
+    Returns the cells by lower-case name as (ports, element lines, where, extracted) and notes on ignored
+    duplicates. ngspice keeps the first definition of a name, so a later one that differs is only noted.
     """
     kit = Path(kit or kit_root()).resolve()
     cells, notes, visited = {}, [], set()
@@ -77,6 +81,16 @@ def read_deck(deck, kit=None):
         if path in visited:
             return
         visited.add(path)
+        raw = path.read_text().splitlines()
+        extracted = set()
+        for number, line in enumerate(raw):
+            if not (title := EXTRACTED.match(line)):
+                continue
+            below = number + 1
+            while below < len(raw) and raw[below].lstrip().startswith("*"):
+                below += 1
+            if below < len(raw) and raw[below].lower().split()[:2] == [".subckt", title.group(1).lower()]:
+                extracted.add(below + 1)
         name, ports, body, start, control = None, [], [], 0, False
         for number, line in logical_lines(path):
             words = line.split()
@@ -114,7 +128,7 @@ def read_deck(deck, kit=None):
                     if cells[name][:2] != (ports, body):
                         notes.append(f"{where}: a different .subckt {name} ignored, as ngspice does; the first is {cells[name][2]}")
                 else:
-                    cells[name] = (ports, body, where)
+                    cells[name] = (ports, body, where, start in extracted)
                 name = None
             elif name is not None:
                 body.append(line)
@@ -141,7 +155,8 @@ def wire_fault(words, where):
 
 
 def flatten(top, cells, devices):
-    """Faults of the flattened top cell: every element must be a kit device, a project cell or a wire estimate."""
+    """Faults of the flattened top cell: every element must be a kit device, a project cell or a wire estimate, or in
+    an extracted cell a parasitic capacitor or resistor."""
     faults, seen = [], set()
 
     def visit(name, path):
@@ -163,6 +178,8 @@ def flatten(top, cells, devices):
                     visit(target, where)
                 else:
                     faults.append(f"{where}: {target} is neither a kit device nor a project cell")
+            elif kind in PARASITIC and cells[name][3]:
+                continue
             elif kind == "c" and WIRE.match(element):
                 problem = wire_fault(words, where)
                 if problem:

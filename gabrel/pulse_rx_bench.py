@@ -14,6 +14,7 @@ from .characterise import offset_levels, quiet_line
 ROOT = Path.cwd()
 UNITS, LSBS = 15, 3
 LATCH = ("v(xfront.latch_p)", "v(xfront.latch_n)")
+TAILS = ("xreceiver.tail", "xreceiver.hold", "xdac.unit0_tail", "xdac.lsb0_tail")
 LOGIC = [ROOT / "rtl" / "offset_cal.sv", ROOT / "rtl" / "code_slew.sv", ROOT / "rtl" / "offset_encode.sv",
          ROOT / "benches" / "cosim" / "calibration.sv"]
 
@@ -91,8 +92,7 @@ def code_nets():
 def core(header, netlist, extra_includes=()):
     """Front end (couple, pulse_rx, offset_dac, first limiter stage), sampler, code inverters, pads and term;
     every deck holds them in this order, so a mismatch sample draws the same devices in every deck of the run."""
-    lines = [f".include {header}", f".include {netlist}", f".include {ROOT / 'spice' / 'pulse_frontend.spice'}",
-             f".include {ROOT / 'benches' / 'models' / 'pad.spice'}"]
+    lines = [f".include {header}", f".include {netlist}", f".include {ROOT / 'benches' / 'models' / 'pad.spice'}"]
     lines += [f".include {path}" for path in extra_includes]
     lines += [
         "vdd vdd 0 {vdd}",
@@ -235,8 +235,8 @@ def run_ramps(paths, folder, name, ramps, supply, time_step, held_code=None):
         points = [(0, 0), (10e-9, 0), (11e-9, 0.1), (13e-9, 0.1), (14e-9, 0), (30e-9, 0), (31e-9, -0.1),
                   (33e-9, -0.1), (34e-9, 0), (HELD_LOW + 1e-9, 0)] + points
         schedule = [(0.0, held_code)] + schedule
-    vectors = ["v(vb_in_p)", "v(vb_in_n)", *LATCH, "v(xfront.xreceiver.tail)", "v(xfront.xreceiver.hold)",
-               "v(xfront.xdac.unit0_tail)", "v(xfront.xdac.lsb0_tail)", "i(vsupply)", "i(vbias_supply)"]
+    tails = [spice.inner_net(netlist, "xfront", "pulse_frontend", path) for path in TAILS]
+    vectors = ["v(vb_in_p)", "v(vb_in_n)", *LATCH, *(f"v({net})" for net in tails), "i(vsupply)", "i(vbias_supply)"]
     deck = [f"pulse receiver {name}", *core(header, netlist), *quiet_line(), *idle_sampler(),
             *ramp_offsets(points), *code_sources(schedule, supply),
             ".control", "set num_threads=1", "set wr_singlescale",

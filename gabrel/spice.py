@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from .netcheck import read_deck
+
 FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                    r"unable to open|could not find a valid modelname|too (few|many) parameters|no such vector|"
                    r"unknown subckt|is not a valid .* line")
@@ -72,3 +74,41 @@ def read_named_table(path):
     if len(names) < 2 or rows.shape[0] < 2 or rows.shape[1] != len(names):
         raise ValueError(f"{path}: no waveform table")
     return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def subcircuits(netlist):
+    """The subcircuits that a netlist defines, by lower-case name, as netcheck.read_deck reads them."""
+    try:
+        return read_deck(netlist)[0]
+    except ValueError as error:
+        raise SimulationError(f"the netlist can't be read: {error}") from None
+
+
+def inner_net(netlist, instance, cell, path):
+    """ngspice's name of a net inside an instance of the cell, as the netlist that the sign-off tool gave holds it:
+    xfront.xreceiver.tail where the cell is its schematic, xfront.xreceiver_tail where it is extracted and flat."""
+    cells = subcircuits(netlist)
+    parts = path.lower().split(".")
+
+    def nets(name):
+        ports, body = cells[name][:2]
+        return set(ports) | {word.lower() for line in body for word in line.split()[1:] if "=" not in word}
+
+    def model(line):
+        return [word for word in line.split() if "=" not in word][-1].lower()
+
+    def reaches(name, parts):
+        if len(parts) == 1:
+            return parts[0] in nets(name)
+        below = [model(line) for line in cells[name][1] if line.split()[0].lower() == parts[0]]
+        return len(below) == 1 and below[0] in cells and reaches(below[0], parts[1:])
+
+    cell = cell.lower()
+    if cell not in cells:
+        raise SimulationError(f"{netlist} defines no {cell}")
+    if reaches(cell, parts):
+        return f"{instance}.{'.'.join(parts)}"
+    flat = "_".join(parts)
+    if flat in nets(cell):
+        return f"{instance}.{flat}"
+    raise SimulationError(f"{netlist}: {cell} has neither {path} nor the flat net {flat}")

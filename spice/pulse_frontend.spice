@@ -8,16 +8,4 @@ xdac trim_p trim_n
 + offset_unit0 offset_unit1 offset_unit2 offset_unit3 offset_unit4 offset_unit5 offset_unit6 offset_unit7 offset_unit8 offset_unit9 offset_unit10 offset_unit11 offset_unit12 offset_unit13 offset_unit14
 + offset_lsb0 offset_lsb1 offset_lsb2 nbias vdd vss offset_dac
 xstage latch_p latch_n out_p out_n nbias vdd vss limiter_stage
-
-* wire estimates
-cwire_plate_p pad_p vss 3f     $ coupler bottom plate, met3 to substrate
-cwire_plate_n pad_n vss 3f
-cwire_in_p in_p vss 2f     $ couple to input pair, 10 um
-cwire_in_n in_n vss 2f
-cwire_latch_p latch_p vss 6f     $ latch tap to stage 1 inputs, 30 um
-cwire_latch_n latch_n vss 6f
-cwire_trim_p trim_p vss 6f     $ latch core to 19 dac switch pairs, 30 um
-cwire_trim_n trim_n vss 6f
-cwire_out_p out_p vss 4f     $ to the front end's edge, 20 um
-cwire_out_n out_n vss 4f
 .ends

@@ -14,6 +14,8 @@ xfront pad_p pad_n vb_in vb_in
 + offset_unit0 offset_unit1 offset_unit2 offset_unit3 offset_unit4 offset_unit5 offset_unit6 offset_unit7 offset_unit8 offset_unit9 offset_unit10 offset_unit11 offset_unit12 offset_unit13 offset_unit14
 + offset_lsb0 offset_lsb1 offset_lsb2
 + stage1_p stage1_n nbias vdd vss pulse_frontend
+cwire_front_p stage1_p vss 4f     $ front end's outputs, 20 um
+cwire_front_n stage1_n vss 4f
 xstage2 stage1_p stage1_n data_p data_n nbias vdd vss limiter_stage
 
 * samplers and deserialisers

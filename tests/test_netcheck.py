@@ -98,10 +98,54 @@ def test_command_line_exit_codes(capsys):
     assert "absent.spice: missing" in capsys.readouterr().out
 
 
+EXTRACTED = """* leaf, extracted by Magic
+.subckt leaf a b vdd vss
+X0 b a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Cw0 a b 2.5e-16
+Cw1 b vss 1.2e-15
+Rtie0 vss vdd 1m
+Rfloat0 island 0 1e15
+.ends leaf
+"""
+
+
+def extracted_deck(tmp_path, leaf):
+    (tmp_path / "leaf.spice").write_text(leaf)
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"extracted leaf\n.include {tmp_path / 'leaf.spice'}\n"
+                    ".subckt top a b vdd vss\nxleaf a b vdd vss leaf\ncwire_a a vss 5f\n.ends\n.end\n")
+    return deck
+
+
+def test_extracted_cell_passes_with_its_parasitics(tmp_path):
+    faults, notes, devices = netcheck.check(extracted_deck(tmp_path, EXTRACTED), "top")
+    assert faults == [] and notes == []
+    assert devices == {"sky130_fd_pr__nfet_01v8"}
+
+
+def test_the_projects_extraction_passes_under_its_title(tmp_path):
+    leaf = EXTRACTED.replace("* leaf, extracted by Magic\n", "* leaf, extracted by the project\n* leaf\n")
+    faults, notes, _ = netcheck.check(extracted_deck(tmp_path, leaf), "top")
+    assert faults == [] and notes == []
+
+
+@pytest.mark.parametrize("change, fault", [
+    (("* leaf, extracted by Magic\n", ""), "top.xleaf.Cw0: an ideal element (capacitor)"),
+    (("* leaf, extracted", "* other, extracted"), "top.xleaf.Cw0: an ideal element (capacitor)"),
+    (("Rtie0 vss vdd 1m\n", "vbad a vss 0.5\n"), "top.xleaf.vbad: an ideal element (voltage source)"),
+    (("* leaf, extracted by Magic\n", "* leaf, extracted by the project\n.param x=1\n"),
+     "top.xleaf.Cw0: an ideal element (capacitor)"),
+])
+def test_parasitics_pass_only_in_an_extracted_cell(tmp_path, change, fault):
+    faults = netcheck.check(extracted_deck(tmp_path, EXTRACTED.replace(*change)), "top")[0]
+    assert faults and faults[0] == fault
+
+
 def test_lane_deck_is_transistors_only(tmp_path):
     # the deck as the lane bench writes it, with the cells as the sign-off tool gathers them
     config = tomllib.loads(Path("signoff/gabrel.toml").read_text())
-    cells = config["library"]["cells"]
+    cells = config["library"]["cells"] + [cell["name"] for cell in config.get("cell", [])]
+    assert "pulse_frontend" in cells
     netlist = tmp_path / "cells.spice"
     netlist.write_text("\n".join(Path(f"spice/{cell}.spice").read_text() for cell in cells))
     header = tmp_path / "header.spice"

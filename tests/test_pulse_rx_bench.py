@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -248,3 +250,52 @@ def test_stretch_pattern_places_each_pulse():
         assert np.array_equal(pattern[index - bench.HISTORY:index + 3], bits[stretch.bit - bench.HISTORY:stretch.bit + 3])
         assert np.interp(boundary, *zip(*points)) == pytest.approx(stretch.offset)
     assert np.all(pattern[:bench.QUIET_BITS] == bits[7 - bench.HISTORY])
+
+
+FRONT_SCHEMATIC = """.subckt pulse_rx in_p out_p tail_out vss
+xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+xin out_p in_p tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+.subckt pulse_frontend pad_p out_p vss
+xreceiver pad_p out_p tail_out vss pulse_rx
+.ends
+"""
+
+FRONT_EXTRACTED = """* pulse_frontend, extracted by Magic
+.subckt pulse_frontend pad_p out_p vss
+X0 xreceiver_tail xreceiver_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+X1 out_p pad_p xreceiver_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Cw0 xreceiver_tail vss 1.2e-15
+.ends pulse_frontend
+"""
+
+
+@pytest.mark.parametrize("text, name", [(FRONT_SCHEMATIC, "xfront.xreceiver.tail"),
+                                        (FRONT_EXTRACTED, "xfront.xreceiver_tail")])
+def test_inner_net_on_schematic_and_extraction(tmp_path, text, name):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    assert spice.inner_net(netlist, "xfront", "pulse_frontend", "xreceiver.tail") == name
+    assert spice.inner_net(netlist, "xfront", "pulse_frontend", "out_p") == "xfront.out_p"
+
+
+@pytest.mark.parametrize("text", [FRONT_SCHEMATIC, FRONT_EXTRACTED])
+def test_inner_net_found_in_neither_fails(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.inner_net(netlist, "xfront", "pulse_frontend", "xreceiver.hold")
+    with pytest.raises(spice.SimulationError):
+        spice.inner_net(netlist, "xfront", "pulse_frontend", "xdac.tail")
+    with pytest.raises(spice.SimulationError):
+        spice.inner_net(netlist, "xfront", "pulse_rx_missing", "tail")
+    with pytest.raises(spice.SimulationError):
+        spice.inner_net(tmp_path / "absent.spice", "xfront", "pulse_frontend", "xreceiver.tail")
+
+
+def test_bench_probes_reach_the_front_end_schematic(tmp_path):
+    cells = ["couple", "pulse_rx", "offset_dac", "limiter_stage", "pulse_frontend"]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(Path(f"spice/{cell}.spice").read_text() for cell in cells))
+    names = [spice.inner_net(netlist, "xfront", "pulse_frontend", path) for path in bench.TAILS]
+    assert names == ["xfront.xreceiver.tail", "xfront.xreceiver.hold", "xfront.xdac.unit0_tail", "xfront.xdac.lsb0_tail"]
