@@ -185,14 +185,35 @@ Latch delay spread at ss, recorded attempts
         - 19.1 mV
         - 67.3 ps
       * - 10
-        - as 9, DAC sources l = 3.2 (the design as built)
+        - as 9, DAC sources l = 3.2 (the schematic as built)
         - 20.3 mV
         - 69.3 ps
+      * - 11
+        - as 10, no wire estimates inside pulse_frontend (schematic)
+        - 20.3 mV
+        - 60.5 ps
+      * - 12
+        - as 11, drawn and extracted, first assembly (39.4 fF of wiring on each core node)
+        - 20.9 mV
+        - 141.9 ps
+      * - 13
+        - as 12, latch core-node columns apart, DAC switches in two groups under separate buses (about 28 fF)
+        - 20.6 mV
+        - 112.6 ps
+      * - 14
+        - as 13, two-finger pair units with the schematic's drain junction (the drawn block as built, 24.9 and
+          26.4 fF)
+        - 20.9 mV
+        - 126.7 ps
 
    A shorter input time constant (a 2.5 um bias resistor) gave 59 ps at ss but puts R Cc near 104 ps at ff, under
    the 130 ps floor, and a clamp of w = 8 gave 57 ps but dropped h to 14.7 mV and the held swing to 155 mVppd on the
    trough. Most of the spread comes after single-bit runs, where the previous pulse still drives the input pair and
-   the output starts about 190 mV deep against 100 mV held. The spread stays listed with its figure.
+   the output starts about 190 mV deep against 100 mV held. Attempts 11 to 14 are pulse_rx bench runs (nominal)
+   in build/ext; 14 is the sign-off run of f83c1c4. Between 13 and 14 the weakest rise and fall traded about
+   15 ps (785 and 798 ps against 801 and 782 ps, both runs trimmed to code 65), so the larger of the two moved
+   up although the core nodes lost capacitance. The wiring that the layout adds to the core nodes doubles the spread, and the
+   eye-width rows still hold at every corner (0.80 UI at ss). The spread stays listed with its figure.
 
 Limiter
 -------

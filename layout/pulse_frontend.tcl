@@ -90,8 +90,8 @@ proc pin {name layer x0 y0 x1 y1} {
   label $name c $layer
   port make
 }
-# two 9 x 9 um MIM couplers, p below n; the pad reaches the bottom plate on metal3, the strip that joins the bottom plate to metal4 faces the pad, and the in side leaves the top
-# plate on metal4
+# two 9 x 9 um MIM couplers, p below n. The pad reaches the bottom plate on metal3, and the couplers are mirrored so
+# that the generator's metal4 strip on the bottom plate faces the pad while the top plate leaves on metal4.
 proc draw_couple {} {
   load couple -force
   set pins [dict create]

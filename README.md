@@ -10,6 +10,8 @@ switched-load CML delay line of 63 thermometer units places in the eye of two ha
 sampler stream is deserialised 1:4 in transistors with its own divider. The logic (SystemVerilog) forms the 16-bit
 word, checks PRBS7 or PRBS31, trims the pulse receiver's offset, centres the sampling phase and scans the eye, and
 a real-number model of the lane lets it train in Icarus on parameters measured from the transistors at each corner.
+The pulse front end (couplers, pulse receiver, offset DAC and first limiter stage) is drawn in Magic, and every
+transistor run simulates its extracted layout.
 
 ```
  pad_p/n ─ term ─ couple ─ pulse_rx ─ limiter_stage ─ limiter_stage ─┬─ strongarm (clk)  ─ deser4 ◄ div4 ─ even[3:0]
@@ -19,56 +21,58 @@ a real-number model of the lane lets it train in Icarus on parameters measured f
 
 ## Results
 
-The transistor figures come from ngspice runs of the schematic (no block is drawn yet), the model figures from the
-real-number model in Icarus on parameters that the same run measured from the schematic, and the logic figures from
-Icarus. All come from the sign-off run of 2026-12-20 on commit c5f0f98 (`bash .ci/run` in a clean clone with an
-empty HOME, as CI runs it), at tt (1.80 V, 27 C), ss (1.71 V, 100 C, resistors and capacitors high) and ff (1.89 V, 0 C, low). The worst
-corner is named. The sign-off tool labels every row "on the schematic"; the rows marked model below come from the
-model.
+The transistor figures come from ngspice runs in which the pulse front end is its extracted layout (capacitance
+only) and every other block its schematic, the model figures from the real-number model in Icarus on parameters
+that the same run measured from those transistors, and the logic figures from Icarus. All come from the sign-off
+run of 2026-12-20 on commit f83c1c4 (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it), at tt
+(1.80 V, 27 C), ss (1.71 V, 100 C, resistors and capacitors high) and ff (1.89 V, 0 C, low). The worst corner is
+named. The sign-off tool labels every row of signoff/gabrel.toml "on the schematic"; the front end in those runs is
+nevertheless the extracted one (see the layout section), and the rows marked model below come from the model.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | Channel loss, SDD21 at 1 GHz | 3.8 to 4.2 dB | 4.00 dB | every corner | schematic | met |
 | Pad and ESD capacitance a side | 180 to 220 fF | 210.2 fF | ss | schematic | met |
 | Channel pulse against the inverse FFT of S21 | ≤ 5 % | 1.62 % | every corner | schematic | met |
-| Offset residual after the logic's trim, 16 mismatch samples | ≤ 10 mV | 0.88 mV | tt, sample 2 | schematic | met |
-| Offset scan range from the trim code | ≥ 40 mV | 64.7 mV | ff | schematic | met |
-| Offset scan step | ≤ 3 mV | 1.90 mV | ss | schematic | met |
+| Offset residual after the logic's trim, 16 mismatch samples | ≤ 10 mV | 1.96 mV | tt, sample 10 | extracted | met |
+| Offset scan range from the trim code | ≥ 40 mV | 64.7 mV | ff | extracted | met |
+| Offset scan step | ≤ 3 mV | 1.82 mV | tt | extracted | met |
 | Phase step | ≤ 31.25 ps | 18.6 ps | ss | schematic | met |
 | Phase range | ≥ 1 UI | 1.78 UI | ff | schematic | met |
 | clk to clkb spacing error | ≤ 25 ps | 2.77 ps | ss | schematic | met |
 | Divider edges lost or gained while the code steps | 0 | 0 | every corner | schematic | met |
-| PRBS7 bit errors, transistor lane on the logic's codes | 0 | 0 | every corner | schematic | met |
-| Bits compared | ≥ 127 | 136 | tt, ff | schematic | met |
-| Supply ripple on the lane's vdd | ≥ 60 mVpp | 67.0 mVpp | ss | schematic | met |
-| Eye height at the limiter output | ≥ 300 mVppd | 730 mVppd | ff | schematic | met |
-| Eye width at the limiter output | ≥ 0.6 UI | 0.86 UI | ss | schematic | met |
-| Energy, clock path included | ≤ 25 pJ/bit | 7.99 pJ/bit | tt | schematic | met |
-| Model eye height against the transistors | ≤ 20 % | 0.5 % | ff | model and schematic | met |
-| Model eye width against the transistors | ≤ 20 % | 2.3 % | ss | model and schematic | met |
-| Longest run of identical bits received | ≥ 72 bits | 73 bits | ss | model | met |
+| PRBS7 bit errors, transistor lane on the logic's codes | 0 | 0 | every corner | extracted | met |
+| Bits compared | ≥ 127 | 136 | tt, ff | extracted | met |
+| Supply ripple on the lane's vdd | ≥ 60 mVpp | 66.4 mVpp | ss | extracted | met |
+| Eye height at the limiter output | ≥ 300 mVppd | 715 mVppd | ff | extracted | met |
+| Eye width at the limiter output | ≥ 0.6 UI | 0.80 UI | ss | extracted | met |
+| Energy, clock path included | ≤ 25 pJ/bit | 7.99 pJ/bit | tt | extracted | met |
+| Model eye height against the transistors | ≤ 20 % | 1.6 % | ff | model and extracted | met |
+| Model eye width against the transistors | ≤ 20 % | 3.8 % | ss | model and extracted | met |
+| Longest run of identical bits received | ≥ 72 bits | 73 bits | tt | model | met |
 | Bit errors over the long-run pattern | 0 | 0 | every corner | model | met |
 | Ripple tolerance (stretch) | ≥ 100 mVpp | no error up to 360 mVpp, so no figure | every corner | model estimate | pending |
 | Logic bench failures | 0 | 0 of 19 cases | one run | Icarus, model | met |
 | Unknown outputs after reset | 0 | 0 | one run | Icarus | met |
-| Pulse receiver half hysteresis (own row) | ≥ 15 mV | 17.7 mV | ff | schematic | met |
-| Pulse margin, 16 mismatch samples (own row) | ≥ 12 mV | 17.7 mV | tt, sample 15 | schematic | met |
-| Half hysteresis at ss and 0 C (own row) | ≥ 15 mV | 17.4 mV | ss, 0 C | schematic | met |
-| Latch delay spread at ss (own row) | ≤ 60 ps | 69.3 ps | ss | schematic | pending |
+| Pulse receiver half hysteresis (own row) | ≥ 15 mV | 18.1 mV | ff | extracted | met |
+| Pulse margin, 16 mismatch samples at tt (own row) | ≥ 12 mV | 15.2 mV | tt, sample 11 | extracted | met |
+| Half hysteresis at ss and 0 C (own row) | ≥ 15 mV | 17.2 mV | ss, 0 C | extracted | met |
+| Latch delay spread at ss (own row) | ≤ 60 ps | 126.7 ps | ss | extracted | pending |
+| Front end's eye width behind the second stage (signoff/frontend.toml) | ≥ 0.6 UI | 0.80 UI | ss | extracted | met |
 
-The flow rows, the layout of the pulse front end and the other open items stand in `signoff/pending`, each with its
-reason and figure.
+The flow rows and the other open items stand in `signoff/pending`, each with its reason and figure. The pulse
+margin row is judged on its mismatch samples at tt; at ff the nominal run's margin is 12.49 mV, the set range of the
+weakest pulse (74.2 mV) being the smaller side, and no mismatch was simulated at ff.
 
 The lane is trained on the model: the logic's calibration and centring run in Icarus against the model at the
 corner, and the transistor lane then runs on the offset and phase codes that they found (offset 64 at every corner,
-phase 27 at tt, 17 at ss and 41 at ff, all without mismatch). The three planted slips were caught in the same run: a
-DAC unit of twice the size by the offset scan step (9.1 to 11.4 mV), coupling capacitors ten times too small by the
-model's long run (750 to 754 errors in 1504 bits), and centring on a run's edge by the logic bench (15 failures).
-The transistor lane
-compares 136 to 144 bits of PRBS7 a corner. A run this short proves no low error rate, and ngspice's devices are
-silent in transient, so no noise is in these runs. The model's ripple tolerance is an estimate that assumes
-0.405 mV rms of input noise and 1.127 ps rms of sampling jitter (gabrel/budget.py); its search found no error up to
-360 mVpp, the largest ripple the model accepts, so it prints no figure (see the Lane model page).
+phase 32 at tt, 21 at ss and 45 at ff, all without mismatch). The layout slips planted in signoff/frontend.toml
+(a missing via on the p input, a DAC unit wired twice, couplers drawn too short) were caught by LVS in the same
+run, and the logic slip (centring on a run's edge) by the logic bench. The transistor lane compares 136 to 144 bits
+of PRBS7 a corner. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no
+noise is in these runs. The model's ripple tolerance is an estimate that assumes 0.405 mV rms of input noise and
+1.127 ps rms of sampling jitter (gabrel/budget.py); its search found no error up to 360 mVpp, the largest ripple
+the model accepts, so it prints no figure (see the Lane model page).
 
 ![Eye at the limiter output at tt](doc/plots/eye_limiter_tt.png)
 
@@ -79,9 +83,54 @@ silent in transient, so no noise is in these runs. The model's ripple tolerance 
 ![Channel loss](doc/plots/channel_loss.png)
 
 The four crossings that the locked corners miss were run with `make -j2 crossed` (record in
-`doc/records/crossed_corners.txt`, schematic). Every bench ran to its end there and every locked row held. The pulse
+`doc/records/crossed_corners.txt`, schematic, before the front end was drawn; not yet rerun on its extraction).
+Every bench ran to its end there and every locked row held. The pulse
 receiver's half hysteresis is 16.1 to 22.3 mV and its pulse margin 14.7 to 17.1 mV over the crossings; its delay
 spread reaches 84.5 ps at ss and 0 C, which stands with the ss figure in the pending list.
+
+## Layout of the pulse front end
+
+The pulse front end (the couplers, the pulse receiver with its clamp and offset DAC, and the first limiter stage) is
+the one block drawn so far. `layout/pulse_frontend.tcl` places the kit's own device generators in Magic and draws
+every wire between them as an explicit shape; `make layout` writes `build/layout/pulse_frontend.gds`. The block is
+76.8 × 86.6 µm (6654 µm²).
+
+![Pulse front end layout](doc/plots/layout_frontend.png)
+
+The offset DAC fills the lower half. Its 128 unit-source fingers (l = 3.2 µm) form an 8 × 8 array of two-finger
+islands with dummies around it, and each thermometer unit takes four islands placed symmetrically about the
+array's centre. Its switches sit in two groups, one under each output bus, so that the buses neither cross nor run
+side by side. The latch is above it inside a p-tap guard ring. Its input pair is interdigitated (b a a b b a) and
+its hold pair common-centroid (a b b a), both in two-finger units that share one drain strip, with dummies at the
+ends and the two sides mirrored. The couplers sit to the latch's left with their bottom plates on the pad side, and
+the first limiter stage to its right. The ports are labelled on metal in the top cell: the pads, vb_in_p and vb_in_n
+and nbias on the left edge, the codes on the bottom edge, the outputs on the right edge.
+
+`signoff/frontend.toml` checks the block alone: DRC in Magic's full rules and the kit's KLayout deck, LVS against
+`spice/pulse_frontend.spice` and its blocks, and the eye-width row at tt, ss and ff with PRBS7 through the channel
+into the extracted front end and the second limiter stage. Three slips in the layout script are planted there and
+caught by LVS (tests/faults): a missing via on the p input, a DAC unit wired twice, and couplers drawn too short.
+
+Every transistor run of the sign-off simulates the extracted front end, capacitance only. `make extracted` takes
+Magic's extraction from `signoff extract` and writes each group of parallel fingers as one device with the kit's
+multiplier (441 fingers as 121 devices, every capacitor kept), which leaves the front end's eye unchanged and cuts
+its CPU time by 2.5. The extraction carries 957 fF of wiring, 24.9 and 26.4 fF of it on the latch's core nodes
+(trim_p, trim_n) and 2.3 fF between them. That wiring slows the latch.
+
+| Figure (front end extracted against schematic) | Schematic | Extracted |
+|---|---|---|
+| Front end's eye width behind the second stage, tt / ss / ff | 0.91 / 0.875 / 0.94 UI | 0.84 / 0.80 / 0.90 UI |
+| Lane eye width, tt / ss / ff | 0.90 / 0.86 / 0.93 UI | 0.84 / 0.80 / 0.895 UI |
+| Latch delay spread at ss | 69.3 ps | 126.7 ps |
+| Half hysteresis, tt / ss / ff | 19.6 / 20.2 / 17.7 mV | 19.8 / 20.9 / 18.1 mV |
+| Pulse margin, worst of 16 samples at tt | 17.7 mV | 15.2 mV |
+| Offset scan range, worst corner | 64.7 mV (ff) | 64.7 mV (ff) |
+
+The schematic column is the sign-off run of c5f0f98 (wire estimates inside pulse_frontend) and, for the front end's
+eye, `signoff sim signoff/frontend.toml frontend --schematic` at each corner on f83c1c4 (no wire estimates inside
+the front end); the extracted column is the sign-off run of f83c1c4. On the schematic without those estimates the
+delay spread at ss is 60.5 ps (pulse_rx bench, nominal run). The first assembly of the layout was slower still (39.4 fF on each core node, 0.78 UI at tt, one error in
+144 bits at ss); the Design failures page gives the three changes that followed.
 
 ## Setting up and testing
 
@@ -93,14 +142,15 @@ make test
 ```
 
 `.ci/setup` installs the system packages and makes the project's own Python environment in `.venv`, which the
-Makefile puts first on PATH. `make test` runs the project's own tests (pytest), then `signoff run` on each
-configuration in `signoff/`, then `gabrel.netcheck` on the lane decks that the sign-off run wrote. The sign-off tool
-`signoff` is a tool that the project needs on the machine; it is not part of the project, and neither are ngspice,
-Icarus Verilog, Yosys and the SKY130 kit, which `.ci/setup` checks for. Only the last line of `signoff run`,
+Makefile puts first on PATH. `make test` runs the project's own tests (pytest), draws the front end (`make layout`)
+and writes its netlist (`make extracted`), then runs `signoff run` on each configuration in `signoff/`, then
+`gabrel.netcheck` on the lane decks that the sign-off run wrote. The sign-off tool `signoff` is a tool that the
+project needs on the machine; it is not part of the project, and neither are ngspice, Icarus Verilog, Yosys, Magic,
+Netgen, KLayout and the SKY130 kit, which `.ci/setup` checks for. Only the last line of `signoff run`,
 `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its
-reason, and `make test` prints that list first. The sign-off run above took 21 minutes on 8 cores (122 CPU minutes), the three planted slips included.
+reason, and `make test` prints that list first. The sign-off run above took 17 minutes on 8 cores (92 CPU minutes), the four planted slips included.
 
-While designing, one bench runs at one corner with `make bench BENCH=channel CORNER=tt`. `make headroom` runs the
+While designing, one bench runs at one corner with `make bench BENCH=channel CORNER=tt`, and `make frontend CORNER=ss` runs the front end's own bench on its extraction (`SCHEMATIC=1` on its schematic). `make headroom` runs the
 pulse_rx and limiter benches at ss with vdd at the ripple trough (1.68 V), at 100 C and at 0 C, and `make
 cold-lane` runs the lane at ss and 0 C. `make design-benches` runs the deser4, delay_ripple and limiter benches at
 ss, which the sign-off run does not run because no row of the specification reads them. `make -j2 crossed` runs the
