@@ -47,8 +47,17 @@ proc place {type params x y {orient ""}} {
 # 0.23 wide from y - w/2 to y + w/2), top and bottom (y0 y1 of the gate bars),
 # gx (x0 x1 of the gate bars).
 proc fet {type w l nf x y {params {}}} {
-  place sky130_fd_pr__$type [dict merge [list w $w l $l nf $nf guard 0] $params] $x $y
   set alternate [expr {$nf > 1 && $l < 0.26}]
+  set botc [expr {[dict exists $params botc] ? [dict get $params botc] : 1}]
+  set topc [expr {[dict exists $params topc] ? [dict get $params topc] : 1}]
+
+  # with one row of gate contacts the generator centres the cell, not the diffusion, which then sits half the
+  # missing row off towards it: the cell is placed back by that much
+  set shift 0
+  if {!$alternate && $topc != $botc} {
+    set shift [expr {([string match p* $type] ? 0.18 : 0.155) * ($topc ? 1 : -1)}]
+  }
+  place sky130_fd_pr__$type [dict merge [list w $w l $l nf $nf guard 0] $params] $x [expr {$y + $shift}]
   set pitch [expr {$l + 0.29 + ($alternate ? 0.04 : 0)}]
   set sd {}
   for {set k 0} {$k <= $nf} {incr k} { lappend sd [expr {$x + ($k - $nf / 2.0) * $pitch}] }
@@ -59,8 +68,6 @@ proc fet {type w l nf x y {params {}}} {
   set x1 [expr {$x + ($nf / 2.0 - 0.5) * $pitch + $reach}]
   set top [list [expr {$y + $half + $pad}] [expr {$y + $half + $pad + 0.23}]]
   set bottom [list [expr {$y - $half - $pad - 0.23}] [expr {$y - $half - $pad}]]
-  set botc [expr {[dict exists $params botc] ? [dict get $params botc] : 1}]
-  set topc [expr {[dict exists $params topc] ? [dict get $params topc] : 1}]
   if {$topc} { rect metal1 $x0 [lindex $top 0] $x1 [lindex $top 1] }
   if {$botc} { rect metal1 $x0 [lindex $bottom 0] $x1 [lindex $bottom 1] }
   if {$alternate} {
@@ -84,6 +91,17 @@ proc poly_res {l x y {params {}}} {
     bottom [list [expr {$x - 0.655}] [expr {$y - $outer}] [expr {$x + 0.655}] [expr {$y - $inner}]]]
 }
 
+# wires of a width, centred on a horizontal or vertical run between two points
+proc wire_h {layer y x0 x1 {width 0.32}} {
+  set half [expr {$width / 2.0}]
+  rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
+}
+
+proc wire_v {layer x y0 y1 {width 0.32}} {
+  set half [expr {$width / 2.0}]
+  rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
+}
+
 # a label on metal in the current cell, made a port
 proc pin {name layer x0 y0 x1 y1} {
   box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -104,16 +122,6 @@ proc draw_couple {} {
   }
   return $pins
 }
-proc latch_h {layer y x0 x1 {width 0.32}} {
-  set half [expr {$width / 2.0}]
-  rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
-}
-
-proc latch_v {layer x y0 y1 {width 0.32}} {
-  set half [expr {$width / 2.0}]
-  rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
-}
-
 # tap strip of kind p or n, contacts down its middle
 proc latch_tap {kind x0 y0 x1 y1} {
   rect ${kind}sd $x0 $y0 $x1 $y1
@@ -121,34 +129,6 @@ proc latch_tap {kind x0 y0 x1 y1} {
   rect ${kind}sc [expr {$x0 + 0.215}] [expr {$y0 + 0.215}] [expr {$x1 - 0.215}] [expr {$y1 - 0.215}]
   rect metal1 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
   rect viali [expr {$x0 + 0.215}] [expr {$y0 + 0.215}] [expr {$x1 - 0.215}] [expr {$y1 - 0.215}]
-}
-
-# mos device with gate contacts on one side only (l of 0.26 or more). the
-# generator recentres such a device by half the missing contact row, so it is
-# placed offset to keep the diffusion centred on x y, and its gate bar is drawn here.
-proc latch_fet {type w l nf x y side {params {}}} {
-  set pfet [string match p* $type]
-  set shift [expr {$pfet ? 0.18 : 0.155}]
-  if {$side eq "top"} {
-    place sky130_fd_pr__$type [dict merge [list w $w l $l nf $nf guard 0 botc 0] $params] $x [expr {$y + $shift}]
-  } else {
-    place sky130_fd_pr__$type [dict merge [list w $w l $l nf $nf guard 0 topc 0] $params] $x [expr {$y - $shift}]
-  }
-  set pitch [expr {$l + 0.29}]
-  set sd {}
-  for {set k 0} {$k <= $nf} {incr k} { lappend sd [expr {$x + ($k - $nf / 2.0) * $pitch}] }
-  set pad [expr {$pfet ? 0.205 : 0.16}]
-  set half [expr {$w / 2.0}]
-  set reach [expr {$l < 0.33 ? 0.19 : $l / 2.0 - 0.02}]
-  set x0 [expr {$x - ($nf / 2.0 - 0.5) * $pitch - $reach}]
-  set x1 [expr {$x + ($nf / 2.0 - 0.5) * $pitch + $reach}]
-  if {$side eq "top"} {
-    set bar [list [expr {$y + $half + $pad}] [expr {$y + $half + $pad + 0.23}]]
-  } else {
-    set bar [list [expr {$y - $half - $pad - 0.23}] [expr {$y - $half - $pad}]]
-  }
-  rect metal1 $x0 [lindex $bar 0] $x1 [lindex $bar 1]
-  return [dict create sd $sd $side $bar gx [list $x0 $x1] w $w]
 }
 
 # contact stack on a gate bar, kept 0.14 clear of the strips
@@ -255,11 +235,11 @@ proc draw_latch {} {
 
   # tail
   set ytaildrain [expr {$ytail + 1.0}]
-  set tail [latch_fet nfet_01v8 4 0.5 28 $xc $ytail top]
+  set tail [fet nfet_01v8 4 0.5 28 $xc $ytail {botc 0}]
   set sd [dict get $tail sd]
-  for {set k 0} {$k <= 28} {incr k 2} { latch_v metal1 [lindex $sd $k] 0.6 [expr {$ytail - 1.8}] 0.23 }
+  for {set k 0} {$k <= 28} {incr k 2} { wire_v metal1 [lindex $sd $k] 0.6 [expr {$ytail - 1.8}] 0.23 }
   for {set k 1} {$k < 28} {incr k 2} { latch_strip $tail $k $ytaildrain }
-  latch_h metal2 $ytaildrain [lindex $sd 1] [lindex $sd 27]
+  wire_h metal2 $ytaildrain [lindex $sd 1] [lindex $sd 27]
 
   # input pair, units b a a b b a (a is xin_p), gates below
   set ygate_p 6.6
@@ -279,22 +259,22 @@ proc draw_latch {} {
       contact via1 $xdrain [expr {$yin - 0.8}]
       set ygate $ygate_n
     }
-    latch_v metal1 $x $ygate $y
+    wire_v metal1 $x $ygate $y
     contact via1 $x $ygate
   }
   foreach side {-1 1} {
     set f [fet nfet_01v8 4 0.15 1 [expr {$xc + $side * 3.42}] $yin]
     latch_dummy $f $yin [expr {$side > 0 ? $ring_x1 - 0.1 : $xinner + 0.1}]
   }
-  latch_h metal2 $yin [expr {$xc - 8}] [expr {$xc + 8}]
-  latch_h metal2 [expr {$yin + 0.8}] [tcl::mathfunc::min {*}[dict get $drains a]] $xtrim_n
-  latch_h metal2 [expr {$yin - 0.8}] $xtrim_p [tcl::mathfunc::max {*}[dict get $drains b]]
+  wire_h metal2 $yin [expr {$xc - 8}] [expr {$xc + 8}]
+  wire_h metal2 [expr {$yin + 0.8}] [tcl::mathfunc::min {*}[dict get $drains a]] $xtrim_n
+  wire_h metal2 [expr {$yin - 0.8}] $xtrim_p [tcl::mathfunc::max {*}[dict get $drains b]]
   contact via2 $xtrim_n [expr {$yin + 0.8}]
   contact via2 $xtrim_p [expr {$yin - 0.8}]
   foreach x [list [expr {$xc - 8}] [expr {$xc + 8}]] {
     contact via2 $x $yin
     contact via2 $x $ytaildrain
-    latch_v metal3 $x $ytaildrain $yin 0.4
+    wire_v metal3 $x $ytaildrain $yin 0.4
   }
 
   # hold pair, units a b b a (a is xhold_p), each half's gate on the other half's drain bus
@@ -316,15 +296,15 @@ proc draw_latch {} {
     }
     contact via1 $xdrain [expr {$yhold - $dir * 0.8}]
     contact via1 $x $y
-    latch_v metal2 $x $y [expr {$yhold + $dir * 0.8}]
+    wire_v metal2 $x $y [expr {$yhold + $dir * 0.8}]
   }
   foreach side {-1 1} {
     set f [fet nfet_01v8_lvt 4 0.15 1 [expr {$xc + $side * 2.54}] $yhold]
     latch_dummy $f $yhold [expr {$side > 0 ? $ring_x1 - 0.1 : $xinner + 0.1}]
   }
-  latch_h metal2 $yhold [expr {$xc - 3.5}] [expr {$xc + 3.5}]
-  latch_h metal2 [expr {$yhold + 0.8}] $xtrim_p [tcl::mathfunc::max {*}[dict get $reach trim_p]]
-  latch_h metal2 [expr {$yhold - 0.8}] [tcl::mathfunc::min {*}[dict get $reach trim_n]] $xtrim_n
+  wire_h metal2 $yhold [expr {$xc - 3.5}] [expr {$xc + 3.5}]
+  wire_h metal2 [expr {$yhold + 0.8}] $xtrim_p [tcl::mathfunc::max {*}[dict get $reach trim_p]]
+  wire_h metal2 [expr {$yhold - 0.8}] [tcl::mathfunc::min {*}[dict get $reach trim_n]] $xtrim_n
   contact via2 $xtrim_p [expr {$yhold + 0.8}]
   contact via2 $xtrim_n [expr {$yhold - 0.8}]
 
@@ -332,47 +312,47 @@ proc draw_latch {} {
   set yholddrain [expr {$yholdtail - 1.5}]
   set parts {}
   foreach nf {4 5} x [list [expr {$xc - 3.465}] [expr {$xc + 3.86}]] xjumper [list [expr {$xc - 3.0}] [expr {$xc + 3.0}]] {
-    set f [latch_fet nfet_01v8 4 0.5 $nf $x $yholdtail bottom]
+    set f [fet nfet_01v8 4 0.5 $nf $x $yholdtail {topc 0}]
     lappend parts $f
     set sd [dict get $f sd]
     for {set k 0} {$k <= $nf} {incr k 2} {
-      latch_v metal1 [lindex $sd $k] [expr {$yholdtail + 1.8}] [expr {$ring_y1 - 0.3}] 0.23
+      wire_v metal1 [lindex $sd $k] [expr {$yholdtail + 1.8}] [expr {$ring_y1 - 0.3}] 0.23
     }
     for {set k 1} {$k <= $nf} {incr k 2} { latch_strip $f $k $yholddrain }
-    latch_h metal2 $yholddrain [lindex $sd 1] [lindex $sd [expr {$nf % 2 ? $nf : $nf - 1}]]
+    wire_h metal2 $yholddrain [lindex $sd 1] [lindex $sd [expr {$nf % 2 ? $nf : $nf - 1}]]
     contact via2 $xjumper $yhold
     contact via2 $xjumper $yholddrain
-    latch_v metal3 $xjumper $yhold $yholddrain 0.4
+    wire_v metal3 $xjumper $yhold $yholddrain 0.4
   }
   lassign $parts left right
   rect metal1 [lindex [dict get $left gx] 1] [lindex [dict get $left bottom] 0] \
     [lindex [dict get $right gx] 0] [lindex [dict get $left bottom] 1]
   set ytailbias [latch_gate $left bottom [expr {$xc - 3.0}] 2]
-  latch_h metal2 $ytailbias [expr {$xc - 3.0}] $xtailbias
+  wire_h metal2 $ytailbias [expr {$xc - 3.0}] $xtailbias
 
   # clamp, trim_p on the middle strip, trim_n's outer strips joined below
-  set clamp [latch_fet nfet_01v8_lvt 2 0.5 2 $xc $yholdtail top {viadrn +40 viasrc -40}]
+  set clamp [fet nfet_01v8_lvt 2 0.5 2 $xc $yholdtail {botc 0 viadrn +40 viasrc -40}]
   set sd [dict get $clamp sd]
   set ylead [expr {$yholdtail + 0.5}]
   set youter [expr {$yholdtail - 0.5}]
   set yjoin [expr {$yholdtail - 1.3}]
-  foreach k {0 2} { latch_v metal1 [lindex $sd $k] $yjoin $youter 0.23 }
-  latch_h metal1 $yjoin [lindex $sd 0] [lindex $sd 2] 0.23
+  foreach k {0 2} { wire_v metal1 [lindex $sd $k] $yjoin $youter 0.23 }
+  wire_h metal1 $yjoin [lindex $sd 0] [lindex $sd 2] 0.23
   latch_strip $clamp 1 $ylead
   latch_strip $clamp 2 $youter
-  latch_v metal2 [lindex $sd 2] $youter $ylead
-  latch_h metal2 $ylead $xstub_p [lindex $sd 1]
-  latch_h metal2 $ylead [lindex $sd 2] $xstub_n
+  wire_v metal2 [lindex $sd 2] $youter $ylead
+  wire_h metal2 $ylead $xstub_p [lindex $sd 1]
+  wire_h metal2 $ylead [lindex $sd 2] $xstub_n
   foreach xstub [list $xstub_p $xstub_n] { contact via2 $xstub $ylead }
   set yvdd [latch_gate $clamp top $xc 3]
-  latch_v metal3 $xc $yvdd $ytap 0.4
+  wire_v metal3 $xc $yvdd $ytap 0.4
   stack $xc $ytap 3
 
   # copy diode beside the tail, its gate bar carried into the tail's
-  set copy_diode [latch_fet nfet_01v8 4 0.5 2 [expr {$xc - 13.8}] $ytail top]
+  set copy_diode [fet nfet_01v8 4 0.5 2 [expr {$xc - 13.8}] $ytail {botc 0}]
   set sd [dict get $copy_diode sd]
-  foreach k {0 2} { latch_v metal1 [lindex $sd $k] 0.6 [expr {$ytail - 1.8}] 0.23 }
-  latch_v metal1 [lindex $sd 1] [expr {$ytail + 1.8}] [expr {$ytail + 2.2}] 0.23
+  foreach k {0 2} { wire_v metal1 [lindex $sd $k] 0.6 [expr {$ytail - 1.8}] 0.23 }
+  wire_v metal1 [lindex $sd 1] [expr {$ytail + 1.8}] [expr {$ytail + 2.2}] 0.23
   rect metal1 [lindex [dict get $copy_diode gx] 1] [lindex [dict get $copy_diode top] 0] \
     [lindex [dict get $tail gx] 0] [lindex [dict get $copy_diode top] 1]
   set ycopy_gate [latch_gate $copy_diode top $xtailbias 3]
@@ -381,8 +361,8 @@ proc draw_latch {} {
   set diode [fet nfet_01v8 4 0.15 4 6.2 $ytail]
   set sd [dict get $diode sd]
   foreach k {0 2 4} { latch_strip $diode $k [expr {$ytail - 1.0}] }
-  foreach k {1 3} { latch_v metal1 [lindex $sd $k] [expr {$ytail + 1.8}] [expr {$ytail + 2.2}] 0.23 }
-  latch_h metal2 [expr {$ytail - 1.0}] [expr {$ring_x0 + 0.3}] [lindex $sd 4]
+  foreach k {1 3} { wire_v metal1 [lindex $sd $k] [expr {$ytail + 1.8}] [expr {$ytail + 2.2}] 0.23 }
+  wire_h metal2 [expr {$ytail - 1.0}] [expr {$ring_x0 + 0.3}] [lindex $sd 4]
   contact via1 [expr {$ring_x0 + 0.3}] [expr {$ytail - 1.0}]
   set yreference [latch_gate $diode top $xreference 3]
 
@@ -391,10 +371,10 @@ proc draw_latch {} {
   set start [fet nfet_01v8 0.42 4 1 7.6 $ystart]
   set sd [dict get $start sd]
   latch_strip $start 0 $ystart
-  latch_h metal2 $ystart [expr {$ring_x0 + 0.3}] [lindex $sd 0]
+  wire_h metal2 $ystart [expr {$ring_x0 + 0.3}] [lindex $sd 0]
   contact via1 [expr {$ring_x0 + 0.3}] $ystart
   latch_strip $start 1 $ystart
-  latch_h metal2 $ystart $xpgate [lindex $sd 1]
+  wire_h metal2 $ystart $xpgate [lindex $sd 1]
   contact via2 $xpgate $ystart
   set ynbias [latch_gate $start top $xnbias 3]
 
@@ -405,8 +385,8 @@ proc draw_latch {} {
     lappend halves $f
     set sd [dict get $f sd]
     for {set k 0} {$k <= 8} {incr k} { latch_strip $f $k [expr {$k % 2 ? $ydrain : $ysource}] }
-    latch_h metal2 $ysource $xdegenerate [lindex $sd 8]
-    latch_h metal2 $ydrain [lindex $sd 1] [lindex $sd 7]
+    wire_h metal2 $ysource $xdegenerate [lindex $sd 8]
+    wire_h metal2 $ydrain [lindex $sd 1] [lindex $sd 7]
     contact via2 $xdegenerate $ysource
     contact via2 $xpgate $ydrain
   }
@@ -435,20 +415,20 @@ proc draw_latch {} {
   rect metal1 $xl [expr {$yhigh + 3.945}] $xr [expr {$yhigh + 6.05}]
   contact via1 $xmid $ydegenerate
   contact via1 $xmid [expr {$yhigh + 5.0}]
-  latch_v metal2 $xmid $ydegenerate [expr {$yhigh + 5.0}]
-  latch_h metal2 $ydegenerate $xmid $xdegenerate
+  wire_v metal2 $xmid $ydegenerate [expr {$yhigh + 5.0}]
+  wire_h metal2 $ydegenerate $xmid $xdegenerate
   contact via2 $xdegenerate $ydegenerate
 
   # inputs, buses and jogs of equal length
   set xend [expr {$xc + 2.5}]
-  latch_h metal2 $ygate_p $xa $xend
-  latch_h metal2 $ygate_n $xa $xend
+  wire_h metal2 $ygate_p $xa $xend
+  wire_h metal2 $ygate_n $xa $xend
   contact via1 $xa $ygate_p
   contact via1 $xb $ygate_n
   set yin_p [expr {$ygate_p - 1.1}]
   set yin_n [expr {$ygate_n + 1.1}]
-  latch_v metal2 $xa $ygate_p $yin_p
-  latch_v metal2 $xb $ygate_n $yin_n
+  wire_v metal2 $xa $ygate_p $yin_p
+  wire_v metal2 $xb $ygate_n $yin_n
   contact via2 $xa $yin_p
   contact via2 $xb $yin_n
   dict set pins in_p [list [list metal3 0 [expr {$yin_p - 0.5}] 3.0 [expr {$yin_p + 0.5}]]]
@@ -460,11 +440,11 @@ proc draw_latch {} {
   dict set pins vb_in_n [list {metal3 0 3.1 3.0 4.1}]
 
   # metal3 columns of the reference
-  latch_v metal3 $xdegenerate $ydegenerate 15.6 0.4
-  latch_v metal3 $xnbias 0.5 $ynbias 0.4
-  latch_v metal3 $xreference $yreference $yref 0.4
-  latch_v metal3 $xpgate $ystart [expr {$yref + 1.35}] 0.4
-  latch_v metal3 $xtailbias $ycopy_gate $yref 0.4
+  wire_v metal3 $xdegenerate $ydegenerate 15.6 0.4
+  wire_v metal3 $xnbias 0.5 $ynbias 0.4
+  wire_v metal3 $xreference $yreference $yref 0.4
+  wire_v metal3 $xpgate $ystart [expr {$yref + 1.35}] 0.4
+  wire_v metal3 $xtailbias $ycopy_gate $yref 0.4
   contact via2 $xtailbias $ytailbias
 
   # pfets, bleed pair below the n-tap and reference mirror above
@@ -474,47 +454,47 @@ proc draw_latch {} {
   set bleeds {}
   foreach side {-1 1} xtrim [list $xtrim_p $xtrim_n] xstub [list $xstub_p $xstub_n] {
     # sources on li alone, drains on metal1 only away from the gate bar
-    set f [latch_fet pfet_01v8 2 0.5 14 [expr {$xc + $side * 5.9}] $ybleed bottom {viadrn 0 viasrc -60}]
+    set f [fet pfet_01v8 2 0.5 14 [expr {$xc + $side * 5.9}] $ybleed {topc 0 viadrn 0 viasrc -60}]
     lappend bleeds $f
     set sd [dict get $f sd]
-    for {set k 0} {$k <= 14} {incr k 2} { latch_v li [lindex $sd $k] [expr {$ybleed + 0.9}] $ytap 0.17 }
+    for {set k 0} {$k <= 14} {incr k 2} { wire_v li [lindex $sd $k] [expr {$ybleed + 0.9}] $ytap 0.17 }
     for {set k 1} {$k < 14} {incr k 2} { latch_strip $f $k $ybleed }
-    latch_h metal2 $ybleed [lindex $sd 1] [lindex $sd 13]
+    wire_h metal2 $ybleed [lindex $sd 1] [lindex $sd 13]
     contact via2 $xtrim $ybleed
     contact via2 $xstub $ybleed
   }
   lassign $bleeds bleed_p bleed_n
   rect metal1 $xpgate [lindex [dict get $bleed_p bottom] 0] [lindex [dict get $bleed_n gx] 0] [lindex [dict get $bleed_p bottom] 1]
   latch_gate $bleed_p bottom $xpgate 3
-  set mirror [latch_fet pfet_01v8 2 0.5 4 7.2 $yref top]
-  set copy [latch_fet pfet_01v8 2 0.5 2 10.31 $yref top]
-  set pdiode [latch_fet pfet_01v8 2 0.5 4 13.42 $yref top]
+  set mirror [fet pfet_01v8 2 0.5 4 7.2 $yref {botc 0}]
+  set copy [fet pfet_01v8 2 0.5 2 10.31 $yref {botc 0}]
+  set pdiode [fet pfet_01v8 2 0.5 4 13.42 $yref {botc 0}]
   foreach f [list $mirror $copy $pdiode] {
     set sd [dict get $f sd]
-    for {set k 0} {$k < [llength $sd]} {incr k 2} { latch_v metal1 [lindex $sd $k] $ytap [expr {$yref - 0.9}] 0.23 }
+    for {set k 0} {$k < [llength $sd]} {incr k 2} { wire_v metal1 [lindex $sd $k] $ytap [expr {$yref - 0.9}] 0.23 }
   }
   rect metal1 [lindex [dict get $mirror gx] 0] [lindex [dict get $mirror top] 0] \
     [lindex [dict get $pdiode gx] 1] [lindex [dict get $mirror top] 1]
   latch_gate $mirror top $xpgate 3
   set sd [dict get $mirror sd]
   foreach k {1 3} { latch_strip $mirror $k $yref }
-  latch_h metal2 $yref [lindex $sd 1] [lindex $sd 3]
+  wire_h metal2 $yref [lindex $sd 1] [lindex $sd 3]
   contact via2 $xreference $yref
   latch_strip $copy 1 $yref
-  latch_h metal2 $yref $xtailbias [lindex [dict get $copy sd] 1]
+  wire_h metal2 $yref $xtailbias [lindex [dict get $copy sd] 1]
   contact via2 $xtailbias $yref
   set sd [dict get $pdiode sd]
-  foreach k {1 3} { latch_v metal1 [lindex $sd $k] [expr {$yref + 0.9}] [expr {$yref + 1.3}] 0.23 }
+  foreach k {1 3} { wire_v metal1 [lindex $sd $k] [expr {$yref + 0.9}] [expr {$yref + 1.3}] 0.23 }
 
   # loads, upper heads joined at the output tap
   # core node columns from the pins up to the bleed pair, stubs from the clamp to the loads
   foreach side {-1 1} xtrim [list $xtrim_p $xtrim_n] xstub [list $xstub_p $xstub_n] {
-    latch_v metal3 $xtrim 0.5 $ybleed 0.3
-    latch_v metal3 $xstub $ylead [expr {$ybottom - 3.25}] 0.3
+    wire_v metal3 $xtrim 0.5 $ybleed 0.3
+    wire_v metal3 $xstub $ylead [expr {$ybottom - 3.25}] 0.3
     set xtop [expr {$xc + $side * 4.1}]
     poly_res 2.6 $xtop $ytop
     poly_res 4.5 $xstub $ybottom
-    latch_v metal1 $xtop $ytap [expr {$ytop - 3.0}] 0.6
+    wire_v metal1 $xtop $ytap [expr {$ytop - 3.0}] 0.6
     rect metal1 [expr {min($xtop, $xstub) - 0.655}] [expr {$ybottom + 2.195}] \
       [expr {max($xtop, $xstub) + 0.655}] [expr {$ybottom + 4.3}]
     stack $xstub [expr {$ybottom - 3.25}] 3
@@ -526,9 +506,9 @@ proc draw_latch {} {
   set yout_n [expr {$yhead - 5.6}]
   foreach x [list $xstub_p $xstub_n] y [list $yout_p $yout_n] {
     contact via1 $x $yhead
-    latch_v metal2 $x $y $yhead
+    wire_v metal2 $x $y $yhead
     contact via2 $x $y
-    latch_h metal3 $y $x [expr {$width - 0.5}] 0.3
+    wire_h metal3 $y $x [expr {$width - 0.5}] 0.3
   }
   dict set pins out_p [list [list metal3 [expr {$width - 1.0}] [expr {$yout_p - 0.5}] $width [expr {$yout_p + 0.5}]]]
   dict set pins out_n [list [list metal3 [expr {$width - 1.0}] [expr {$yout_n - 0.5}] $width [expr {$yout_n + 0.5}]]]
@@ -549,12 +529,12 @@ proc draw_latch {} {
   dict set pins vdd [list [list metal3 0 [expr {$height - 1.2}] $width $height]]
   foreach x [list 5.6 [expr {$xc - 6.5}]] {
     stack $x $ytap 3
-    latch_v metal3 $x $ytap [expr {$height - 0.6}] 0.4
+    wire_v metal3 $x $ytap [expr {$height - 0.6}] 0.4
   }
   # metal2 on the right, under the outputs
   foreach x [list [expr {$xc + 7.0}] [expr {$xc + 10.0}]] {
     contact via1 $x $ytap
-    latch_v metal2 $x $ytap [expr {$height - 0.6}]
+    wire_v metal2 $x $ytap [expr {$height - 0.6}]
     contact via2 $x [expr {$height - 0.6}]
   }
 
@@ -878,16 +858,6 @@ proc draw_dac {} {
   }
   return $result
 }
-proc stage_h {layer y x0 x1 {width 0.32}} {
-  set half [expr {$width / 2.0}]
-  rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
-}
-
-proc stage_v {layer x y0 y1 {width 0.32}} {
-  set half [expr {$width / 2.0}]
-  rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
-}
-
 # substrate tap with a contact row down its middle, metal1 on top
 proc stage_tap {x0 y0 x1 y1} {
   rect psd $x0 $y0 $x1 $y1
@@ -895,30 +865,6 @@ proc stage_tap {x0 y0 x1 y1} {
   rect psc [expr {$x0 + 0.215}] [expr {$y0 + 0.215}] [expr {$x1 - 0.215}] [expr {$y1 - 0.215}]
   rect metal1 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
   rect viali [expr {$x0 + 0.215}] [expr {$y0 + 0.215}] [expr {$x1 - 0.215}] [expr {$y1 - 0.215}]
-}
-
-# A MOS device centred on its diffusion, gate contacts on top, bottom or both,
-# joined by metal1 bars. Without one row of contacts the generator centres the
-# cell rather than the diffusion, so the origin is moved by half the missing
-# poly extension (0.155).
-proc stage_fet {type w l nf x y {contacts both} {extra {}}} {
-  set params [concat [list w $w l $l nf $nf guard 0] $extra]
-  set origin $y
-  if {$contacts eq "top"} { lappend params botc 0; set origin [expr {$y + 0.155}] }
-  if {$contacts eq "bottom"} { lappend params topc 0; set origin [expr {$y - 0.155}] }
-  place sky130_fd_pr__$type $params $x $origin
-  set pitch [expr {$l + 0.29}]
-  set sd {}
-  for {set k 0} {$k <= $nf} {incr k} { lappend sd [expr {$x + ($k - $nf / 2.0) * $pitch}] }
-  set half [expr {$w / 2.0}]
-  set reach [expr {$l < 0.33 ? 0.19 : $l / 2.0 - 0.02}]
-  set x0 [expr {$x - ($nf / 2.0 - 0.5) * $pitch - $reach}]
-  set x1 [expr {$x + ($nf / 2.0 - 0.5) * $pitch + $reach}]
-  set top [list [expr {$y + $half + 0.16}] [expr {$y + $half + 0.39}]]
-  set bottom [list [expr {$y - $half - 0.39}] [expr {$y - $half - 0.16}]]
-  if {$contacts ne "bottom"} { rect metal1 $x0 [lindex $top 0] $x1 [lindex $top 1] }
-  if {$contacts ne "top"} { rect metal1 $x0 [lindex $bottom 0] $x1 [lindex $bottom 1] }
-  return [dict create sd $sd top $top bottom $bottom]
 }
 
 # Input pair as one ten-finger device, fingers a b b a a b b a a b, so the
@@ -955,7 +901,7 @@ proc stage_pair {x y} {
   }
   foreach {key side} {atop top bbottom bottom} {
     set xs [dict get $span $key]
-    stage_h metal2 $via($side) [lindex $xs 0] [lindex $xs end]
+    wire_h metal2 $via($side) [lindex $xs 0] [lindex $xs end]
   }
   foreach {key side} {btop top abottom bottom} {
     set xs [dict get $span $key]
@@ -970,7 +916,7 @@ proc stage_pair {x y} {
       if {$k % 2 == 0} { contact viali [lindex $sd $k] $yt }
       contact via1 [lindex $sd $k] $yt
     }
-    stage_h metal2 $yt [lindex $sd [lindex $strips 0]] [lindex $sd [lindex $strips end]]
+    wire_h metal2 $yt [lindex $sd [lindex $strips 0]] [lindex $sd [lindex $strips end]]
   }
   return [dict merge $tracks [dict create sd $sd atop $via(top) bbottom $via(bottom) btop $bar(top) abottom $bar(bottom)]]
 }
@@ -1023,19 +969,19 @@ proc draw_stage {} {
   stage_pin pins vss [list 2.3 0 $width 1.0]
 
   # tails: xm6 sources down, xm5 and xm9/xm10 sources up, gates on one band between
-  set m6 [stage_fet nfet_01v8 4 0.5 25 $xc $y6 top]
+  set m6 [fet nfet_01v8 4 0.5 25 $xc $y6 {botc 0}]
   set sd [dict get $m6 sd]
   for {set k 0} {$k <= 25} {incr k 2} { rect metal1 [expr {[lindex $sd $k] - 0.115}] [expr {$ytaplow + 0.3}] [expr {[lindex $sd $k] + 0.115}] $y6 }
   for {set k 1} {$k <= 25} {incr k 2} { contact via1 [lindex $sd $k] $y6 }
-  stage_h metal2 $y6 [lindex $sd 1] [lindex $sd 25]
-  set m5 [stage_fet nfet_01v8 3.85 0.5 13 $xc $y5 bottom]
+  wire_h metal2 $y6 [lindex $sd 1] [lindex $sd 25]
+  set m5 [fet nfet_01v8 3.85 0.5 13 $xc $y5 {topc 0}]
   set sd [dict get $m5 sd]
   for {set k 0} {$k <= 13} {incr k 2} { rect metal1 [expr {[lindex $sd $k] - 0.115}] $y5 [expr {[lindex $sd $k] + 0.115}] [expr {$ytapmid + 0.3}] }
   for {set k 1} {$k <= 13} {incr k 2} { contact via1 [lindex $sd $k] $y5 }
-  stage_h metal2 $y5 [lindex $sd 1] [lindex $sd 13]
+  wire_h metal2 $y5 [lindex $sd 1] [lindex $sd 13]
   foreach side {-1 1} {
     set x [expr {$xc + $side * 7.505}]
-    set sd [dict get [stage_fet nfet_01v8 3 0.5 2 $x $y9 bottom] sd]
+    set sd [dict get [fet nfet_01v8 3 0.5 2 $x $y9 {topc 0}] sd]
     foreach k {0 2} { rect metal1 [expr {[lindex $sd $k] - 0.115}] $y9 [expr {[lindex $sd $k] + 0.115}] [expr {$ytapmid + 0.3}] }
   }
   set yband0 [lindex [dict get $m6 top] 0]
@@ -1045,8 +991,8 @@ proc draw_stage {} {
 
   # nbias pin in the bottom left corner
   stack [expr {$xc - $xbias}] $yband 3
-  stage_h metal3 $yband 1.5 [expr {$xc - $xbias}] 0.4
-  stage_v metal3 1.5 0.2 $yband 0.4
+  wire_h metal3 $yband 1.5 [expr {$xc - $xbias}] 0.4
+  wire_v metal3 1.5 0.2 $yband 0.4
   stage_pin pins nbias {1.0 0 2.0 1.0}
 
   # transconductor pair: in_n on a, in_p on b, mid_p on the a drains
@@ -1057,7 +1003,7 @@ proc draw_stage {} {
     set x [expr {$xc + $side * 0.96}]
     contact via2 $x $y5
     contact via2 $x $y1
-    stage_v metal3 $x $y5 $y1 0.4
+    wire_v metal3 $x $y5 $y1 0.4
   }
   set ya [dict get $p1 atop]
   set yb [dict get $p1 bbottom]
@@ -1067,13 +1013,13 @@ proc draw_stage {} {
   rect metal1 [expr {$xc - $xjoin - 0.115}] $y0 [expr {$xc - $xjoin + 0.115}] $ya
   contact via1 [expr {$xc - $xjoin}] $ya
   contact via1 [expr {$xc - $xjoin}] $yin_n
-  stage_h metal2 $ya [expr {$xc - $xjoin}] [expr {$xc - 0.72}]
+  wire_h metal2 $ya [expr {$xc - $xjoin}] [expr {$xc - 0.72}]
   lassign [dict get $p1 btop] ybar y0
   rect metal1 [expr {$xc + 2.0}] $ybar [expr {$xc + $xjoin + 0.115}] $y0
   rect metal1 [expr {$xc + $xjoin - 0.115}] $yb [expr {$xc + $xjoin + 0.115}] $y0
   contact via1 [expr {$xc + $xjoin}] $yb
-  stage_h metal2 $yin_n 0.5 [expr {$xc - $xjoin}]
-  stage_h metal2 $yb 0.5 [expr {$xc + $xjoin}]
+  wire_h metal2 $yin_n 0.5 [expr {$xc - $xjoin}]
+  wire_h metal2 $yb 0.5 [expr {$xc + $xjoin}]
   foreach {net y} [list in_n $yin_n in_p $yb] {
     contact via2 0.5 $y
     stage_pin pins $net [list 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}]]
@@ -1083,27 +1029,27 @@ proc draw_stage {} {
   set p2 [stage_pair $xc $y2]
   contact via2 $xc $y6
   contact via2 $xc $y2
-  stage_v metal3 $xc $y6 $y2 0.3
+  wire_v metal3 $xc $y6 $y2 0.3
 
   # mid_p and mid_n columns
   set ytop [dict get $p2 atop]
-  stage_h metal2 $ymid [expr {$xc - [lindex $xr 2]}] [expr {$xc - 2.4}]
+  wire_h metal2 $ymid [expr {$xc - [lindex $xr 2]}] [expr {$xc - 2.4}]
   contact via1 [expr {$xc - $xmid}] $ymid
-  stage_v metal1 [expr {$xc - $xmid}] $ymid $ytop 0.23
+  wire_v metal1 [expr {$xc - $xmid}] $ymid $ytop 0.23
   contact via1 [expr {$xc - $xmid}] $ytop
-  stage_h metal2 $ytop [expr {$xc - $xmid}] [expr {$xc - 0.72}]
+  wire_h metal2 $ytop [expr {$xc - $xmid}] [expr {$xc - 0.72}]
   lassign [dict get $p2 abottom] y0 ybar
   rect metal1 [expr {$xc - $xmid - 0.115}] $y0 [expr {$xc - 2.0}] $ybar
-  stage_h metal2 $ymid_n [expr {$xc - 1.44}] [expr {$xc + $xmid}]
+  wire_h metal2 $ymid_n [expr {$xc - 1.44}] [expr {$xc + $xmid}]
   contact via1 [expr {$xc + $xmid}] $ymid_n
   lassign [dict get $p2 btop] y0 ybar
   rect metal1 [expr {$xc + 2.0}] $y0 [expr {$xc + $xmid + 0.115}] $ybar
-  stage_v metal1 [expr {$xc + $xmid}] $ymid_n [expr {$ybar - 0.115}] 0.23
+  wire_v metal1 [expr {$xc + $xmid}] $ymid_n [expr {$ybar - 0.115}] 0.23
   set yb2 [dict get $p2 bbottom]
-  stage_h metal2 $yb2 [expr {$xc - 1.2}] [expr {$xc + $xmid}]
+  wire_h metal2 $yb2 [expr {$xc - 1.2}] [expr {$xc + $xmid}]
   contact via1 [expr {$xc + $xmid}] $yb2
   contact via1 [expr {$xc + $xmid}] $ymid
-  stage_h metal2 $ymid [expr {$xc + $xmid}] [expr {$xc + [lindex $xr 2]}]
+  wire_h metal2 $ymid [expr {$xc + $xmid}] [expr {$xc + [lindex $xr 2]}]
 
   # cross-coupled pair at the ends of the second row: inner strips drain,
   # outer strips source; the inner strips are left on li like the pairs' drains
@@ -1113,22 +1059,22 @@ proc draw_stage {} {
   set ygate [expr {$y2 - 2.08}]
   foreach side {-1 1} {
     set x [expr {$xc + $side * $xcross}]
-    set sd [dict get [stage_fet nfet_01v8_lvt 3 0.15 1 $x $y2 bottom [list [expr {$side < 0 ? "viasrc" : "viadrn"}] 0]] sd]
+    set sd [dict get [fet nfet_01v8_lvt 3 0.15 1 $x $y2 [list topc 0 [expr {$side < 0 ? "viasrc" : "viadrn"}] 0]] sd]
     set outer [lindex $sd [expr {$side < 0 ? 0 : 1}]]
     set inner [lindex $sd [expr {$side < 0 ? 1 : 0}]]
-    stage_v metal1 $outer [expr {$y2 + 1.3}] $ycap 0.23
+    wire_v metal1 $outer [expr {$y2 + 1.3}] $ycap 0.23
     stack $outer $ycap [expr {$side < 0 ? 3 : 2}]
     contact viali $inner [expr {$side < 0 ? $yda : $ydb}]
     contact via1 $inner [expr {$side < 0 ? $yda : $ydb}]
   }
-  stage_h metal2 $yda [expr {$xc - [lindex $xr 0]}] [expr {$xc + 1.44}]
-  stage_h metal2 $ydb [expr {$xc - 1.44}] [expr {$width - 0.5}]
-  stage_h metal2 $yswap [expr {$xc - $xcross}] [expr {$xc + $xjog}] 0.2
+  wire_h metal2 $yda [expr {$xc - [lindex $xr 0]}] [expr {$xc + 1.44}]
+  wire_h metal2 $ydb [expr {$xc - 1.44}] [expr {$width - 0.5}]
+  wire_h metal2 $yswap [expr {$xc - $xcross}] [expr {$xc + $xjog}] 0.2
   contact via1 [expr {$xc - $xcross}] $yswap
-  stage_v metal1 [expr {$xc - $xcross}] $yswap [expr {$y2 - 1.775}] 0.23
+  wire_v metal1 [expr {$xc - $xcross}] $yswap [expr {$y2 - 1.775}] 0.23
   contact via1 [expr {$xc + $xjog}] $yswap
   contact via1 [expr {$xc + $xjog}] $ydb
-  stage_v metal1 [expr {$xc + $xjog}] $yswap $ydb 0.23
+  wire_v metal1 [expr {$xc + $xjog}] $yswap $ydb 0.23
   rect metal1 [expr {$xc + $xcross - 0.16}] [expr {$ygate - 0.16}] [expr {$xc + $xcross + 0.16}] [expr {$y2 - 1.66}]
   stack [expr {$xc + $xcross}] $ygate 3
 
@@ -1137,25 +1083,25 @@ proc draw_stage {} {
     set x [expr {$xc + $side * 7.505}]
     set xup [expr {$xc + $side * $xriser}]
     contact via1 $x [expr {$y9 - 0.6}]
-    stage_h metal2 [expr {$y9 - 0.6}] $x $xup
+    wire_h metal2 [expr {$y9 - 0.6}] $x $xup
     contact via2 $xup [expr {$y9 - 0.6}]
-    stage_v metal3 $xup [expr {$y9 - 0.6}] $ycap 0.4
+    wire_v metal3 $xup [expr {$y9 - 0.6}] $ycap 0.4
   }
 
   # Capacitor above the second row. cross_n joins the bottom plate on metal3;
   # cross_p reaches the top plate by a metal4 strap over the plate's own via3
   # column, landing at least 1.34 from the capm edge (capm.11).
   place sky130_fd_pr__cap_mim_m3_1 {w 2 l 2} $xc $ycap
-  stage_h metal3 $ycap [expr {$xc - $xriser}] [expr {$xc - 1.8}] 0.4
+  wire_h metal3 $ycap [expr {$xc - $xriser}] [expr {$xc - 1.8}] 0.4
   set xisland [expr {$xc + 2.5}]
   contact via2 $xisland $ycap
   contact via3 $xisland $ycap
   rect metal3 [expr {$xisland - 0.2}] [expr {$ycap - 0.45}] [expr {$xisland + 0.2}] [expr {$ycap + 0.25}]
   set ystrap [expr {$ycap + 1.14 + 0.3 + 0.2}]
   rect metal4 [expr {$xc - 0.8}] $ycap [expr {$xc - 0.4}] [expr {$ystrap + 0.2}]
-  stage_h metal4 $ystrap [expr {$xc - 0.6}] $xisland 0.4
-  stage_v metal4 $xisland $ycap $ystrap 0.4
-  stage_h metal2 $ycap $xisland [expr {$xc + $xriser}]
+  wire_h metal4 $ystrap [expr {$xc - 0.6}] $xisland 0.4
+  wire_v metal4 $xisland $ycap $ystrap 0.4
+  wire_h metal2 $ycap $xisland [expr {$xc + $xriser}]
   contact via2 [expr {$xc + $xriser}] $ycap
 
   # loads and feedback resistors, mirrored, with heads lined up at the mid,
@@ -1174,21 +1120,21 @@ proc draw_stage {} {
     rect metal1 [expr {min($x1, $x2) + 0.6}] [expr {$yvdd_head - 0.5}] [expr {max($x1, $x2) - 0.6}] [expr {$yvdd_head + 0.5}]
     set xs [expr {$xc + $side * $xspine}]
     stack $xs $yvdd_head 3
-    stage_v metal3 $xs $yvdd_head [expr {$height - 1.0}] 0.4
+    wire_v metal3 $xs $yvdd_head [expr {$height - 1.0}] 0.4
     stack $x0 $yout_head 3
-    stage_v metal3 $x0 [expr {$side < 0 ? $yda : $ydb}] [expr {$side < 0 ? $yout : $yout_head}] 0.4
+    wire_v metal3 $x0 [expr {$side < 0 ? $yda : $ydb}] [expr {$side < 0 ? $yout : $yout_head}] 0.4
   }
   contact via2 [expr {$xc - [lindex $xr 0]}] $yda
   contact via2 [expr {$xc + [lindex $xr 0]}] $ydb
 
   # out_n crosses above the capacitor to the gate of xm7, then under the loads to its pin
   contact via2 [expr {$xc - [lindex $xr 0]}] $yout
-  stage_h metal2 $yout [expr {$xc - [lindex $xr 0]}] [expr {$xc + $xcross}]
-  stage_v metal3 [expr {$xc + $xcross}] $ygate $yout 0.4
+  wire_h metal2 $yout [expr {$xc - [lindex $xr 0]}] [expr {$xc + $xcross}]
+  wire_v metal3 [expr {$xc + $xcross}] $ygate $yout 0.4
   contact via2 [expr {$xc + $xcross}] $yout
   set yout_n [expr {$ycap - 0.64}]
   contact via2 [expr {$xc + $xcross}] $yout_n
-  stage_h metal2 $yout_n [expr {$xc + $xcross}] [expr {$width - 0.5}]
+  wire_h metal2 $yout_n [expr {$xc + $xcross}] [expr {$width - 0.5}]
   foreach {net y} [list out_n $yout_n out_p $ydb] {
     contact via2 [expr {$width - 0.5}] $y
     stage_pin pins $net [list [expr {$width - 1.0}] [expr {$y - 0.5}] $width [expr {$y + 0.5}]]
