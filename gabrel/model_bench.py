@@ -12,7 +12,7 @@ TRAINING = ["trained", "training_us", "status", "offset_code", "phase_code", "tr
             "eye_width_ui"]
 FAILED_TRAINING = ["trained", "status", "held_offset_code", "held_phase_code", "cid_run_bits", "cid_errors",
                    "long_run_bits"]
-PLAIN = ["offset_code", "phase_code", "bit_errors", "bits_checked", "eye_height_mv", "eye_width_ui"]
+PLAIN = ["offset_code", "phase_code", "bit_errors", "bits_checked", "eye_height_mv", "eye_width_ui", "data_crossing_ps"]
 RIPPLE_LIMIT_MVPP = 360.0
 RIPPLE_RESOLUTION_MVPP = 5.0
 RIPPLE_BITS = 1000

@@ -21,6 +21,7 @@ module eye_monitor (
   real settled_level;
   real swing;
   real ramp;
+  real crossing_ps = -1.0;
   real ones_low [0:PHASES-1];
   real zeros_high [0:PHASES-1];
 
@@ -69,6 +70,7 @@ module eye_monitor (
     end
     crossing_phase = $atan2(angle_sin, angle_cos) * UNIT / 6.283185307179586;
     if (crossing_phase < 0.0) crossing_phase += UNIT;
+    crossing_ps = crossing_phase;
     first_bit_time = start_time - UNIT;
     origin = $floor(start_time / UNIT) * UNIT + crossing_phase;
     while (origin < first_bit_time) origin += UNIT;

@@ -143,6 +143,7 @@ module train;
     $display("eye_bits = %0d", bits_used);
     $display("eye_height_mv = %.1f", height * 1.0e3);
     $display("eye_width_ui = %.3f", width);
+    $display("data_crossing_ps = %.1f", lane.eye.crossing_ps);
   endtask
 
   // fixed codes, no logic

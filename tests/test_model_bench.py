@@ -69,7 +69,7 @@ def test_ripple_tolerance_miss_at_zero(tmp_path, monkeypatch):
         calls.append(float(plusargs["ripple_mvpp"]))
         errors = 0 if float(plusargs["ripple_mvpp"]) <= 90.0 else 3
         return f"offset_code = 64\nphase_code = 20\nbit_errors = {errors}\nbits_checked = 1000\n" \
-               "eye_height_mv = 500\neye_width_ui = 0.7\n"
+               "eye_height_mv = 500\neye_width_ui = 0.7\ndata_crossing_ps = 310.0\n"
 
     monkeypatch.setattr(model_bench, "run_model", fake)
     value, capped, runs = model_bench.ripple_tolerance("p", "q", (64, 20), tmp_path, 0.5, 2.0)
@@ -88,7 +88,7 @@ def test_capped_ripple_search_prints_a_failing_figure(tmp_path, monkeypatch):
     def fake(program, params, plusargs, folder, name):
         calls.append(float(plusargs["ripple_mvpp"]))
         return "offset_code = 64\nphase_code = 20\nbit_errors = 0\nbits_checked = 1000\n" \
-               "eye_height_mv = 500\neye_width_ui = 0.7\n"
+               "eye_height_mv = 500\neye_width_ui = 0.7\ndata_crossing_ps = 310.0\n"
 
     monkeypatch.setattr(model_bench, "run_model", fake)
     value, capped, runs = model_bench.ripple_tolerance("p", "q", (64, 20), tmp_path, 0.5, 2.0)
@@ -106,7 +106,7 @@ def test_found_ripple_edge_prints_no_bound():
 
 def test_ripple_run_with_too_few_bits_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "run_model", lambda *args: "offset_code = 64\nphase_code = 20\nbit_errors = 0\n"
-                        "bits_checked = 12\neye_height_mv = 500\neye_width_ui = 0.7\n")
+                        "bits_checked = 12\neye_height_mv = 500\neye_width_ui = 0.7\ndata_crossing_ps = 310.0\n")
     with pytest.raises(model_bench.ModelError):
         model_bench.ripple_tolerance("p", "q", (64, 20), tmp_path, 0.5, 2.0)
 
