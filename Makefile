@@ -94,17 +94,19 @@ design-benches: venv extracted
 
 # crossed corners, one file a run so that make -j2 crossed runs two at once
 CROSSED_CORNERS := ss_cold ff_hot ss_rc_low ff_rc_high
-CROSSED_BENCHES := channel pulse_rx limiter delay_line deser4
+CROSSED_BENCHES := channel pulse_rx limiter delay_line deser4 model lane
 CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)_$(bench).txt))
 
 crossed_scripts_channel := gabrel/pulse_check.py
 crossed_scripts_pulse_rx := $(wildcard gabrel/pulse_rx_bench.py benches/cosim/*)
 crossed_scripts_delay_line := gabrel/delay_post.py
 crossed_scripts_deser4 := gabrel/deser_post.py
+crossed_scripts_model := $(wildcard gabrel/*.py rtl/*.sv model/*.sv tb/*.sv)
+crossed_scripts_lane := $(crossed_scripts_model)
 
 # A run is redone when its deck, script or cells change, and the pulse_rx command bench's when any cell does.
 # Remove build/crossed to run everything again, e.g. after a change of benches/crossed.toml.
-crossed_cells = $(if $(filter pulse_rx,$(1)),$(wildcard spice/*.spice),$(shell sed -n 's|^\.include \.\./\(spice/[a-z_0-9]*\.spice\).*|\1|p' benches/$(1).sp))
+crossed_cells = $(if $(filter pulse_rx model lane,$(1)),$(wildcard spice/*.spice),$(shell sed -n 's|^\.include \.\./\(spice/[a-z_0-9]*\.spice\).*|\1|p' benches/$(1).sp))
 
 define crossed_run
 build/crossed/$(1)_$(2).txt: signoff/gabrel.limits.toml $(wildcard benches/$(2).sp) $(crossed_scripts_$(2)) $(call crossed_cells,$(2)) build/layout/pulse_frontend.spice | venv
