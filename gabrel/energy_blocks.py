@@ -172,7 +172,7 @@ def run(paths, folder, codes, count, settle, seed):
     stop = count * UNIT
     meters = meter_vectors(blocks)
     words = [f"v(even{index})" for index in range(4)] + [f"v(odd{index})" for index in range(4)]
-    vectors = words + ["v(clk250)", "v(vdd_lane)", "v(vss_die)", "i(vmeter)", *meters.values()]
+    vectors = words + ["v(clk250)", *lane.CLOCKS, "v(vdd_lane)", "v(vss_die)", "i(vmeter)", *meters.values()]
     phase = code_nets(codes[0], codes[1])[1]
     deck = ["transistor lane with a meter on every block's supply", includes(header, netlist, lane=False),
             f".include {copy_path.resolve()}", *metered_feed(lane.feed(seed, stop)),
@@ -206,7 +206,7 @@ def main():
         pattern, times, waves, currents, names, cpu = run((header, netlist), Path(folder),
                                                           (args.offset_code, args.phase_code), args.bits,
                                                           args.settle, seed)
-        checked, errors, _ = lane.compare(pattern, times, waves, args.settle)
+        checked, errors, _ = lane.compare(pattern, times, waves)
         rail = waves["v(vdd_lane)"] - waves["v(vss_die)"]
         whole = supply.energy_per_bit(times, rail, waves["i(vmeter)"], args.settle, UNIT)
         parts = block_energies(times, rail, currents, names, args.settle, UNIT, quiet=("ties",))

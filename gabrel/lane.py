@@ -4,8 +4,11 @@ import resource
 
 import numpy as np
 
-from . import bits, eye, lane_check, model_bench, prbs, spice, stimulus, supply
-from .characterise import UNIT, code_nets, control, driver, includes
+from . import bits, eye, lane_check, model_bench, prbs, spice, stimulus, supply, timing
+from .characterise import UNIT, code_nets, control, driver, includes, read_params
+
+WORDS = [f"v(even{index})" for index in range(4)] + [f"v(odd{index})" for index in range(4)]
+CLOCKS = ["v(xlane.clk)", "v(xlane.clkb)", "v(div_sync)"]
 
 
 def feed(seed, stop, neighbours=True):
@@ -50,8 +53,8 @@ def run_lane(paths, folder, seed, codes, count, settle):
     deck = ["transistor lane", includes(header, netlist), *feed(seed, stop), *driver("data", pattern, stop),
             *driver("clock", stimulus.clock_bits(count), stop),
             *lane_instance(codes[0], code_nets(codes[0], codes[1])[1], settle / 2)]
-    words = [f"v(even{index})" for index in range(4)] + [f"v(odd{index})" for index in range(4)]
-    vectors = words + ["v(clk250)", "v(xlane.data_p)", "v(xlane.data_n)", "v(vdd_lane)", "v(vss_die)", "i(vmeter)"]
+    vectors = WORDS + ["v(clk250)", *CLOCKS, "v(xlane.data_p)", "v(xlane.data_n)", "v(vdd_lane)", "v(vss_die)",
+                       "i(vmeter)"]
     deck.append(control(stop, vectors, "lane.txt"))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run("\n".join(deck), folder, "lane")
@@ -61,24 +64,59 @@ def run_lane(paths, folder, seed, codes, count, settle):
     return pattern, times, dict(zip(vectors, columns)), cpu
 
 
-def capture(times, waves, settle):
-    """Falling edges of clk250 after settling, and the words captured on them, interleaved even bit first."""
+def sync_release(times, waves):
+    """The instant at which div_sync falls through mid-rail, which it must do once."""
+    middle = (np.asarray(waves["v(vss_die)"]) + np.asarray(waves["v(vdd_lane)"])) / 2
+    falls = timing.crossings(times, np.asarray(waves["v(div_sync)"]) - middle, -1)
+    if falls.size != 1:
+        raise spice.SimulationError(f"div_sync falls {falls.size} times, not once")
+    return float(falls[0])
+
+
+def capture(times, waves):
+    """Falling edges of clk250 and the words captured on them, interleaved even bit first, with the clock edge that
+    decided each bit; from the first word all of whose bits were decided after div_sync fell."""
+    missing = [name for name in WORDS + ["v(clk250)", *CLOCKS, "v(vdd_lane)", "v(vss_die)"] if name not in waves]
+    if missing:
+        raise spice.SimulationError(f"the lane run kept no {', '.join(missing)}")
     ground, rail = waves["v(vss_die)"], waves["v(vdd_lane)"]
     middle = (ground + rail) / 2
-    edges = bits.falling_edges(times, waves["v(clk250)"] - middle, 0.0)
-    edges = edges[(edges > settle) & (edges < times[-1] - 0.2e-9)]
-    if len(edges) < 4:
-        raise spice.SimulationError(f"clk250 has only {len(edges)} falling edges after settling")
-    even = np.array([bits.sample(times, waves[f"v(even{index})"] - middle, edges) > 0 for index in range(4)]).T
-    odd = np.array([bits.sample(times, waves[f"v(odd{index})"] - middle, edges) > 0 for index in range(4)]).T
-    return edges, bits.interleave(even.astype(np.uint8), odd.astype(np.uint8))
+    word_clock = waves["v(clk250)"] - middle
+    captures = timing.crossings(times, word_clock, -1)
+    captures = captures[captures < times[-1] - 0.2e-9]
+    rows = timing.word_edges(timing.crossings(times, word_clock, +1), captures,
+                             timing.clock_edges(times, waves["v(xlane.clk)"], ground, rail),
+                             timing.clock_edges(times, waves["v(xlane.clkb)"], ground, rail))
+    release = sync_release(times, waves)
+    first = next((index for index, row in enumerate(rows) if row is not None and row.min() > release), None)
+    if first is None or len(rows) - first < 4:
+        raise spice.SimulationError(f"fewer than 4 words captured on clk250 were decided after div_sync fell at "
+                                    f"{release * 1e9:.3f} ns")
+    captures, rows = captures[first:], rows[first:]
+    even = np.array([bits.sample(times, waves[f"v(even{index})"] - middle, captures) > 0 for index in range(4)]).T
+    odd = np.array([bits.sample(times, waves[f"v(odd{index})"] - middle, captures) > 0 for index in range(4)]).T
+    return captures, bits.interleave(even.astype(np.uint8), odd.astype(np.uint8)), np.concatenate(rows)
 
 
-def compare(pattern, times, waves, settle):
+def compare(pattern, times, waves):
     """The captured bits aligned with PRBS7: bits compared, errors and the pattern's offset."""
-    _, received = capture(times, waves, settle)
+    _, received, _ = capture(times, waves)
     offset, errors = bits.align(received, pattern[:127])
     return received.size, errors, offset
+
+
+def sampler_timing(times, waves, decided, received, decision, settle):
+    """Early and late times at both samplers over the compared bits, and the data's mean crossing phase after
+    settling; the bits must follow the sign of the sampler input at their decision instants."""
+    data = waves["v(xlane.data_p)"] - waves["v(xlane.data_n)"]
+    data_crossings = timing.crossings(times, data)
+    disagreeing = timing.disagreements(times, data, decided + decision, received)
+    if disagreeing > received.size / 4:
+        raise spice.SimulationError(f"{disagreeing} of {received.size} compared bits differ from the sampler input "
+                                    "at their clock edges, so the edges are not the ones that decided them")
+    early, late = timing.worst_margins([decided[0::2], decided[1::2]], data_crossings)
+    crossing = timing.circular_mean(data_crossings[data_crossings > settle], UNIT)
+    return early, late, crossing
 
 
 def ripple_frequency(times, rail, start, step=10e-12):
@@ -117,8 +155,9 @@ def main():
         params, program, codes = model_bench.model_steps(header, netlist, folder)
 
         pattern, times, waves, cpu = run_lane((header, netlist), folder, pattern_seed, codes, args.bits, args.settle)
-        checked, errors, offset = compare(pattern, times, waves, args.settle)
-        edges, received = capture(times, waves, args.settle)
+        edges, received, decided = capture(times, waves)
+        checked = received.size
+        offset, errors = bits.align(received, pattern[:127])
         checker = lane_check.check(times, waves, folder / "checker", args.settle)
         expected, differing = lane_check.expected_errors(checker["words"], edges, received, pattern, offset)
         window = times > args.settle
@@ -128,10 +167,21 @@ def main():
         ripple = supply.ripple(times, rail, args.settle)
         energy = supply.energy_per_bit(times, rail, waves["i(vmeter)"], args.settle, UNIT)
 
+        table = read_params(params)
+        decision = timing.decision_delay(table)
+        early, late, crossing = sampler_timing(times, waves, decided, received, decision, args.settle)
+        margin, centre = timing.centring(early, late, decision)
+        step = timing.code_step(table["clock_codes"], table["clock_delay_s"], codes[1])
+        distance = timing.centre_distance(centre, step)
+
         frequency = ripple_frequency(times, rail, args.settle)
         model = model_bench.plain_eye(program, params, codes, ripple * 1e3, frequency / 1e6, folder / "model")
         height_error = agreement(model["eye_height_mv"], result["height"] * 1e3, "eye height")
         width_error = agreement(model["eye_width_ui"], result["width"], "eye width")
+        model_crossing = model["data_crossing_ps"] * 1e-12
+        if not 0 <= model_crossing < UNIT:
+            raise model_bench.ModelError(f"the model's mean data crossing is {model['data_crossing_ps']} ps")
+        crossing_error = timing.circular_difference(model_crossing, crossing, UNIT)
     except (model_bench.ModelError, spice.SimulationError, ValueError) as error:
         raise SystemExit(f"lane bench failed: {error}") from None
 
@@ -154,6 +204,16 @@ def main():
     print(f"lane_model_eye_width_ui = {model['eye_width_ui']:.3f}")
     print(f"model_height_error_pct = {height_error:.1f}")
     print(f"model_width_error_pct = {width_error:.1f}")
+    print(f"timing_early_ps = {early * 1e12:.1f}")
+    print(f"timing_late_ps = {late * 1e12:.1f}")
+    print(f"sampler_decision_ps = {decision * 1e12:.1f}")
+    print(f"timing_margin_ps = {margin * 1e12:.1f}")
+    print(f"centre_offset_ps = {centre * 1e12:.1f}")
+    print(f"phase_step_ps = {step * 1e12:.2f}")
+    print(f"centre_distance_codes = {distance:.2f}")
+    print(f"lane_crossing_ps = {crossing * 1e12:.1f}")
+    print(f"lane_model_crossing_ps = {model_crossing * 1e12:.1f}")
+    print(f"model_timing_error_ps = {crossing_error * 1e12:.1f}")
     print(f"seed = {seed}")
     if checker["words_checked"] < 8:
         raise SystemExit(f"lane bench failed: the logic's checker judged only {checker['words_checked']} words")

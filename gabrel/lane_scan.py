@@ -250,7 +250,7 @@ def measure_point(paths, folder, phase, offset):
     point = {"phase": phase, "offset": offset, "folder": str(folder)}
     try:
         pattern, times, waves, _ = lane.run_lane(paths, folder, PATTERN_SEED, (offset, phase), BITS, SETTLE)
-        bits, bit_errors, alignment = lane.compare(pattern, times, waves, SETTLE)
+        bits, bit_errors, alignment = lane.compare(pattern, times, waves)
         checked = lane_check.check(times, waves, folder / "check", SETTLE)
         point.update({"checker_errors": checked["checker_errors"], "words_checked": checked["words_checked"],
                       "bit_errors": bit_errors, "bits_compared": bits})
@@ -262,7 +262,7 @@ def measure_point(paths, folder, phase, offset):
 
     # the checker's count against the bench's own comparison; a mismatch is noted, the verdict stays the checker's
     try:
-        edges, received = lane.capture(times, waves, SETTLE)
+        edges, received, _ = lane.capture(times, waves)
         expected, differing = lane_check.expected_errors(checked["words"], edges, received, pattern, alignment)
         if expected != point["checker_errors"] or differing:
             point["note"] = (f"the bench's comparison gives {expected} checker errors and {differing} checked words "

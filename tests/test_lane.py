@@ -22,18 +22,25 @@ def test_lane_instance_takes_the_codes():
     assert "+ " + " ".join(["high"] * 9 + ["low"] * 54) in lines
 
 
-def word_waves(stream, words, rail=1.8, flip=()):
-    """Word outputs that change 1 ns into each 4 ns clk250 cycle, clk250 falling 3 ns into it."""
-    times = np.arange(0, 4e-9 * words, 10e-12)
-    cycle = np.floor((times - 1e-9) / 4e-9).astype(int).clip(0, words - 1)
-    waves = {"v(vdd_lane)": np.full_like(times, rail), "v(vss_die)": np.zeros_like(times)}
-    waves["v(clk250)"] = np.where(np.mod(times, 4e-9) < 3e-9, rail, 0.0)
+def word_waves(stream, words, rail=1.8, flip=(), sync_fall=0.1e-9):
+    """A lane's outputs as its deserialisers make them. clk rises at 0.3 ns + k ns and clkb 0.5 ns later; clk edge k
+    decides stream bit 2k and the clkb edge after it bit 2k + 1. The word registers load on clk edges 4m + 1 (clkb
+    edges for odd) with the decisions of edges 4m - 4 to 4m - 1, and clk250 rises 0.2 ns after the load, for 2 ns."""
+    times = np.arange(0, 4e-9 * words + 5e-9, 10e-12)
     bits = np.array(stream, dtype=np.uint8)
     for index in flip:
         bits[index] ^= 1
+    phase = np.mod(times, 1e-9)
+    waves = {"v(vdd_lane)": np.full_like(times, rail), "v(vss_die)": np.zeros_like(times),
+             "v(xlane.clk)": np.where((phase >= 0.3e-9) & (phase < 0.8e-9), rail, 0.0),
+             "v(div_sync)": np.where(times < sync_fall, rail, 0.0)}
+    waves["v(xlane.clkb)"] = rail - waves["v(xlane.clk)"]
+    word = np.floor((times - 1.4e-9) / 4e-9).astype(int)
+    waves["v(clk250)"] = np.where((times >= 1.5e-9) & (np.mod(times - 1.5e-9, 4e-9) < 2e-9), rail, 0.0)
     for index in range(4):
-        waves[f"v(even{index})"] = rail * bits[8 * cycle + 2 * index]
-        waves[f"v(odd{index})"] = rail * bits[8 * cycle + 2 * index + 1]
+        for name, bit in ((f"v(even{index})", 2 * index), (f"v(odd{index})", 2 * index + 1)):
+            position = np.clip(8 * (word - 1) + bit, 0, bits.size - 1)
+            waves[name] = np.where(word >= 1, rail * bits[position], 0.0)
     return times, waves
 
 
@@ -41,10 +48,10 @@ def test_compare_known_errors_and_offset():
     pattern = prbs.prbs(7, 254, 0x5A)
     stream = np.concatenate([pattern[5:], pattern[:5]])[:24 * 8]
     times, waves = word_waves(stream, 24)
-    checked, errors, offset = lane.compare(pattern, times, waves, 2e-9)
+    checked, errors, offset = lane.compare(pattern, times, waves)
     assert (checked, errors, offset) == (24 * 8, 0, 5)
     times, waves = word_waves(stream, 24, flip=(40, 41, 99))
-    checked, errors, offset = lane.compare(pattern, times, waves, 2e-9)
+    checked, errors, offset = lane.compare(pattern, times, waves)
     assert errors == 3
     assert offset == 5
 
@@ -54,16 +61,49 @@ def test_compare_even_bit_first():
     stream = pattern[:24 * 8].copy()
     swapped = stream.reshape(-1, 2)[:, ::-1].reshape(-1)
     times, waves = word_waves(swapped, 24)
-    _, errors, _ = lane.compare(pattern, times, waves, 2e-9)
+    _, errors, _ = lane.compare(pattern, times, waves)
     assert errors > 20
 
 
-def test_compare_fails_without_clk250():
+def test_compare_fails_without_clk250_or_its_clocks():
     pattern = prbs.prbs(7, 254, 0x5A)
     times, waves = word_waves(pattern[:24 * 8], 24)
     waves["v(clk250)"] = np.zeros_like(times)
     with pytest.raises(spice.SimulationError):
-        lane.compare(pattern, times, waves, 2e-9)
+        lane.compare(pattern, times, waves)
+    for name in ("v(xlane.clkb)", "v(div_sync)"):
+        times, waves = word_waves(pattern[:24 * 8], 24)
+        del waves[name]
+        with pytest.raises(spice.SimulationError):
+            lane.compare(pattern, times, waves)
+    times, waves = word_waves(pattern[:24 * 8], 24)
+    waves["v(div_sync)"] = np.zeros_like(times)
+    with pytest.raises(spice.SimulationError):
+        lane.compare(pattern, times, waves)
+
+
+def test_compare_starts_after_the_sync():
+    pattern = prbs.prbs(7, 254, 0x5A)
+    stream = pattern[:24 * 8]
+    times, waves = word_waves(stream, 24, sync_fall=8.25e-9, flip=(10,))
+    captures, received, decided = lane.capture(times, waves)
+    assert captures[0] == pytest.approx(15.5e-9, abs=10e-12)
+    assert decided[:2] == pytest.approx([8.3e-9, 8.8e-9], abs=10e-12)
+    assert decided[7] == pytest.approx(11.8e-9, abs=10e-12)
+    assert list(received) == list(stream[16:])
+    times, waves = word_waves(stream, 24, sync_fall=8.35e-9)
+    captures, received, decided = lane.capture(times, waves)
+    assert captures[0] == pytest.approx(19.5e-9, abs=10e-12)
+    assert list(received) == list(stream[24:])
+
+
+def test_decision_before_the_sync_is_not_compared():
+    pattern = prbs.prbs(7, 254, 0x5A)
+    times, waves = word_waves(pattern[:24 * 8], 24, sync_fall=6e-9, flip=(10,))
+    checked, errors, _ = lane.compare(pattern, times, waves)
+    assert (checked, errors) == (22 * 8, 0)
+    times, waves = word_waves(pattern[:24 * 8], 24, sync_fall=6e-9, flip=(16,))
+    assert lane.compare(pattern, times, waves)[1] == 1
 
 
 def test_agreement_both_orders():

@@ -6,14 +6,14 @@ from test_lane import word_waves
 
 PATTERN = prbs.prbs(7, 400, 0x5A)
 STREAM = np.concatenate([PATTERN[5:], PATTERN[:5]])[:24 * 8]
-SETTLE = 2e-9
+SETTLE = 4e-9
 
 
-def both_counts(tmp_path, flip=()):
-    times, waves = word_waves(STREAM, 24, flip=flip)
-    checker = lane_check.check(times, waves, tmp_path, SETTLE)
-    edges, received = lane.capture(times, waves, SETTLE)
-    _, errors, offset = lane.compare(PATTERN, times, waves, SETTLE)
+def both_counts(tmp_path, flip=(), settle=SETTLE, sync_fall=0.1e-9):
+    times, waves = word_waves(STREAM, 24, flip=flip, sync_fall=sync_fall)
+    checker = lane_check.check(times, waves, tmp_path, settle)
+    edges, received, _ = lane.capture(times, waves)
+    _, errors, offset = lane.compare(PATTERN, times, waves)
     expected, differing = lane_check.expected_errors(checker["words"], edges, received, PATTERN, offset)
     return checker, errors, expected, differing
 
@@ -37,10 +37,19 @@ def test_neighbouring_wrong_bits_share_taps(tmp_path):
     assert checker["checker_errors"] == expected == 4
 
 
+def test_checker_and_compare_agree_on_the_start_up(tmp_path):
+    checker, errors, expected, differing = both_counts(tmp_path / "before", flip=(10,), settle=12e-9, sync_fall=6e-9)
+    assert (checker["checker_errors"], errors, expected, differing) == (0, 0, 0, 0)
+    checker, errors, expected, differing = both_counts(tmp_path / "after", flip=(100,), settle=12e-9, sync_fall=6e-9)
+    assert errors == 1
+    assert checker["checker_errors"] == expected == 3
+    assert differing == 0
+
+
 def test_words_follow_the_bench_record_even_bit_first(tmp_path):
     checker, _, _, _ = both_counts(tmp_path)
     times, waves = word_waves(STREAM, 24)
-    edges, received = lane.capture(times, waves, SETTLE)
+    edges, received, _ = lane.capture(times, waves)
     instant, data, _ = checker["words"][0]
     start = 8 * int(np.argmin(np.abs(edges - instant)))
     assert data == list(received[start:start + 16])
