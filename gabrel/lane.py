@@ -93,6 +93,8 @@ def capture(times, waves):
         raise spice.SimulationError(f"fewer than 4 words captured on clk250 were decided after div_sync fell at "
                                     f"{release * 1e9:.3f} ns")
     captures, rows = captures[first:], rows[first:]
+    if any(row is None for row in rows):
+        raise spice.SimulationError("a word captured on clk250 has no clock edges in the record that decided it")
     even = np.array([bits.sample(times, waves[f"v(even{index})"] - middle, captures) > 0 for index in range(4)]).T
     odd = np.array([bits.sample(times, waves[f"v(odd{index})"] - middle, captures) > 0 for index in range(4)]).T
     return captures, bits.interleave(even.astype(np.uint8), odd.astype(np.uint8)), np.concatenate(rows)

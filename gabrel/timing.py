@@ -3,8 +3,7 @@ import math
 import numpy as np
 
 from . import spice
-
-UNIT = 500e-12
+from .characterise import UNIT
 
 # The word register loads on the clock edge that raises count0 (and clk250) and takes the shift register, which then
 # holds the decisions of the 5th to 2nd edges before it. The sampler's latch settles after the edge that decides, so

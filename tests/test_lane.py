@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from gabrel import lane, model_bench, prbs, spice
+from gabrel import lane, model_bench, prbs, spice, stimulus
 
 
 def test_code_nets_offset_binary():
@@ -130,3 +130,27 @@ def test_ripple_frequency_of_a_known_tone():
     assert lane.ripple_frequency(times, rail, 12e-9) == pytest.approx(1e9, rel=0.03)
     with pytest.raises(ValueError):
         lane.ripple_frequency(times, rail, 75e-9)
+
+
+def sampler_input(pattern, times, lead):
+    """Data at the sampler input, each bit starting lead before the clock edge that decides it (clk at 0.3 ns + k ns,
+    clkb 0.5 ns later), with 20 ps edges."""
+    corners, levels = stimulus.nrz_pwl(pattern, 0.5e-9, 20e-12, -0.3, 0.3, start=0.3e-9 - lead)
+    return np.interp(times, corners, levels)
+
+
+def test_sampler_timing_of_a_known_eye():
+    pattern = prbs.prbs(7, 254, 0x5A)
+    stream = pattern[:24 * 8]
+    times, waves = word_waves(stream, 24, sync_fall=6e-9)
+    _, received, decided = lane.capture(times, waves)
+    for lead, early in ((250e-12, 250e-12), (320e-12, 320e-12)):
+        data = sampler_input(pattern, times, lead)
+        waves["v(xlane.data_p)"], waves["v(xlane.data_n)"] = 0.9 + data / 2, 0.9 - data / 2
+        found = lane.sampler_timing(times, waves, decided, received, 40e-12, 12e-9)
+        assert found[0] == pytest.approx(early, abs=10e-12)
+        assert found[1] == pytest.approx(500e-12 - early, abs=10e-12)
+        assert found[2] == pytest.approx((300e-12 - early) % 500e-12, abs=10e-12)
+    waves["v(xlane.data_p)"], waves["v(xlane.data_n)"] = waves["v(xlane.data_n)"], waves["v(xlane.data_p)"]
+    with pytest.raises(spice.SimulationError):
+        lane.sampler_timing(times, waves, decided, received, 40e-12, 12e-9)

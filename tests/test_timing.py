@@ -89,6 +89,8 @@ def test_codes_from_the_local_slope():
     assert timing.code_step(codes, delays, 63) == pytest.approx(22e-12)
     assert timing.centre_distance(-72e-12, 18e-12) == pytest.approx(4.0)
     assert timing.centre_distance(36e-12, 18e-12) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        timing.centre_distance(70e-12, 0.0)
 
 
 @pytest.mark.parametrize("codes, delays, code", [
@@ -101,8 +103,6 @@ def test_codes_from_the_local_slope():
 def test_bad_delay_table_fails(codes, delays, code):
     with pytest.raises(ValueError):
         timing.code_step(codes, delays, code)
-    with pytest.raises(ValueError):
-        timing.centre_distance(70e-12, 0.0)
 
 
 def test_circular_mean_and_difference_across_the_wrap():
