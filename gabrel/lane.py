@@ -1,11 +1,15 @@
 import argparse
 import os
+import re
 import resource
+from pathlib import Path
 
 import numpy as np
 
-from . import bits, eye, lane_check, model_bench, prbs, spice, stimulus, supply, timing
+from . import bits, characterise, eye, lane_check, model_bench, prbs, spice, stimulus, supply, timing
 from .characterise import UNIT, code_nets, control, driver, includes, read_params
+
+TEMPERATURE = re.compile(r"(?im)^[ \t]*\.temp[ \t]+\S+[ \t]*$")
 
 WORDS = [f"v(even{index})" for index in range(4)] + [f"v(odd{index})" for index in range(4)]
 CLOCKS = ["v(xlane.clk)", "v(xlane.clkb)", "v(div_sync)"]
@@ -121,6 +125,19 @@ def sampler_timing(times, waves, decided, received, decision, settle):
     return early, late, crossing
 
 
+def header_at(header, temperature, folder):
+    """A copy of the corner's header with its one .temp line set to the temperature (C)."""
+    text = Path(header).read_text()
+    found = TEMPERATURE.findall(text)
+    if len(found) != 1:
+        raise spice.SimulationError(f"{header} has {len(found)} .temp lines, not one")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / f"header_{temperature:g}c.spice"
+    copy.write_text(TEMPERATURE.sub(f".temp {temperature:g}", text))
+    return copy
+
+
 def ripple_frequency(times, rail, start, step=10e-12):
     """Frequency of the largest spectral line of the supply after the start time, its mean removed."""
     times = np.asarray(times, dtype=float)
@@ -144,17 +161,38 @@ def agreement(model, transistors, name):
     return abs(model - transistors) / transistors * 100
 
 
+def model_agreement(program, params, codes, supply_ripple, result, crossing, folder):
+    """The model's eye and mean data crossing at the lane's codes and ripple against the transistors', as lines."""
+    ripple, frequency = supply_ripple
+    model = model_bench.plain_eye(program, params, codes, ripple * 1e3, frequency / 1e6, folder)
+    height_error = agreement(model["eye_height_mv"], result["height"] * 1e3, "eye height")
+    width_error = agreement(model["eye_width_ui"], result["width"], "eye width")
+    model_crossing = model["data_crossing_ps"] * 1e-12
+    if not 0 <= model_crossing < UNIT:
+        raise model_bench.ModelError(f"the model's mean data crossing is {model['data_crossing_ps']} ps")
+    crossing_error = timing.circular_difference(model_crossing, crossing, UNIT)
+    return [f"lane_model_eye_height_mv = {model['eye_height_mv']:.1f}",
+            f"lane_model_eye_width_ui = {model['eye_width_ui']:.3f}",
+            f"model_height_error_pct = {height_error:.1f}",
+            f"model_width_error_pct = {width_error:.1f}",
+            f"lane_model_crossing_ps = {model_crossing * 1e12:.1f}",
+            f"model_timing_error_ps = {crossing_error * 1e12:.1f}"]
+
+
 def main():
     parser = argparse.ArgumentParser(description="lane bench: the model bench's steps, then the transistor lane on "
                                                  "the codes that the logic found")
     parser.add_argument("--bits", type=int, default=232)
     parser.add_argument("--settle", type=float, default=12e-9)
+    parser.add_argument("--train-temp", type=float,
+                        help="characterise and train at this temperature (C), then run the lane at the corner's")
     args = parser.parse_args()
     header, netlist, folder = spice.corner_paths()
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     pattern_seed = 0x5A
     try:
-        params, program, codes = model_bench.model_steps(header, netlist, folder)
+        trained_on = header if args.train_temp is None else header_at(header, args.train_temp, folder / "training")
+        params, program, codes = model_bench.model_steps(trained_on, netlist, folder)
 
         pattern, times, waves, cpu = run_lane((header, netlist), folder, pattern_seed, codes, args.bits, args.settle)
         edges, received, decided = capture(times, waves)
@@ -170,6 +208,9 @@ def main():
         energy = supply.energy_per_bit(times, rail, waves["i(vmeter)"], args.settle, UNIT)
 
         table = read_params(params)
+        if args.train_temp is not None:
+            hot = characterise.measure_aperture((header, netlist), folder / "aperture", characterise.supply_volts())
+            table["sampler_aperture_s"] = [hot["sampler_aperture_s"]]
         decision = timing.decision_delay(table)
         early, late, crossing = sampler_timing(times, waves, decided, received, decision, args.settle)
         margin, centre = timing.centring(early, late, decision)
@@ -177,13 +218,10 @@ def main():
         distance = timing.centre_distance(centre, step)
 
         frequency = ripple_frequency(times, rail, args.settle)
-        model = model_bench.plain_eye(program, params, codes, ripple * 1e3, frequency / 1e6, folder / "model")
-        height_error = agreement(model["eye_height_mv"], result["height"] * 1e3, "eye height")
-        width_error = agreement(model["eye_width_ui"], result["width"], "eye width")
-        model_crossing = model["data_crossing_ps"] * 1e-12
-        if not 0 <= model_crossing < UNIT:
-            raise model_bench.ModelError(f"the model's mean data crossing is {model['data_crossing_ps']} ps")
-        crossing_error = timing.circular_difference(model_crossing, crossing, UNIT)
+        if args.train_temp is None:
+            agreed = model_agreement(program, params, codes, (ripple, frequency), result, crossing, folder / "model")
+        else:
+            agreed = []
     except (model_bench.ModelError, spice.SimulationError, ValueError) as error:
         raise SystemExit(f"lane bench failed: {error}") from None
 
@@ -202,10 +240,6 @@ def main():
     print(f"eye_width_ui = {result['width']:.3f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.2f}")
     print(f"cpu_s_per_bit = {cpu / args.bits:.2f}")
-    print(f"lane_model_eye_height_mv = {model['eye_height_mv']:.1f}")
-    print(f"lane_model_eye_width_ui = {model['eye_width_ui']:.3f}")
-    print(f"model_height_error_pct = {height_error:.1f}")
-    print(f"model_width_error_pct = {width_error:.1f}")
     print(f"timing_early_ps = {early * 1e12:.1f}")
     print(f"timing_late_ps = {late * 1e12:.1f}")
     print(f"sampler_decision_ps = {decision * 1e12:.1f}")
@@ -214,8 +248,10 @@ def main():
     print(f"phase_step_ps = {step * 1e12:.2f}")
     print(f"centre_distance_codes = {distance:.2f}")
     print(f"lane_crossing_ps = {crossing * 1e12:.1f}")
-    print(f"lane_model_crossing_ps = {model_crossing * 1e12:.1f}")
-    print(f"model_timing_error_ps = {crossing_error * 1e12:.1f}")
+    for line in agreed:
+        print(line)
+    if args.train_temp is not None:
+        print(f"training_temp_c = {args.train_temp:g}")
     print(f"seed = {seed}")
     if checker["words_checked"] < 8:
         raise SystemExit(f"lane bench failed: the logic's checker judged only {checker['words_checked']} words")

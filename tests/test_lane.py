@@ -154,3 +154,24 @@ def test_sampler_timing_of_a_known_eye():
     waves["v(xlane.data_p)"], waves["v(xlane.data_n)"] = waves["v(xlane.data_n)"], waves["v(xlane.data_p)"]
     with pytest.raises(spice.SimulationError):
         lane.sampler_timing(times, waves, decided, received, 40e-12, 12e-9)
+
+
+def test_header_at_sets_the_one_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.option seed=1\n.temp 100\n.param vdd=1.71\n")
+    copy = lane.header_at(header, 0, tmp_path / "training")
+    assert copy.read_text() == "* ss\n.option seed=1\n.temp 0\n.param vdd=1.71\n"
+    assert header.read_text().count(".temp 100") == 1
+
+
+@pytest.mark.parametrize("text", ["* ss\n.param vdd=1.71\n", ".temp 100\n.temp 27\n", ".tempx 100\n"])
+def test_header_at_needs_exactly_one_temperature(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        lane.header_at(header, 0, tmp_path)
+
+
+def test_header_at_missing_header_fails(tmp_path):
+    with pytest.raises(OSError):
+        lane.header_at(tmp_path / "absent.spice", 0, tmp_path)
