@@ -4,7 +4,9 @@ Design review
 The plan was reviewed against the specification before any design work, by reviewers who had no part in it. They
 worked concrete cases through it by hand and reported only faults that they could show. A second review of the plan
 added three cases (S1 to S3). The first transistor lane was then reviewed by reading its netlists, benches,
-waveforms, measurement code and sign-off run, which gave findings R1 to R12. The table keeps each finding with its fix
+waveforms, measurement code and sign-off run, which gave findings R1 to R12. The trained lane was reviewed in the
+same way, with lane runs whose clocks were saved and whose phase code was forced after training, which gave findings
+R13 to R21. The table keeps each finding with its fix
 and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item stands in
 the pending list.
 
@@ -203,3 +205,60 @@ the pending list.
      - risks the 30-minute CI
      - Event-driven model; bisection from the previous phase's contour.
      - CPU time of the model bench, recorded with the sign-off run.
+   * - R13
+     - Training placed the sampling instant late in the transistor eye. The model put the data crossings at the
+       sampler input 119 ps (tt) and 139 ps (ss) later than the transistors, and the eye agreement rows compare only
+       height and width. The trained code sat 71 to 74 ps late at the clock edge.
+     - blocks the PRBS rows under any stress
+     - The characterisation measures the data path's latency to the sampler input and the sampler's decision
+       instant, and the model's latch is fitted to the transistor latch's flips on real pulses.
+     - Lane bench rows timing_margin, sampling_centre and model_timing_error at every corner; tests/test_timing.py
+       and tests/test_characterise.py.
+   * - R14
+     - A lane trained at ss and 0 C and run at 100 C kept 3 to 7 ps beyond the sampler's decision delay.
+     - risks the PRBS rows over temperature
+     - The sampling instant is centred (R13), and the datasheet states when the host must retrain.
+     - Bench lane_drift (rows lane_drift_errors and lane_drift_bits at ss); tests/test_lane.py for its header.
+   * - R15
+     - The characterisation stopped at ff, 1.71 V and 100 C because a search window opened at a fixed offset, and
+       the characterised clkb spacing at ss read 544 ps against 500 to 502 ps in the lane.
+     - blocks every figure at that crossing
+     - Every search window is found from the signal, and the clock path is read in settled windows.
+     - ``make crossed`` runs the model and lane benches at the four crossings on the extracted front end
+       (doc/records/crossed_corners.txt).
+   * - R16
+     - A decision made before div_sync fell reached the first compared word and was counted as a lane error.
+     - minor
+     - The comparison starts at the first word whose bits were all decided after div_sync fell, found from the
+       deserialiser's latency.
+     - tests/test_lane.py (compare window) and tests/test_lane_check.py.
+   * - R17
+     - The thinnest pulse margin, at ff, had no mismatch samples, and the trim (up + down + 1) / 2 rounded every
+       half code up.
+     - risks the pulse margin row
+     - Mismatch samples at ss and ff as well as tt; the calibration rounds a half code down.
+     - Rows pulse_rx_pulse_margin (16 samples at tt) and pulse_rx_pulse_margin_corners (8 samples at ss and ff);
+       tests/test_logic_bench.py for the rounding.
+   * - R18
+     - The specification's two circuit slips are missing, since both earlier circuit slips became layout slips.
+     - blocks the specification's fault count
+     - A slip in a schematic block caught by a short bench, and a slip that moves a model row.
+     - Not built yet; both stand in the pending list.
+   * - R19
+     - Setup at the slow corner fails on 22 endpoints in four groups, worst -0.325 ns, with every register a reset
+       flop.
+     - blocks flow_setup_slow
+     - Plain flops where no reset is needed, decisions formed a cycle earlier, slower clock where 4 ns is not needed.
+     - Flow bench; the row flow_setup_slow stands in the pending list.
+   * - R20
+     - The register read uses 5.89 of its two periods at ss with no host setup, while the datasheet calls it
+       combinational, and clk125 is not constrained.
+     - risks an integrator's read and word capture
+     - Not built yet.
+     - Not covered yet.
+   * - R21
+     - The own row pulse_rx_delay_spread names prose in out_of_reach, where the files of three attempts' records
+       are expected, so the row reports an error.
+     - blocks a clean release
+     - Not built yet.
+     - Not covered yet; the row stands in the pending list.
