@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bits, spice, stimulus
+from . import bits, prbs, spice, stimulus
 
 UNIT = 500e-12
 EDGE = 60e-12
@@ -19,9 +19,9 @@ OFFSET_UNITS, OFFSET_LSBS, PHASE_UNITS = 15, 3, 63
 ROOT = Path.cwd()
 
 KEYS = ["corner", "step_dt", "step_response", "latch_up_v", "latch_down_v", "dac_lsb_v", "dac_unit_v", "latch_hold",
-        "latch_overdrive_v", "latch_delay_s", "limiter_delay_s", "limiter_swing_v", "limiter_edge_s", "clock_codes",
-        "clock_delay_s", "clkb_spacing_s", "sampler_aperture_s", "clock_delay_per_v", "latch_offset_per_v",
-        "data_ripple_delay_per_v"]
+        "latch_output_delay_s", "latch_time_constant_s", "latch_overdrive_scale_v", "limiter_delay_s",
+        "limiter_swing_v", "limiter_edge_s", "clock_codes", "clock_delay_s", "clkb_spacing_s", "sampler_aperture_s",
+        "clock_delay_per_v", "latch_offset_per_v", "data_ripple_delay_per_v"]
 
 STEP_DT = 5e-12
 STEP_LENGTH = 4e-9
@@ -32,7 +32,17 @@ SUPPLY_STEP = 0.03
 CLOCK_CODES = [0, 16, 32, 48, 63]
 RIPPLE_CODE = 32
 RIPPLE_FREQUENCY = 100e6
-RIPPLE_WINDOW = 12e-9
+FIRST_WINDOW = 8e-9
+CODE_WINDOW = 7e-9
+RIPPLE_WINDOW = 14e-9
+SETTLED_EDGES = 3
+SETTLED_STEP = 4e-12
+PAD_SHARE = 0.42
+PATH_LEAD = 24
+PATH_TAIL = 4
+FIT_SPACING = 2e-12
+FIT_REACH = 0.5e-9
+EDGE_LEVELS = (0.02, 0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.9, 0.98)
 RAMP_SPAN = 0.08
 RAMP_TIME = 240e-9
 KICK = 0.1
@@ -164,12 +174,19 @@ def quiet_line():
             "rline_p line_p pad_p 50", "rline_n line_n pad_n 50"]
 
 
+def line_sources():
+    """The line's two sides through 50 ohm each, held at the common mode until a job steps them."""
+    return [f"vline_p line_p 0 pwl(0 {COMMON} 1n {COMMON})", f"vline_n line_n 0 pwl(0 {COMMON} 1n {COMMON})",
+            "rline_p line_p pad_p 50", "rline_n line_n pad_n 50"]
+
+
 def pwl_text(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in points) + ")"
 
 
 def jobs_control(jobs, vectors):
-    """One transient a job: alter the supply and offset sources, set the ramp, run, write a table, free the plot."""
+    """One transient a job: alter the supply and offset sources, set the ramp and the line, run, write a table, free
+    the plot."""
     lines = [".control", "set num_threads=1", "set wr_singlescale", "option klu"]
     for job in jobs:
         lines.append(f"alter vsupply dc = {job['supply']:.6f}")
@@ -178,6 +195,9 @@ def jobs_control(jobs, vectors):
         half = " ".join(f"{time:.6e} {value:.6e}" for time, value in job["ramp"])
         lines.append(f"alter @vramp_p[pwl] = [ {half} ]")
         lines.append(f"alter @vramp_n[pwl] = [ {half} ]")
+        for side, sign in (("p", 1), ("n", -1)):
+            points = " ".join(f"{time:.6e} {COMMON + sign * value:.6e}" for time, value in job["line"])
+            lines.append(f"alter @vline_{side}[pwl] = [ {points} ]")
         lines.append("save " + " ".join(vectors))
         lines.append(f"tran {job['step']:.4e} {job['stop']:.4e} 0 {job['limit']:.4e}")
         lines.append(f"wrdata {job['table']} " + " ".join(vectors))
@@ -189,7 +209,7 @@ def jobs_control(jobs, vectors):
 def latch_deck(paths, jobs, vectors, title):
     header, netlist = paths
     deck = [title, includes(header, netlist, lane=False), "vsupply vdd 0 {vdd}",
-            *data_path(lambda net, index: f"voffset{index} {net} 0 dc 0", "pwl(0 0 1n 0)"), *quiet_line(),
+            *data_path(lambda net, index: f"voffset{index} {net} 0 dc 0", "pwl(0 0 1n 0)"), *line_sources(),
             jobs_control(jobs, vectors)]
     return "\n".join(deck)
 
@@ -268,39 +288,38 @@ def delay_ramp(thresholds, overdrives):
     return [(instant, level / 2) for instant, level in points], segments
 
 
+def pad_drive(ramp):
+    """The line's half-level for the same steps at the latch input: the pad carries the edge through the coupler at
+    once, while vb_in holds the level after it."""
+    return [(instant, level / PAD_SHARE) for instant, level in ramp]
+
+
 def read_delays(times, level, latch, limiter, segments):
-    """Latch delay (input through its threshold to latch zero), limiter delay, swing and 20-80 % edge per segment."""
+    """Latch flip, limiter delay (latch zero to limiter zero), path delay (input through its threshold to limiter
+    zero), settled swing and 20-80 % edge per segment."""
     results = []
     for segment in segments:
         direction, step, end = segment["direction"], segment["step"], segment["end"]
         if np.sign(level_at(times, latch, step)) != -direction:
             raise spice.SimulationError(f"the latch is in the wrong state before the step at {step:.4g} s")
         cross = first_crossing(times, level, segment["threshold"], direction, step, end, "the latch input")
-        latch_zero = first_crossing(times, latch, 0.0, direction, cross, end, "the latch output")
-        limiter_zero = first_crossing(times, limiter, 0.0, direction, latch_zero, end, "the limiter output")
-        settled = times > end - 0.5e-9
-        settled &= times < end
+        latch_zero = first_crossing(times, latch, 0.0, direction, step, end, "the latch output")
+        limiter_zero = first_crossing(times, limiter, 0.0, direction, step, end, "the limiter output")
+        settled = (times > end - 0.5e-9) & (times < end)
         swing = float(np.median(direction * limiter[settled]))
-        if not swing > 0:
+        if not swing > 0 or np.ptp(limiter[settled]) > 0.1 * swing:
             raise spice.SimulationError(f"the limiter output does not settle on the new state by {end:.4g} s")
-        early = first_crossing(times, limiter, -0.6 * direction * swing, direction, latch_zero - 0.2e-9, end,
-                               "the limiter output")
-        late = first_crossing(times, limiter, 0.6 * direction * swing, direction, early, end, "the limiter output")
-        results.append({"overdrive": segment["overdrive"], "direction": direction, "latch": latch_zero - cross,
+        early = crossings(times, limiter, -0.6 * direction * swing, direction)
+        early = early[(early > step) & (early < limiter_zero)]
+        if early.size == 0:
+            raise spice.SimulationError(f"the limiter output does not leave its old state before its zero crossing "
+                                        f"at {limiter_zero:.4g} s")
+        late = first_crossing(times, limiter, 0.6 * direction * swing, direction, limiter_zero, end,
+                              "the limiter output")
+        results.append({"overdrive": segment["overdrive"], "direction": direction, "step": step, "flip": latch_zero,
                         "limiter": limiter_zero - latch_zero, "path": limiter_zero - cross, "swing": swing,
-                        "edge": late - early})
+                        "edge": late - early[-1]})
     return results
-
-
-def delay_table(results, overdrives):
-    """Latch delay at each overdrive, the mean of the rising and the falling step."""
-    table = []
-    for overdrive in overdrives:
-        both = [result["latch"] for result in results if result["overdrive"] == overdrive]
-        if len(both) != 2:
-            raise spice.SimulationError(f"the latch delay at {overdrive * 1e3:.0f} mV has {len(both)} of its 2 edges")
-        table.append(float(np.mean(both)))
-    return table
 
 
 # step response at the latch input
@@ -325,14 +344,202 @@ def step_response(times, level, rise, fall, dt=STEP_DT, length=STEP_LENGTH):
     return response
 
 
+# data path latency over one PRBS7 period
+
+def path_pattern():
+    """PRBS7 with a lead of PATH_LEAD bits before the judged period and a tail after it."""
+    return prbs.prbs(7, PATH_LEAD + 127 + PATH_TAIL)
+
+
+def transitions(pattern, first, last):
+    """Bit boundary and direction (+1 rising) of every transition from bit first to bit last, excluded."""
+    pattern = np.asarray(pattern, dtype=int)
+    bits = np.flatnonzero(np.diff(pattern) != 0) + 1
+    bits = bits[(bits >= first) & (bits < last)]
+    return bits * UNIT, np.where(pattern[bits] > 0, 1, -1)
+
+
+def match_crossings(boundaries, directions, times, wave, unit=UNIT):
+    """The zero crossing of the wave that each transition causes, in order.
+
+    Each crossing of the first transition's direction within six units after it gives a trial latency. A trial is
+    kept when every transition then finds exactly one crossing of its direction within half a unit of its boundary
+    plus that latency, and no other crossing lies between the first and the last found; exactly one trial must be
+    kept."""
+    rising = crossings(times, wave, 0.0, +1)
+    falling = crossings(times, wave, 0.0, -1)
+    both = np.sort(np.concatenate([rising, falling]))
+    first = rising if directions[0] > 0 else falling
+    trials = first[(first > boundaries[0]) & (first < boundaries[0] + 6 * unit)]
+    kept = []
+    for trial in trials:
+        latency = trial - boundaries[0]
+        found = []
+        for boundary, direction in zip(boundaries, directions):
+            pool = rising if direction > 0 else falling
+            near = pool[np.abs(pool - boundary - latency) < unit / 2]
+            if near.size != 1:
+                break
+            found.append(float(near[0]))
+        else:
+            between = np.count_nonzero((both >= found[0]) & (both <= found[-1]))
+            if between == len(found) and np.all(np.diff(found) > 0):
+                kept.append(found)
+    if len(kept) != 1:
+        raise spice.SimulationError(f"the crossings after {len(boundaries)} transitions from {boundaries[0]:.4g} s "
+                                    f"fit {len(kept)} latencies, not one")
+    return np.array(kept[0])
+
+
+def circular_mean(instants, period=UNIT):
+    turn = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(instants) / period)))
+    return float(np.mod(turn * period / (2 * np.pi), period))
+
+
+def read_path(times, latch, data_p, data_n, pattern):
+    """Latch flips and sampler-input crossings of the judged transitions (and of the one before them, for the
+    latch), their latencies from the driver's bit boundary, the limiter delay and the data's common mode."""
+    boundaries, directions = transitions(pattern, PATH_LEAD // 2, PATH_LEAD + 127)
+    judged = boundaries >= PATH_LEAD * UNIT
+    if np.count_nonzero(~judged) == 0:
+        raise spice.SimulationError("no transition precedes the judged period")
+    data = data_p - data_n
+    flips = match_crossings(boundaries, directions, times, latch)
+    arrivals = match_crossings(boundaries, directions, times, data)
+    latency = arrivals[judged] - boundaries[judged]
+    limiter = arrivals[judged] - flips[judged]
+    if np.any(limiter <= 0):
+        raise spice.SimulationError("the sampler input crosses before the latch output")
+    after = times > boundaries[judged][0]
+    return {"boundaries": boundaries[judged], "directions": directions[judged], "latency": latency,
+            "flips": list(zip(flips[~judged][-1:].tolist() + flips[judged].tolist(),
+                              directions[~judged][-1:].tolist() + directions[judged].tolist())),
+            "limiter_delay_s": float(np.mean(limiter)), "crossing": circular_mean(arrivals[judged]),
+            "common": float(np.mean((data_p[after] + data_n[after]) / 2))}
+
+
+def model_input(response, dt, pattern, grid, points=20):
+    """The latch input as the model forms it: the step response superposed over the pattern's transitions at 20
+    points a bit, linear between them."""
+    samples = np.arange(len(pattern) * points) * UNIT / points
+    taps = np.arange(len(response)) * dt
+    level = np.zeros_like(samples)
+    changes = np.diff(np.asarray(pattern, dtype=int))
+    for bit in np.flatnonzero(changes) + 1:
+        level += changes[bit - 1] * np.interp(samples - bit * UNIT, taps, response, left=0.0, right=response[-1])
+    return np.interp(grid, samples, level)
+
+
+# latch regeneration fitted to the flips
+
+def flip_events(times, level, flips, thresholds, start):
+    """Each latch flip (instant, direction), in order after start, as the model latch meets it: a grid from just
+    before the overdrive on the threshold ahead turns positive after the flip before, to FIT_REACH past the flip or
+    to the next flip; the overdrive on it; the flip instant."""
+    up, down = thresholds
+    events = []
+    for number, (instant, direction) in enumerate(flips):
+        previous = flips[number - 1][0] if number else start
+        following = flips[number + 1][0] if number + 1 < len(flips) else instant + FIT_REACH
+        grid = np.arange(previous, min(following, instant + FIT_REACH), FIT_SPACING)
+        value = np.interp(grid, times, level)
+        overdrive = value - up if direction > 0 else down - value
+        positive = np.flatnonzero(overdrive[grid < instant] > 0)
+        if positive.size == 0:
+            raise spice.SimulationError(f"the latch flips at {instant:.4g} s before its input passes the threshold")
+        first = max(positive[0] - 1, 0)
+        events.append((grid[first:], overdrive[first:], instant))
+    return events
+
+
+def regeneration_peaks(events, taus):
+    """Running peak of z = a y over each event for each time constant, with dz/dt = (z + u) / tau solved exactly for
+    u linear between grid points and z held at 0 from below, as pulse_rx.sv integrates y."""
+    length = max(len(grid) for grid, _, _ in events)
+    drive = np.full((len(events), length), -1.0)
+    for number, (grid, overdrive, _) in enumerate(events):
+        drive[number, :len(grid)] = overdrive
+    taus = np.asarray(taus, dtype=float)
+    growth = np.exp(FIT_SPACING / taus) - 1.0
+    ramp = taus / FIT_SPACING * (growth - FIT_SPACING / taus)
+    state = np.zeros((len(events), len(taus)))
+    peaks = np.zeros((len(events), len(taus), length))
+    for step in range(1, length):
+        before, after = drive[:, step - 1, None], drive[:, step, None]
+        grown = state * (growth + 1.0) + before * growth + (after - before) * ramp
+        rest = (state <= 0) & (before <= 0) & (after <= 0)
+        state = np.where(rest, 0.0, np.maximum(grown, 0.0))
+        peaks[:, :, step] = np.maximum(peaks[:, :, step - 1], state)
+    return peaks
+
+
+def model_flips(events, peaks, scales):
+    """Instant at which each event's running peak reaches each overdrive scale a, or nan within the event."""
+    flips = np.full((len(events), len(scales)), np.nan)
+    for number, (grid, _, _) in enumerate(events):
+        peak = peaks[number, :len(grid)]
+        index = np.searchsorted(peak, scales)
+        inside = (index > 0) & (index < len(grid))
+        index = np.clip(index, 1, len(grid) - 1)
+        low, high = peak[index - 1], peak[index]
+        share = np.clip((scales - low) / np.where(high > low, high - low, 1.0), 0.0, 1.0)
+        flips[number] = np.where(inside, grid[0] + (index - 1 + share) * FIT_SPACING, np.nan)
+    return flips
+
+
+def fit_search(events, weights, taus, scales):
+    peaks = regeneration_peaks(events, taus)
+    targets = np.array([instant for _, _, instant in events])[:, None]
+    best = (np.inf, None, None, None)
+    for column, tau in enumerate(taus):
+        residual = targets - model_flips(events, peaks[:, column], scales)
+        complete = ~np.isnan(residual).any(axis=0)
+        residual = np.nan_to_num(residual)
+        delay = np.maximum(weights @ residual, 0.0)
+        error = np.sqrt(weights @ (residual - delay) ** 2)
+        error[~complete] = np.inf
+        pick = int(np.argmin(error))
+        if error[pick] < best[0]:
+            best = (float(error[pick]), float(delay[pick]), float(tau), float(scales[pick]))
+    return best
+
+
+def fit_regeneration(events):
+    """Output delay t0, time constant tau and overdrive scale a of the model latch that place its flips on the
+    recorded ones, by least squares in the delay relative to the time that the overdrive was positive; a coarse grid
+    of tau and a, then a fine one around its best."""
+    if len(events) < 3:
+        raise spice.SimulationError(f"{len(events)} latch flips are too few to fit the model latch to")
+    spans = np.array([instant - grid[0] for grid, _, instant in events])
+    weights = spans ** -2.0
+    weights /= weights.sum()
+    error, delay, tau, scale = fit_search(events, weights, 10e-12 * 10 ** (np.arange(61) / 20),
+                                          1e-4 * 10 ** (np.arange(321) / 80))
+    if tau is None:
+        raise spice.SimulationError("no regenerative latch of the model flips on every recorded flip")
+    error, delay, tau, scale = fit_search(events, weights, tau * 10 ** (np.arange(-10, 11) / 200),
+                                          scale * 10 ** (np.arange(-20, 21) / 800))
+    flips = model_flips(events, regeneration_peaks(events, [tau])[:, 0], np.array([scale]))[:, 0]
+    residual = flips + delay - np.array([instant for _, _, instant in events])
+    return {"latch_output_delay_s": delay, "latch_time_constant_s": tau, "latch_overdrive_scale_v": scale,
+            "residual": residual}
+
+
+def centred_delay(delay, early_error, late_error):
+    """The latch's output delay moved so that the model's errors at the earliest and the latest crossing are equal
+    and opposite, because training centres the eye between its edges, not on the mean crossing; never below 0."""
+    return max(0.0, delay - (early_error + late_error) / 2)
+
+
 # clock path with the lane's loads
 
 def clock_windows():
-    """(code, ripple amplitude, start, end) of each window: every code on a quiet supply, then the ripple code with a
-    sine on the supply."""
+    """(code, ripple amplitude, start, end) of each window: every code on a quiet supply, the ripple code last, then
+    the ripple code with a sine on the supply, so that the sine starts with no code step."""
+    order = [code for code in CLOCK_CODES if code != RIPPLE_CODE] + [RIPPLE_CODE]
     windows, time = [], 0.0
-    for number, code in enumerate(CLOCK_CODES):
-        length = 6e-9 if number == 0 else 3e-9
+    for number, code in enumerate(order):
+        length = FIRST_WINDOW if number == 0 else CODE_WINDOW
         windows.append((code, 0.0, time, time + length))
         time += length
     windows.append((RIPPLE_CODE, SUPPLY_STEP, time, time + RIPPLE_WINDOW))
@@ -393,28 +600,45 @@ def clock_deck(paths, windows, volts, table):
     return "\n".join(deck)
 
 
-def window_delays(times, clock, clockb, rail, windows, period=1e-9, measure=1.6e-9):
-    """Delay of clk's rising edges modulo the period near the end of each window, and clkb's spacing after clk.
+def settled_edges(edges, period=1e-9, step=SETTLED_STEP):
+    """The edges at the end of a window, counted back from the last, whose phase moves by no more than the step from
+    one edge to the next."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        return edges
+    phases = np.angle(np.exp(2j * np.pi * (edges - edges[-1]) / period)) * period / (2 * np.pi)
+    first = edges.size - 1
+    while first > 0 and abs(phases[first] - phases[first - 1]) <= step:
+        first -= 1
+    return edges[first:]
 
-    Only the last 1.6 ns of a window is read, because edges already in the line when the code steps come out
-    with the old delay or a mixed one.
-    """
+
+def window_delays(times, clock, clockb, rail, windows, period=1e-9):
+    """Delay of clk's rising edges modulo the period, clkb's spacing after clk, and the settling time, from the
+    settled edges at the end of each window.
+
+    An edge that was in the line when the code stepped comes out with the old delay or a mixed one, so only the edges
+    whose phase has stopped moving are read, and a window with fewer than SETTLED_EDGES of them fails. The settling time
+    is the longest wait from a code step to the first settled edge; the first window, which starts with the bias,
+    is left out of it."""
     middle = rail / 2
     rising = crossings(times, clock - middle, 0.0, +1)
     rising_b = crossings(times, clockb - middle, 0.0, +1)
-    delays, spacings = [], []
+    delays, spacings, settle = [], [], 0.0
     for code, _, start, end in windows:
-        edges = rising[(rising > end - measure) & (rising < end)]
-        edges_b = rising_b[(rising_b > end - measure) & (rising_b < end)]
-        if len(edges) == 0 or len(edges_b) == 0:
-            raise spice.SimulationError(f"clk or clkb has no rising edge at the end of the window of code {code}")
+        edges = settled_edges(rising[(rising > start) & (rising < end)], period)
+        edges_b = settled_edges(rising_b[(rising_b > start) & (rising_b < end)], period)
+        if min(edges.size, edges_b.size) < SETTLED_EDGES:
+            raise spice.SimulationError(f"clk or clkb has {min(edges.size, edges_b.size)} settled rising edges in the "
+                                        f"window of code {code}, fewer than {SETTLED_EDGES}")
         if np.any(np.abs(np.diff(edges) - period) > 0.1 * period):
             raise spice.SimulationError(f"clk does not keep its {period * 1e9:.0f} ns period at code {code}")
-        phases = np.mod(edges, period)
-        turn = np.angle(np.mean(np.exp(2j * np.pi * (phases - phases[0]) / period)))
-        delays.append(float(phases[0] + turn * period / (2 * np.pi)))
-        spacings.append(float(np.mean([np.mod(edge_b - edges[0], period) for edge_b in edges_b])))
-    return delays, spacings
+        delay = circular_mean(edges, period)
+        delays.append(delay)
+        spacings.append(float(np.mod(circular_mean(edges_b, period) - delay, period)))
+        if start > windows[0][2]:
+            settle = max(settle, float(max(edges[0], edges_b[0]) - start))
+    return delays, spacings, settle
 
 
 def unwrap_delays(delays, period=1e-9):
@@ -423,12 +647,12 @@ def unwrap_delays(delays, period=1e-9):
     return np.unwrap(delays, period=period)
 
 
-def ripple_sensitivity(times, clock, rail, window, nominal, period=1e-9, settle=2.5e-9):
+def ripple_sensitivity(times, clock, rail, window, nominal, settle, period=1e-9):
     """Delay change per volt of a sine on the supply: the sine's amplitude in clk's edge delays over its own
     amplitude, signed by the in-phase part.
 
-    The first 2.5 ns of the window are skipped, because the step back to the ripple code reaches clk over two
-    edges."""
+    Edges within the settling time of the quiet windows after the sine starts are skipped, because they were in the
+    line before it."""
     _, amplitude, start, end = window
     middle = rail / 2
     edges = crossings(times, clock - middle, 0.0, +1)
@@ -442,6 +666,38 @@ def ripple_sensitivity(times, clock, rail, window, nominal, period=1e-9, settle=
     return float(np.copysign(np.hypot(inphase, quadrature), inphase) / amplitude)
 
 
+def edge_shape(times, clock, rail, window, levels=EDGE_LEVELS):
+    """clk's last whole period in the window: the instants at which its rising and its falling edge pass each level
+    (a fraction of the rail), relative to the rising mid-rail crossing."""
+    _, _, start, end = window
+    fraction = clock / rail
+    rises = crossings(times, fraction, 0.5, +1)
+    falls = crossings(times, fraction, 0.5, -1)
+    rises = rises[(rises > start) & (rises < end)]
+    if rises.size < 3:
+        raise spice.SimulationError(f"clk has too few rising edges to take its shape from between {start:.4g} and "
+                                    f"{end:.4g} s")
+    before, middle, after = rises[-3], rises[-2], rises[-1]
+    down = falls[(falls > middle) & (falls < after)]
+    last_down = falls[(falls > before) & (falls < middle)]
+    if down.size != 1 or last_down.size != 1:
+        raise spice.SimulationError("clk does not fall once between two rising edges")
+    rising, falling = [], []
+    for level in levels:
+        up = crossings(times, fraction, level, +1)
+        up = up[(up > last_down[0]) & (up < down[0])]
+        fall = crossings(times, fraction, level, -1)
+        fall = fall[(fall > middle) & (fall < after)]
+        if up.size == 0 or fall.size == 0:
+            raise spice.SimulationError(f"clk does not pass {level:.2f} of the rail on both edges")
+        rising.append(up[-1] if level < 0.5 else up[0])
+        falling.append(fall[-1] if level > 0.5 else fall[0])
+    rising, falling = np.array(rising) - middle, np.array(falling) - middle
+    if np.any(np.diff(rising) <= 0) or np.any(np.diff(falling) >= 0):
+        raise spice.SimulationError("clk's edges do not pass the levels in order")
+    return {"levels": np.asarray(levels, dtype=float), "rising": rising, "falling": falling}
+
+
 # sampler aperture
 
 def aperture_plan(offsets, period=1e-9, first=2e-9):
@@ -450,48 +706,68 @@ def aperture_plan(offsets, period=1e-9, first=2e-9):
     return edges, edges + np.asarray(offsets)
 
 
-def aperture_deck(paths, offsets, swing, edge, volts, table, clock_edge=60e-12):
+def clock_replay(edges, shape, volts, stop):
+    """clk as a PWL that repeats the clock path's own edges at each planned mid-rail crossing; the outermost levels
+    are taken as the rails."""
+    values = shape["levels"].copy()
+    values[0], values[-1] = 0.0, 1.0
+    rising = list(zip(shape["rising"], values))
+    falling = sorted(zip(shape["falling"], values))
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge + offset, value * volts) for offset, value in rising + falling]
+    points.append((stop, 0.0))
+    if np.any(np.diff([time for time, _ in points]) <= 0):
+        raise spice.SimulationError("the clock's edges overlap at the aperture deck's clock period")
+    return points
+
+
+def aperture_deck(paths, offsets, shape, data, volts, table):
+    """data is the sampler input's common mode, settled swing and 20-80 % edge; each data edge is linear."""
     header, netlist = paths
+    common, swing, edge = data
     edges, changes = aperture_plan(offsets)
     stop = edges[-1] + 1e-9
-    clock = [(0.0, 0.0)]
-    for rise in edges:
-        clock += [(rise - clock_edge / 2, 0.0), (rise + clock_edge / 2, volts),
-                  (rise + 0.5e-9 - clock_edge / 2, volts), (rise + 0.5e-9 + clock_edge / 2, 0.0)]
-    clock.append((stop, 0.0))
     level = -swing
-    data = [(0.0, level)]
+    wave = [(0.0, level)]
     ramp = edge / 0.6
     for change in changes:
-        data += [(change - ramp / 2, level), (change + ramp / 2, -level)]
+        wave += [(change - ramp / 2, level), (change + ramp / 2, -level)]
         level = -level
-    data.append((stop, level))
-    common = 1.2
+    wave.append((stop, level))
     deck = ["sampler aperture", includes(header, netlist, lane=False), "vsupply vdd 0 {vdd}",
-            f"vclock clk 0 {pwl_text(clock)}",
-            f"vdata_p data_p 0 {pwl_text([(time, common + value / 2) for time, value in data])}",
-            f"vdata_n data_n 0 {pwl_text([(time, common - value / 2) for time, value in data])}",
+            f"vclock clk 0 {pwl_text(clock_replay(edges, shape, volts, stop))}",
+            f"vdata_p data_p 0 {pwl_text([(time, common + value / 2) for time, value in wave])}",
+            f"vdata_n data_n 0 {pwl_text([(time, common - value / 2) for time, value in wave])}",
             "xsample clk data_p data_n q qb vdd 0 strongarm",
             "xflop q clk flop flop_b vdd 0 dff",
             "cwire_clk clk 0 20f", "cwire_q q 0 5f",
-            control(stop, ["v(clk)", "v(q)", "v(qb)"], table, limit=20e-12)]
-    return "\n".join(deck), edges, changes, -swing
+            control(stop, ["v(clk)", "v(q)", "v(qb)", "v(data_p)", "v(data_n)"], table, limit=20e-12)]
+    return "\n".join(deck)
 
 
-def read_aperture(times, clock, q, qb, offsets, first_level, volts):
-    """Sampling instant after clk's rising edge: the split of the data offsets that best separates the samples that
-    took the new level from those that kept the old."""
-    edges = crossings(times, clock, volts / 2, +1)
-    if len(edges) != len(offsets):
-        raise spice.SimulationError(f"the aperture record has {len(edges)} clock edges, not {len(offsets)}")
-    decided = np.sign(np.interp(edges + 0.45e-9, times, q - qb))
-    level = np.sign(first_level)
-    took_new = []
-    for number, decision in enumerate(decided):
-        new = -level * (-1) ** number
-        if decision == 0:
-            raise spice.SimulationError("the sampler made no decision")
-        took_new.append(decision == new)
+def read_aperture(times, clock, q, qb, data, volts, period=1e-9):
+    """Sampling instant after clk's rising mid-rail crossing: the split of the offsets of the data's zero crossings
+    that best separates the decisions that took the new level from those that kept the old. A decision is read
+    where clk falls through mid-rail, as the set-reset latch holds it from there to the next rising edge."""
+    rises = crossings(times, clock, volts / 2, +1)
+    falls = crossings(times, clock, volts / 2, -1)
+    upward, downward = crossings(times, data, 0.0, +1), crossings(times, data, 0.0, -1)
+    changes = np.concatenate([upward, downward])
+    directions = np.concatenate([np.ones(upward.size), -np.ones(downward.size)])
+    if rises.size < 4:
+        raise spice.SimulationError(f"the aperture record has {rises.size} clock edges")
+    offsets, took_new = [], []
+    for rise in rises:
+        nearest = int(np.argmin(np.abs(changes - rise))) if changes.size else -1
+        after = falls[falls > rise]
+        if nearest < 0 or abs(changes[nearest] - rise) > period / 2 or after.size == 0:
+            raise spice.SimulationError(f"the clock edge at {rise:.4g} s has no data change or no falling edge")
+        decision = level_at(times, q - qb, after[0])
+        if abs(decision) < volts / 2:
+            raise spice.SimulationError(f"the sampler made no decision after the clock edge at {rise:.4g} s")
+        offsets.append(changes[nearest] - rise)
+        took_new.append(np.sign(decision) == directions[nearest])
     return aperture_split(np.asarray(offsets), np.asarray(took_new))
 
 
@@ -566,8 +842,8 @@ def read_params(path):
 def latch_jobs(prefix, ramp, stop, step, limit, cases):
     jobs = []
     for number, (code, supply) in enumerate(cases):
-        jobs.append({"code": code, "supply": supply, "ramp": ramp, "stop": stop, "step": step, "limit": limit,
-                     "table": f"{prefix}{number}.txt"})
+        jobs.append({"code": code, "supply": supply, "ramp": ramp, "line": [(0.0, 0.0), (stop, 0.0)], "stop": stop,
+                     "step": step, "limit": limit, "table": f"{prefix}{number}.txt"})
     return jobs
 
 
@@ -594,11 +870,11 @@ def measure_latch(paths, folder, volts):
     for number, (supply, overdrives) in enumerate([(volts, OVERDRIVES), (volts + SUPPLY_STEP, [RIPPLE_OVERDRIVE]),
                                                    (volts - SUPPLY_STEP, [RIPPLE_OVERDRIVE])]):
         ramp, segments = delay_ramp(thresholds[supply], overdrives)
-        jobs.append({"code": TRIM, "supply": supply, "ramp": ramp, "stop": segments[-1]["end"], "step": 2e-12,
-                     "limit": 10e-12, "table": f"delays{number}.txt"})
+        jobs.append({"code": TRIM, "supply": supply, "ramp": ramp, "line": pad_drive(ramp),
+                     "stop": segments[-1]["end"], "step": 2e-12, "limit": 10e-12, "table": f"delays{number}.txt"})
         plans.append(segments)
     spice.run(latch_deck(paths, jobs, vectors, "latch and limiter delays"), folder, "delays")
-    results = []
+    results, steps = [], []
     for job, segments in zip(jobs, plans):
         times, columns = spice.read_table(folder / job["table"], len(vectors))
         waves = dict(zip(vectors, columns))
@@ -606,6 +882,10 @@ def measure_latch(paths, folder, volts):
         latch = waves["v(xfront.latch_p)"] - waves["v(xfront.latch_n)"]
         limiter = waves["v(data_p)"] - waves["v(data_n)"]
         results.append(read_delays(times, level, latch, limiter, segments))
+        if not steps:
+            for result in results[0]:
+                steps += flip_events(times, level, [(result["flip"], result["direction"])], (up, down),
+                                     result["step"])
     nominal = results[0]
     path = {}
     for supply, result in zip((volts + SUPPLY_STEP, volts - SUPPLY_STEP), results[1:]):
@@ -613,12 +893,10 @@ def measure_latch(paths, folder, volts):
     return {
         "latch_up_v": up, "latch_down_v": down, "latch_hold": hold, "dac_lsb_v": lsb, "dac_unit_v": unit,
         "latch_offset_per_v": offset_per_v,
-        "latch_overdrive_v": OVERDRIVES, "latch_delay_s": delay_table(nominal, OVERDRIVES),
-        "limiter_delay_s": float(np.mean([item["limiter"] for item in nominal])),
         "limiter_swing_v": float(np.median([item["swing"] for item in nominal])),
         "limiter_edge_s": float(np.mean([item["edge"] for item in nominal])),
         "data_ripple_delay_per_v": slope(path[volts - SUPPLY_STEP], path[volts + SUPPLY_STEP], SUPPLY_STEP),
-    }
+    }, steps
 
 
 def measure_step(paths, folder):
@@ -637,36 +915,103 @@ def measure_step(paths, folder):
     return {"step_dt": STEP_DT, "step_response": step_response(times, level_p - level_n, rise, fall)}
 
 
+def measure_path(paths, folder):
+    """PRBS7 through the driver, channel, pads, term, front end and second stage into both samplers' inputs."""
+    header, netlist = paths
+    pattern = path_pattern()
+    stop = len(pattern) * UNIT
+    levels = offset_levels(TRIM)
+    vectors = ["v(xfront.latch_p)", "v(xfront.latch_n)", "v(data_p)", "v(data_n)"]
+    deck = ["data path latency", includes(header, netlist, lane=False), "vsupply vdd 0 {vdd}",
+            *driver("pad", pattern, stop, ground="0", rail="vdd"),
+            *data_path(lambda net, index: f"roffset{index} {net} {'high' if levels[index] else 'low'} 1k",
+                       "pwl(0 0 1n 0)"),
+            "rtie_high vdd high 1k", "rtie_low low 0 1k",
+            control(stop, vectors, "path.txt", limit=10e-12)]
+    spice.run("\n".join(deck), folder, "path")
+    times, (latch_p, latch_n, data_p, data_n) = spice.read_table(folder / "path.txt", len(vectors))
+    found = read_path(times, latch_p - latch_n, data_p, data_n, pattern)
+    found["pattern"] = pattern
+    return found
+
+
 def measure_clock(paths, folder, volts):
     windows = clock_windows()
     spice.run(clock_deck(paths, windows, volts, "clock.txt"), folder, "clock")
     times, (clock, clockb, rail) = spice.read_table(folder / "clock.txt", 3)
-    count = len(CLOCK_CODES)
-    delays, spacings = window_delays(times, clock, clockb, rail, windows[:count])
-    table = unwrap_delays(delays)
-    nominal = float(np.mod(table[CLOCK_CODES.index(RIPPLE_CODE)], 1e-9))
-    return {"clock_codes": CLOCK_CODES, "clock_delay_s": table.tolist(), "clkb_spacing_s": float(np.mean(spacings)),
-            "clock_delay_per_v": ripple_sensitivity(times, clock, rail, windows[count], nominal)}
+    quiet = windows[:-1]
+    delays, spacings, settle = window_delays(times, clock, clockb, rail, quiet)
+    order = np.argsort([code for code, _, _, _ in quiet])
+    table = unwrap_delays(np.asarray(delays)[order])
+    nominal = delays[[code for code, _, _, _ in quiet].index(RIPPLE_CODE)]
+    shape = edge_shape(times, clock, rail, quiet[-1])
+    return {"clock_codes": sorted(code for code, _, _, _ in quiet), "clock_delay_s": table.tolist(),
+            "clkb_spacing_s": float(np.median(spacings)),
+            "clock_delay_per_v": ripple_sensitivity(times, clock, rail, windows[-1], nominal, settle)}, shape
 
 
-def measure_aperture(paths, folder, volts, swing=0.35, edge=60e-12):
-    offsets = np.arange(-100e-12, 100e-12 + 1e-15, 8e-12)
-    deck, _, _, first = aperture_deck(paths, offsets, swing, edge, volts, "aperture.txt")
+def measure_aperture(paths, folder, volts, shape, data, offsets=np.arange(-100e-12, 100e-12 + 1e-15, 8e-12)):
+    """shape is the clock's edge from the clock path; data the sampler input's common mode, settled swing and 20-80 %
+    edge."""
+    deck = aperture_deck(paths, offsets, shape, data, volts, "aperture.txt")
     spice.run(deck, folder, "aperture")
-    times, (clock, q, qb) = spice.read_table(folder / "aperture.txt", 3)
-    return {"sampler_aperture_s": read_aperture(times, clock, q, qb, offsets, first, volts)}
+    times, (clock, q, qb, data_p, data_n) = spice.read_table(folder / "aperture.txt", 5)
+    return {"sampler_aperture_s": read_aperture(times, clock, q, qb, data_p - data_n, volts)}
 
 
 def characterise(paths, folder, corner, volts):
-    """Every block at the corner, two decks at a time; any measurement that misses raises."""
+    """Every block at the corner, two decks at a time; any measurement that misses raises.
+
+    Returns the model's parameters and the data path's figures: the latency of the earliest and the latest crossing
+    of one PRBS7 period, their mean phase, and the model's error at both."""
     folder = Path(folder)
     params = {"corner": corner}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        running = [pool.submit(measure_clock, paths, folder, volts), pool.submit(measure_latch, paths, folder, volts),
-                   pool.submit(measure_step, paths, folder), pool.submit(measure_aperture, paths, folder, volts)]
-        for job in running:
-            params.update(job.result())
-    return params
+        clock = pool.submit(measure_clock, paths, folder, volts)
+        latch = pool.submit(measure_latch, paths, folder, volts)
+        step = pool.submit(measure_step, paths, folder)
+        path = pool.submit(measure_path, paths, folder)
+        latch_params, steps = latch.result()
+        params.update(latch_params)
+        params.update(step.result())
+        found = path.result()
+        clock_params, shape = clock.result()
+        params.update(clock_params)
+    params["limiter_delay_s"] = found["limiter_delay_s"]
+    params.update(measure_aperture(paths, folder, volts, shape,
+                                   (found["common"], params["limiter_swing_v"], params["limiter_edge_s"])))
+
+    end = found["flips"][-1][0] + FIT_REACH
+    grid = np.arange(0.0, end, FIT_SPACING / 2)
+    level = model_input(params["step_response"], params["step_dt"], found["pattern"], grid)
+    pulses = flip_events(grid, level, found["flips"][1:], (params["latch_up_v"], params["latch_down_v"]),
+                         found["flips"][0][0])
+    fit = fit_regeneration(pulses + steps)
+    residual = fit.pop("residual")[:len(pulses)]
+    params.update(fit)
+
+    error = residual + params["limiter_delay_s"] - (found["latency"] + found["boundaries"]
+                                                    - np.array([instant for instant, _ in found["flips"][1:]]))
+    earliest, latest = int(np.argmin(found["latency"])), int(np.argmax(found["latency"]))
+    delay = centred_delay(params["latch_output_delay_s"], error[earliest], error[latest])
+    residual = residual + delay - params["latch_output_delay_s"]
+    error = error + delay - params["latch_output_delay_s"]
+    params["latch_output_delay_s"] = delay
+    figures = {"path_latency_min_ps": found["latency"][earliest] * 1e12,
+               "path_latency_max_ps": found["latency"][latest] * 1e12,
+               "path_crossing_ps": found["crossing"] * 1e12,
+               "model_latency_error_min_ps": error[earliest] * 1e12,
+               "model_latency_error_max_ps": error[latest] * 1e12,
+               "latch_fit_rms_ps": float(np.sqrt(np.mean(residual ** 2))) * 1e12}
+    return params, figures
+
+
+def figure_lines(params, figures):
+    """The characterisation's own figures: the data path's latency and the fit of the model latch to it."""
+    lines = [f"{name} = {value:.1f}" for name, value in figures.items()]
+    lines += [f"clkb_spacing_ps = {params['clkb_spacing_s'] * 1e12:.1f}",
+              f"sampler_aperture_ps = {params['sampler_aperture_s'] * 1e12:.1f}"]
+    return lines
 
 
 def cpu_seconds():
@@ -681,9 +1026,11 @@ def main():
     header, netlist, folder = spice.corner_paths()
     corner = corner_name()
     before = cpu_seconds()
-    params = characterise((header, netlist), folder / "characterise", corner, supply_volts())
+    params, figures = characterise((header, netlist), folder / "characterise", corner, supply_volts())
     command = "python3 -m gabrel.characterise " + " ".join(shlex.quote(argument) for argument in sys.argv[1:])
     write_params(args.out, params, f"generated at {corner} by {command} under signoff; do not edit")
+    for line in figure_lines(params, figures):
+        print(line)
     print(f"characterise_cpu_s = {cpu_seconds() - before:.1f}")
 
 

@@ -147,7 +147,7 @@ def ripple_tolerance(program, params, codes, folder, noise, jitter):
                                            "noise_mv": f"{noise:.3f}", "jitter_ps": f"{jitter:.3f}"},
                          folder, f"ripple{len(runs)}")
         figures = read_figures(text, PLAIN)
-        runs.append((ripple, figures["bit_errors"]))
+        runs.append((ripple, figures))
         if figures["bits_checked"] < RIPPLE_BITS / 2:
             raise ModelError(f"the ripple run at {ripple:.1f} mVpp compared only {figures['bits_checked']:.0f} bits")
         return figures["bit_errors"] == 0
@@ -167,6 +167,11 @@ def ripple_lines(value, capped):
     if capped:
         lines.append(f"ripple_tolerance_lower_bound_mvpp = {value:.1f}")
     return lines
+
+
+def crossing_error(model_ps, transistor_ps, unit_ps=500.0):
+    """The model's mean data crossing less the transistors', wrapped into half a unit either side."""
+    return (model_ps - transistor_ps + unit_ps / 2) % unit_ps - unit_ps / 2
 
 
 def train(program, params, folder, failed_training=False):
@@ -216,12 +221,14 @@ def model_steps(header, netlist, folder, failed_training=False):
     folder = Path(folder)
     corner = characterise.corner_name()
     start = characterise.cpu_seconds()
-    params = characterise.characterise((header, netlist), folder / "characterise", corner,
-                                       characterise.supply_volts())
+    params, path_figures = characterise.characterise((header, netlist), folder / "characterise", corner,
+                                                     characterise.supply_volts())
     path = folder / "model.params"
     characterise.write_params(path, params, f"generated at {corner} by the model bench (python3 -m gabrel.model_bench)")
     characterise.read_params(path)
     measured = characterise.cpu_seconds()
+    for line in characterise.figure_lines(params, path_figures):
+        print(line)
     print(f"characterise_cpu_s = {measured - start:.1f}")
 
     program = compile_model(folder / "model")
@@ -241,6 +248,9 @@ def model_steps(header, netlist, folder, failed_training=False):
     print(f"model_eye_width_ui = {figures['eye_width_ui']:.3f}")
     print(f"noise_mv = {noise:.3f}")
     print(f"jitter_ps = {jitter:.3f}")
+    crossing = runs[0][1]["data_crossing_ps"]
+    print(f"model_crossing_ps = {crossing:.1f}")
+    print(f"model_crossing_error_ps = {crossing_error(crossing, path_figures['path_crossing_ps']):.1f}")
     print(f"ripple_runs = {len(runs)}")
     for line in ripple_lines(tolerance, capped):
         print(line)

@@ -13,10 +13,11 @@ package model_parameters;
   real ripple_frequency = 100.0e6;
 
   string scalar_keys[$] = '{"step_dt", "latch_up_v", "latch_down_v", "dac_lsb_v", "dac_unit_v", "latch_hold",
+                            "latch_output_delay_s", "latch_time_constant_s", "latch_overdrive_scale_v",
                             "limiter_delay_s", "limiter_swing_v", "limiter_edge_s", "clkb_spacing_s",
                             "sampler_aperture_s", "clock_delay_per_v", "latch_offset_per_v",
                             "data_ripple_delay_per_v"};
-  string list_keys[$] = '{"step_response", "latch_overdrive_v", "latch_delay_s", "clock_codes", "clock_delay_s"};
+  string list_keys[$] = '{"step_response", "clock_codes", "clock_delay_s"};
 
   function automatic real supply_ripple(real time_ps);
     return ripple_amplitude * $sin(6.283185307179586 * ripple_frequency * time_ps * 1.0e-12);
@@ -126,16 +127,12 @@ package model_parameters;
     end
   endfunction
 
-  function automatic void check_table(string x_key, string y_key, bit positive);
+  function automatic void check_table(string x_key, string y_key);
     assert (size(x_key) >= 2 && size(x_key) == size(y_key))
       else $fatal(1, "model parameters %s and %s need two or more points each, equal in number", x_key, y_key);
     for (int i = 1; i < size(x_key); i++)
       assert (element(x_key, i) > element(x_key, i - 1))
         else $fatal(1, "model parameter %s must increase", x_key);
-    if (positive)
-      for (int i = 0; i < size(x_key); i++)
-        assert (element(x_key, i) > 0.0 && element(y_key, i) > 0.0)
-          else $fatal(1, "model parameters %s and %s must be positive", x_key, y_key);
   endfunction
 
   function automatic void load(string path);
@@ -172,6 +169,12 @@ package model_parameters;
       else $fatal(1, "dac_unit_v %g V is out of range", scalar("dac_unit_v"));
     assert (scalar("latch_hold") == 0.0 || scalar("latch_hold") == 1.0)
       else $fatal(1, "latch_hold must be 0 or 1");
+    assert (scalar("latch_output_delay_s") >= 0.0 && scalar("latch_output_delay_s") < 1.0e-9)
+      else $fatal(1, "latch_output_delay_s is out of range");
+    assert (scalar("latch_time_constant_s") > 0.0 && scalar("latch_time_constant_s") < 20.0e-9)
+      else $fatal(1, "latch_time_constant_s is out of range");
+    assert (scalar("latch_overdrive_scale_v") > 0.0 && scalar("latch_overdrive_scale_v") <= 1.0)
+      else $fatal(1, "latch_overdrive_scale_v is out of range");
     assert (scalar("limiter_delay_s") >= 0.0 && scalar("limiter_delay_s") < 1.0e-9)
       else $fatal(1, "limiter_delay_s is out of range");
     assert (scalar("limiter_swing_v") > 0.0 && scalar("limiter_swing_v") < 2.0)
@@ -182,8 +185,7 @@ package model_parameters;
       else $fatal(1, "clkb_spacing_s is out of range");
     assert (scalar("sampler_aperture_s") >= 0.0 && scalar("sampler_aperture_s") < 250.0e-12)
       else $fatal(1, "sampler_aperture_s is out of range");
-    check_table("latch_overdrive_v", "latch_delay_s", 1);
-    check_table("clock_codes", "clock_delay_s", 0);
+    check_table("clock_codes", "clock_delay_s");
     for (int i = 0; i < size("clock_delay_s"); i++)
       assert (element("clock_delay_s", i) > 0.0 && element("clock_delay_s", i) < 10.0e-9)
         else $fatal(1, "clock_delay_s must lie within 0 to 10 ns");

@@ -20,8 +20,6 @@ module pulse_rx #(parameter int POINTS = 20) (
   localparam real UNIT = 500.0;
   localparam real SPACING = UNIT / POINTS;
 
-  localparam real FIT_LIMIT = 0.05;
-
   int state_random;
   logic decided;
   real regeneration;
@@ -35,12 +33,9 @@ module pulse_rx #(parameter int POINTS = 20) (
   real dac_unit;
   real dac_lsb;
   real offset_per_volt;
-  real overdrive_table [];
-  real delay_table [];
   real output_delay;
   real time_constant;
   real overdrive_scale;
-  real fit_error;
   int units;
   real sample_input;
   real facing_previous;
@@ -56,48 +51,6 @@ module pulse_rx #(parameter int POINTS = 20) (
   function automatic real normal();
     return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
   endfunction
-
-  // step delay from rest
-  function automatic real step_delay(real start, real tau, real scale, real v);
-    return start + tau * $ln(1.0 + scale / v);
-  endfunction
-
-  // delay table fit, relative least squares for each a on a log grid
-  task automatic fit_delay();
-    real scale, weight, g, sxx, sx, s1, sxy, sy, start, tau, error, worst;
-    fit_error = 1.0e30;
-    for (int n = 0; n < 481; n++) begin
-      scale = 1.0e-4 * $pow(10.0, n / 80.0);
-      sxx = 0.0; sx = 0.0; s1 = 0.0; sxy = 0.0; sy = 0.0;
-      foreach (delay_table[i]) begin
-        weight = 1.0 / (delay_table[i] * delay_table[i]);
-        g = $ln(1.0 + scale / overdrive_table[i]);
-        sxx += weight * g * g;
-        sx += weight * g;
-        s1 += weight;
-        sxy += weight * g * delay_table[i];
-        sy += weight * delay_table[i];
-      end
-      tau = (s1 * sxy - sx * sy) / (s1 * sxx - sx * sx);
-      start = (sy - tau * sx) / s1;
-      if (start < 0.0) begin
-        start = 0.0;
-        tau = sxy / sxx;
-      end
-      worst = 0.0;
-      foreach (delay_table[i]) begin
-        error = step_delay(start, tau, scale, overdrive_table[i]) / delay_table[i] - 1.0;
-        if (error < 0.0) error = -error;
-        if (error > worst) worst = error;
-      end
-      if (tau > 0.0 && worst < fit_error) begin
-        fit_error = worst;
-        output_delay = start;
-        time_constant = tau;
-        overdrive_scale = scale;
-      end
-    end
-  endtask
 
   // dy/dt = y / tau + u / (a tau) over h ps, u linear from u0 to u1
   function automatic real advance(real y, real u0, real u1, real h);
@@ -146,19 +99,12 @@ module pulse_rx #(parameter int POINTS = 20) (
     dac_unit = scalar("dac_unit_v");
     dac_lsb = scalar("dac_lsb_v");
     offset_per_volt = scalar("latch_offset_per_v");
-    overdrive_table = new[size("latch_overdrive_v")];
-    delay_table = new[size("latch_overdrive_v")];
-    foreach (overdrive_table[i]) begin
-      overdrive_table[i] = element("latch_overdrive_v", i);
-      delay_table[i] = element("latch_delay_s", i) * 1.0e12;
-    end
-    fit_delay();
-    $display("latch_fit_output_delay_ps = %.1f", output_delay);
-    $display("latch_fit_time_constant_ps = %.1f", time_constant);
-    $display("latch_fit_overdrive_scale_mv = %.2f", overdrive_scale * 1.0e3);
-    $display("latch_fit_error_pct = %.2f", fit_error * 100.0);
-    assert (fit_error <= FIT_LIMIT)
-      else $fatal(1, "the regenerative latch misses the delay table by %.1f %%", fit_error * 100.0);
+    output_delay = scalar("latch_output_delay_s") * 1.0e12;
+    time_constant = scalar("latch_time_constant_s") * 1.0e12;
+    overdrive_scale = scalar("latch_overdrive_scale_v");
+    $display("latch_output_delay_ps = %.1f", output_delay);
+    $display("latch_time_constant_ps = %.1f", time_constant);
+    $display("latch_overdrive_scale_mv = %.2f", overdrive_scale * 1.0e3);
     state_random = 7919 * seed + 17;
     repeat (8) void'(uniform());
     decided = start_given ? start_state : (uniform() < 0.5);

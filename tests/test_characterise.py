@@ -64,8 +64,8 @@ def test_slope_is_high_less_low_over_twice_the_step():
     assert characterise.slope(1.6, 1.0, 0.03) == pytest.approx(-10.0)
 
 
-def test_delays_from_known_edges():
-    """Input reaches the threshold at 100 ps after each step, latch 200 ps later, limiter 50 ps after the latch."""
+def delay_record(limiter_slope):
+    """Input at its threshold 100 ps after each step, latch zero 200 ps later, limiter zero 50 ps after the latch."""
     thresholds = (0.01, -0.01)
     ramp, segments = characterise.delay_ramp(thresholds, [0.02])
     times = np.arange(0, segments[-1]["end"], 1e-12)
@@ -78,15 +78,42 @@ def test_delays_from_known_edges():
         after = times >= segment["step"]
         level[after] = segment["threshold"] + sign * 0.02 * (times[after] - cross) / 100e-12
         latch[after] = np.clip(sign * (times[after] - cross - 200e-12) * 1e9, -0.1, 0.1)
-        limiter[after] = np.clip(sign * (times[after] - cross - 250e-12) * 4e9, -0.4, 0.4)
+        limiter[after] = np.clip(sign * (times[after] - cross - 250e-12) * limiter_slope, -0.4, 0.4)
+    return times, level, latch, limiter, segments
+
+
+def test_delays_from_known_edges():
+    times, level, latch, limiter, segments = delay_record(4e9)
     results = characterise.read_delays(times, level, latch, limiter, segments)
     assert [result["direction"] for result in results] == [1, -1]
-    for result in results:
-        assert result["latch"] == pytest.approx(200e-12, abs=2e-12)
+    for result, segment in zip(results, segments):
+        assert result["flip"] - segment["step"] == pytest.approx(300e-12, abs=2e-12)
         assert result["limiter"] == pytest.approx(50e-12, abs=2e-12)
+        assert result["path"] == pytest.approx(250e-12, abs=2e-12)
         assert result["swing"] == pytest.approx(0.4, abs=1e-3)
         assert result["edge"] == pytest.approx(0.48 / 4e9, abs=2e-12)
-    assert characterise.delay_table(results, [0.02]) == pytest.approx([200e-12], abs=2e-12)
+
+
+def test_slow_limiter_edge_that_starts_before_the_latch_crosses():
+    """The limiter passes its 20 % level 50 ps before the input reaches its threshold, 250 ps before the latch zero."""
+    times, level, latch, limiter, segments = delay_record(0.8e9)
+    for result in characterise.read_delays(times, level, latch, limiter, segments):
+        assert result["edge"] == pytest.approx(0.48 / 0.8e9, abs=2e-12)
+        assert result["limiter"] == pytest.approx(50e-12, abs=2e-12)
+
+
+def test_delays_fail_when_the_limiter_does_not_settle():
+    times, level, latch, limiter, segments = delay_record(4e9)
+    limiter = limiter + 0.1 * np.sin(2 * np.pi * times / 0.3e-9)
+    with pytest.raises(spice.SimulationError):
+        characterise.read_delays(times, level, latch, limiter, segments)
+
+
+def test_pad_drive_scales_the_ramp():
+    drive = np.array(characterise.pad_drive([(0.0, 0.0), (1e-9, 0.021)]))
+    assert drive[:, 0] == pytest.approx([0.0, 1e-9])
+    assert drive[:, 1] == pytest.approx([0.0, 0.021 / characterise.PAD_SHARE])
+    assert characterise.PAD_SHARE < 1
 
 
 def test_delays_fail_when_the_latch_starts_wrong():
@@ -96,13 +123,6 @@ def test_delays_fail_when_the_latch_starts_wrong():
     flat = np.full_like(times, 0.1)
     with pytest.raises(spice.SimulationError):
         characterise.read_delays(times, flat, flat, flat, segments)
-
-
-def test_delay_table_needs_both_edges():
-    results = [{"overdrive": 0.01, "latch": 1e-10}, {"overdrive": 0.01, "latch": 3e-10}, {"overdrive": 0.02, "latch": 1e-10}]
-    assert characterise.delay_table(results, [0.01]) == pytest.approx([2e-10])
-    with pytest.raises(spice.SimulationError):
-        characterise.delay_table(results, [0.01, 0.02])
 
 
 def test_step_response_of_a_known_pulse():
@@ -126,36 +146,134 @@ def test_step_response_fails_on_a_negative_or_short_record():
         characterise.step_response(times[times < 12e-9], -level, 6e-9, 11e-9)
 
 
-def clock_record(delays, spacing, windows, period=1e-9):
-    """Half-period pulses of clk and clkb, each rising edge placed by the delay of the window it falls in."""
+def clock_record(delays, spacing, windows, period=1e-9, mixed=0):
+    """Half-period pulses of clk and clkb, each rising edge placed by the delay of the window it falls in; after a
+    code step the first few edges of a window move from the old delay to the new one in equal parts."""
     times = np.arange(0, windows[-1][3], 2e-12)
     clock = np.zeros_like(times)
     clockb = np.zeros_like(times)
-    for (code, _, start, end), delay in zip(windows, delays):
+    for number, ((code, _, start, end), delay) in enumerate(zip(windows, delays)):
+        old = delays[number - 1] if number else delay
         for wave, shift in ((clock, delay), (clockb, delay + spacing)):
-            edge = start + np.mod(shift - start, period)
+            edge, count = start + np.mod(shift - start, period), 0
             while edge < end:
-                wave[(times >= edge) & (times < edge + period / 2)] = 1.8
-                edge += period
+                lag = (old - delay) * max(0.0, 1 - (count + 1) / (mixed + 1))
+                wave[(times >= edge + lag) & (times < edge + lag + period / 2)] = 1.8
+                edge, count = edge + period, count + 1
     return times, clock, clockb, np.full_like(times, 1.8)
 
 
 def test_window_delays_and_spacing():
-    windows = [(0, 0.0, 0.0, 6e-9), (16, 0.0, 6e-9, 9e-9), (32, 0.0, 9e-9, 12e-9)]
+    windows = [(0, 0.0, 0.0, 6e-9), (16, 0.0, 6e-9, 12e-9), (32, 0.0, 12e-9, 18e-9)]
     delays = [0.62e-9, 0.9e-9, 0.17e-9]
-    times, clock, clockb, rail = clock_record(delays, 0.49e-9, windows)
-    found, spacings = characterise.window_delays(times, clock, clockb, rail, windows)
+    times, clock, clockb, rail = clock_record(delays, 0.49e-9, windows, mixed=2)
+    found, spacings, settle = characterise.window_delays(times, clock, clockb, rail, windows)
     assert found == pytest.approx(delays, abs=3e-12)
     assert spacings == pytest.approx([0.49e-9] * 3, abs=3e-12)
     assert characterise.unwrap_delays(found) == pytest.approx([0.62e-9, 0.9e-9, 1.17e-9], abs=3e-12)
+    assert settle == pytest.approx(2.9e-9, abs=3e-12)
+
+
+def test_window_delays_fail_while_the_edges_still_move():
+    windows = [(0, 0.0, 0.0, 6e-9), (16, 0.0, 6e-9, 9.5e-9)]
+    times, clock, clockb, rail = clock_record([0.3e-9, 0.7e-9], 0.5e-9, windows, mixed=2)
+    with pytest.raises(spice.SimulationError, match="settled"):
+        characterise.window_delays(times, clock, clockb, rail, windows)
 
 
 def test_window_delays_fail_without_a_clock():
-    windows = [(0, 0.0, 0.0, 6e-9), (16, 0.0, 6e-9, 9e-9)]
+    windows = [(0, 0.0, 0.0, 6e-9), (16, 0.0, 6e-9, 12e-9)]
     times, clock, clockb, rail = clock_record([0.3e-9, 0.5e-9], 0.5e-9, windows)
     clock[times > 6e-9] = 0.0
     with pytest.raises(spice.SimulationError):
         characterise.window_delays(times, clock, clockb, rail, windows)
+
+
+def test_settled_edges_counted_back_from_the_last():
+    phases = np.array([100, 40, 10, 2, 1, 0.5]) * 1e-12
+    edges = np.arange(6) * 1e-9 + phases
+    assert characterise.settled_edges(edges) == pytest.approx(edges[3:])
+    assert characterise.settled_edges(edges[::-1] * 0 + edges[0]).size == 6
+    assert characterise.settled_edges([]).size == 0
+
+
+def test_clock_windows_end_on_the_ripple_code():
+    windows = characterise.clock_windows()
+    assert sorted(code for code, _, _, _ in windows[:-1]) == characterise.CLOCK_CODES
+    assert windows[-2][0] == windows[-1][0] == characterise.RIPPLE_CODE
+    assert windows[-1][1] > 0 and all(amplitude == 0 for _, amplitude, _, _ in windows[:-1])
+    assert all(before[3] == after[2] for before, after in zip(windows, windows[1:]))
+
+
+def clock_trapezoid(rise=100e-12, high=0.5e-9, period=1e-9, count=5, volts=1.8):
+    """clk with linear edges of the given 0 to 100 % time, rising through mid-rail at each whole period."""
+    times = np.arange(0, count * period, 1e-12)
+    phase = np.mod(times, period)
+    wave = np.clip((phase + rise / 2) / rise, 0, 1) * np.clip((high + rise / 2 - phase) / rise, 0, 1)
+    wave[phase > period - rise / 2] = np.clip((phase[phase > period - rise / 2] - period + rise / 2) / rise, 0, 1)
+    return times, volts * wave, np.full_like(times, volts)
+
+
+def test_edge_shape_of_linear_edges():
+    times, clock, rail = clock_trapezoid()
+    shape = characterise.edge_shape(times, clock, rail, (32, 0.0, 0.0, 5e-9))
+    levels = np.asarray(characterise.EDGE_LEVELS)
+    assert shape["rising"] == pytest.approx((levels - 0.5) * 100e-12, abs=1.5e-12)
+    assert shape["falling"] == pytest.approx(0.5e-9 - (levels - 0.5) * 100e-12, abs=1.5e-12)
+
+
+def test_edge_shape_needs_a_falling_edge():
+    times, clock, rail = clock_trapezoid()
+    clock[times > 1.7e-9] = 1.8
+    with pytest.raises(spice.SimulationError):
+        characterise.edge_shape(times, clock, rail, (32, 0.0, 0.0, 5e-9))
+
+
+def test_clock_replay_puts_mid_rail_on_each_edge():
+    times, clock, rail = clock_trapezoid()
+    shape = characterise.edge_shape(times, clock, rail, (32, 0.0, 0.0, 5e-9))
+    edges = np.array([2e-9, 3e-9])
+    points = characterise.clock_replay(edges, shape, 1.8, 4e-9)
+    replay_times, values = np.array(points).T
+    assert characterise.crossings(replay_times, values, 0.9, +1) == pytest.approx(edges, abs=1e-15)
+    assert characterise.crossings(replay_times, values, 0.9, -1) == pytest.approx(edges + 0.5e-9, abs=1.5e-12)
+    with pytest.raises(spice.SimulationError):
+        characterise.clock_replay(np.array([2e-9, 2.3e-9]), shape, 1.8, 4e-9)
+
+
+def sampled_record(offsets, aperture, volts=1.8, period=1e-9, first=2e-9, invert=False):
+    """A sampler that takes the data's sign at its clock's mid-rail crossing plus the aperture and holds it to the
+    next rising edge; data changes once a period, at each edge plus its offset."""
+    times = np.arange(0, first + period * len(offsets), 1e-12)
+    edges = first + period * np.arange(len(offsets))
+    phase = np.mod(times - first, period)
+    clock = np.where((phase < period / 2) & (times >= first), volts, 0.0)
+    data = np.full_like(times, -0.3)
+    for number, change in enumerate(edges + offsets):
+        data[times >= change] = 0.3 if number % 2 == 0 else -0.3
+    held = np.zeros_like(times)
+    for edge in edges:
+        held[times >= edge] = np.sign(np.interp(edge + aperture, times, data)) * volts
+    if invert:
+        held = -held
+    return times, clock, held, np.zeros_like(times), data
+
+
+def test_aperture_from_a_known_sampler():
+    offsets = np.arange(-100e-12, 100e-12 + 1e-15, 8e-12)
+    times, clock, q, qb, data = sampled_record(offsets, 37e-12)
+    assert characterise.read_aperture(times, clock, q, qb, data, 1.8) == pytest.approx(37e-12, abs=4e-12)
+    times, clock, q, qb, data = sampled_record(offsets, -21e-12)
+    assert characterise.read_aperture(times, clock, q, qb, data, 1.8) == pytest.approx(-21e-12, abs=4e-12)
+
+
+def test_aperture_fails_on_swapped_outputs_or_no_decision():
+    offsets = np.arange(-100e-12, 100e-12 + 1e-15, 8e-12)
+    times, clock, q, qb, data = sampled_record(offsets, 37e-12, invert=True)
+    with pytest.raises(spice.SimulationError):
+        characterise.read_aperture(times, clock, q, qb, data, 1.8)
+    with pytest.raises(spice.SimulationError):
+        characterise.read_aperture(times, clock, 0.1 * q, qb, data, 1.8)
 
 
 def test_aperture_split_both_orders():
@@ -179,8 +297,8 @@ def test_unit_sources_follow_the_codes():
 
 def params_example():
     params = {key: 1e-3 for key in characterise.KEYS}
-    params.update(corner="tt", step_response=[0.0, 0.05, 0.02], latch_overdrive_v=[0.01, 0.02],
-                  latch_delay_s=[2e-10, 1e-10], clock_codes=[0, 63], clock_delay_s=[6e-10, 1.5e-9], latch_hold=1)
+    params.update(corner="tt", step_response=[0.0, 0.05, 0.02], clock_codes=[0, 63], clock_delay_s=[6e-10, 1.5e-9],
+                  latch_hold=1)
     return params
 
 
@@ -221,16 +339,19 @@ def test_offset_levels_offset_binary():
 
 
 def test_ripple_sensitivity_of_known_edges():
+    """Edges within the settling time carry a large step that the reading must skip."""
     window = (32, 0.03, 19e-9, 32e-9)
     times = np.arange(0, 32e-9, 1e-12)
     for slope, lag in ((-0.4e-9, 0.3), (0.25e-9, -0.2)):
         edges = 0.35e-9 + np.arange(21e-9, 32e-9, 1e-9)
         turn = 2 * np.pi * characterise.RIPPLE_FREQUENCY * (edges - window[2])
         edges = edges + slope * 0.03 * np.sin(turn - lag)
+        early = 0.35e-9 + np.arange(0, 21e-9, 1e-9)
+        early[-2:] += 60e-12
         clock = np.zeros_like(times)
-        for edge in np.concatenate([0.35e-9 + np.arange(0, 21e-9, 1e-9), edges]):
+        for edge in np.concatenate([early, edges]):
             clock[(times >= edge) & (times < edge + 0.5e-9)] = 1.8
-        found = characterise.ripple_sensitivity(times, clock, np.full_like(times, 1.8), window, 0.35e-9)
+        found = characterise.ripple_sensitivity(times, clock, np.full_like(times, 1.8), window, 0.35e-9, 1.5e-9)
         assert found == pytest.approx(slope, rel=0.05)
 
 
@@ -238,4 +359,129 @@ def test_ripple_sensitivity_needs_edges():
     times = np.arange(0, 32e-9, 1e-12)
     with pytest.raises(spice.SimulationError):
         characterise.ripple_sensitivity(times, np.zeros_like(times), np.full_like(times, 1.8), (32, 0.03, 20e-9, 32e-9),
-                                        0.35e-9)
+                                        0.35e-9, 2e-9)
+
+
+def test_transitions_of_a_known_pattern():
+    boundaries, directions = characterise.transitions([0, 1, 1, 0, 1, 0, 0], 2, 7)
+    assert boundaries == pytest.approx(np.array([3, 4, 5]) * characterise.UNIT)
+    assert directions.tolist() == [-1, 1, -1]
+
+
+PATTERN = np.array([0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0, 0, 0, 1, 1, 0, 1, 0, 0, 0])
+
+
+def crossing_wave(pattern, latencies, unit=characterise.UNIT, step=1e-12, edge=40e-12):
+    """A wave that crosses zero once for each transition, latencies after its boundary, with linear edges."""
+    times = np.arange(0, (len(pattern) + 4) * unit, step)
+    boundaries, directions = characterise.transitions(pattern, 1, len(pattern))
+    wave = np.full_like(times, -0.2 if pattern[0] == 0 else 0.2)
+    for boundary, direction, latency in zip(boundaries, directions, latencies):
+        after = times >= boundary + latency - edge / 2
+        wave[after] = direction * np.clip((times[after] - boundary - latency) / (edge / 2), -1, 1) * 0.2
+    return times, wave, boundaries, directions
+
+
+def test_crossings_matched_to_their_transitions():
+    count = int(np.count_nonzero(np.diff(PATTERN)))
+    latencies = 760e-12 + 40e-12 * np.sin(np.arange(count))
+    times, wave, boundaries, directions = crossing_wave(PATTERN, latencies)
+    found = characterise.match_crossings(boundaries[2:], directions[2:], times, wave)
+    assert found - boundaries[2:] == pytest.approx(latencies[2:], abs=1e-12)
+
+
+def test_crossings_fail_on_a_lost_pulse_an_extra_crossing_or_a_swapped_sign():
+    count = int(np.count_nonzero(np.diff(PATTERN)))
+    times, wave, boundaries, directions = crossing_wave(PATTERN, np.full(count, 760e-12))
+    with pytest.raises(spice.SimulationError):
+        characterise.match_crossings(boundaries[2:], directions[2:], times, -wave)
+    lost = wave.copy()
+    held = (times > boundaries[5] + 700e-12) & (times < boundaries[7] + 700e-12)
+    lost[held] = wave[held][0]
+    with pytest.raises(spice.SimulationError):
+        characterise.match_crossings(boundaries[2:], directions[2:], times, lost)
+    extra = wave.copy()
+    extra[(times > boundaries[4] + 900e-12) & (times < boundaries[4] + 950e-12)] *= -1
+    with pytest.raises(spice.SimulationError):
+        characterise.match_crossings(boundaries[2:], directions[2:], times, extra)
+
+
+def test_circular_mean_wraps():
+    assert characterise.circular_mean([490e-12, 10e-12]) == pytest.approx(0.0, abs=1e-15) or \
+        characterise.circular_mean([490e-12, 10e-12]) == pytest.approx(500e-12, abs=1e-15)
+    assert characterise.circular_mean([1210e-12, 1230e-12, 720e-12]) == pytest.approx(220e-12, abs=1e-14)
+
+
+def test_path_read_from_known_crossings(monkeypatch):
+    monkeypatch.setattr(characterise, "PATH_LEAD", 8)
+    count = int(np.count_nonzero(np.diff(PATTERN)))
+    flips = 700e-12 + 30e-12 * np.cos(np.arange(count))
+    times, latch, boundaries, directions = crossing_wave(PATTERN, flips)
+    _, data, _, _ = crossing_wave(PATTERN, flips + 60e-12)
+    found = characterise.read_path(times, latch, 1.3 + data / 2, 1.3 - data / 2, PATTERN)
+    judged = boundaries >= 8 * characterise.UNIT
+    assert found["latency"] == pytest.approx(flips[judged] + 60e-12, abs=1e-12)
+    assert found["limiter_delay_s"] == pytest.approx(60e-12, abs=1e-12)
+    assert found["common"] == pytest.approx(1.3, abs=1e-9)
+    assert found["crossing"] == pytest.approx(characterise.circular_mean(boundaries[judged] + flips[judged] + 60e-12))
+    assert len(found["flips"]) == np.count_nonzero(judged) + 1
+    assert found["flips"][0][1] == directions[~judged][-1]
+    with pytest.raises(spice.SimulationError):
+        characterise.read_path(times, data, 1.3 + latch / 2, 1.3 - latch / 2, PATTERN)
+
+
+def test_model_input_superposes_the_step_response():
+    response = np.array([0.0, 0.02, 0.05, 0.03, 0.01, 0.0])
+    dt = 100e-12
+    pattern = [0, 0, 1, 1, 0]
+    grid = np.arange(0, 2.5e-9, 25e-12)
+    level = characterise.model_input(response, dt, pattern, grid)
+    taps = np.arange(response.size) * dt
+    expected = np.interp(grid - 1e-9, taps, response, left=0, right=0) - \
+        np.interp(grid - 2e-9, taps, response, left=0, right=0)
+    assert level == pytest.approx(expected, abs=1e-12)
+
+
+def step_events(overdrives, thresholds=(0.02, -0.02), tau=400e-12, scale=0.015, delay=30e-12):
+    """Steps to each overdrive over the up threshold, with the flip that the model latch makes of them."""
+    times = np.arange(0, 4e-9, 1e-12)
+    events = []
+    for overdrive in overdrives:
+        level = np.where(times >= 1e-9, thresholds[0] + overdrive, 0.0)
+        flip = 1e-9 + tau * np.log(1 + scale / overdrive) + delay
+        events += characterise.flip_events(times, level, [(flip, 1)], thresholds, 0.0)
+    return events
+
+
+def test_regeneration_of_a_step_has_the_closed_form_delay():
+    events = step_events([0.04])
+    peaks = characterise.regeneration_peaks(events, [300e-12])
+    flips = characterise.model_flips(events, peaks[:, 0], np.array([0.02, 1.0]))
+    assert flips[0, 0] - 1e-9 == pytest.approx(300e-12 * np.log(1.5), abs=1e-12)
+    assert np.isnan(flips[0, 1])
+
+
+def test_fit_recovers_a_known_latch():
+    events = step_events([0.005, 0.01, 0.02, 0.04, 0.08, 0.16])
+    fit = characterise.fit_regeneration(events)
+    assert fit["latch_time_constant_s"] == pytest.approx(400e-12, rel=0.03)
+    assert fit["latch_overdrive_scale_v"] == pytest.approx(0.015, rel=0.03)
+    assert fit["latch_output_delay_s"] == pytest.approx(30e-12, abs=3e-12)
+    assert np.abs(fit["residual"]).max() < 1.5e-12
+
+
+def test_flip_before_its_threshold_or_no_flip_fails():
+    times = np.arange(0, 3e-9, 1e-12)
+    level = np.where(times >= 1e-9, 0.05, 0.0)
+    with pytest.raises(spice.SimulationError):
+        characterise.flip_events(times, level, [(0.9e-9, 1)], (0.02, -0.02), 0.0)
+    with pytest.raises(spice.SimulationError):
+        characterise.flip_events(times, level, [(1.2e-9, -1)], (0.02, -0.02), 0.0)
+    with pytest.raises(spice.SimulationError):
+        characterise.fit_regeneration([])
+
+
+def test_centred_delay_balances_the_eye_edges():
+    assert characterise.centred_delay(13e-12, 7e-12, -12e-12) == pytest.approx(15.5e-12)
+    assert characterise.centred_delay(13e-12, -12e-12, 7e-12) == pytest.approx(15.5e-12)
+    assert characterise.centred_delay(13e-12, 20e-12, 10e-12) == pytest.approx(0.0)

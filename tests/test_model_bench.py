@@ -140,7 +140,8 @@ def fake_bench(monkeypatch, tmp_path, log, returncode=1):
     monkeypatch.setattr(spice, "corner_paths", lambda: ("header", "netlist", tmp_path))
     monkeypatch.setattr(characterise, "corner_name", lambda: "tt")
     monkeypatch.setattr(characterise, "supply_volts", lambda: 1.8)
-    monkeypatch.setattr(characterise, "characterise", lambda *args: {})
+    monkeypatch.setattr(characterise, "characterise", lambda *args: (
+        {"clkb_spacing_s": 5e-10, "sampler_aperture_s": 4e-11}, {"path_crossing_ps": 270.0}))
     monkeypatch.setattr(characterise, "write_params", lambda *args: None)
     monkeypatch.setattr(characterise, "read_params", lambda *args: {})
 
@@ -225,3 +226,23 @@ def test_stated_noise_from_the_budget(monkeypatch):
 def test_received_run_only_without_errors():
     assert model_bench.received_run({"cid_run_bits": 74.0, "cid_errors": 0.0}) == 74
     assert model_bench.received_run({"cid_run_bits": 74.0, "cid_errors": 3.0}) == 0
+
+
+def test_crossing_error_wraps_into_half_a_unit():
+    assert model_bench.crossing_error(393.5, 275.0) == pytest.approx(118.5)
+    assert model_bench.crossing_error(10.0, 480.0) == pytest.approx(30.0)
+    assert model_bench.crossing_error(480.0, 10.0) == pytest.approx(-30.0)
+
+
+def test_model_crossing_printed_against_the_transistors(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, tmp_path, "")
+    plain = "offset_code = 64\nphase_code = 23\nbit_errors = 0\nbits_checked = 1000\neye_height_mv = 500\n" \
+            "eye_width_ui = 0.7\ndata_crossing_ps = 281.5\n"
+    monkeypatch.setattr(model_bench, "run_model",
+                        lambda program, params, plusargs, folder, name, *rest: plain if "no_logic" in plusargs
+                        else TRAINED)
+    model_bench.main()
+    lines = capsys.readouterr().out.splitlines()
+    assert "model_crossing_ps = 281.5" in lines
+    assert "model_crossing_error_ps = 11.5" in lines
+    assert "clkb_spacing_ps = 500.0" in lines
