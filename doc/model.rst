@@ -72,12 +72,9 @@ pulse_rx
    is taken as linear and the equation is solved exactly, and the flip instant is bisected within its interval.
    The start state is random from the seed unless +latch_start gives it.
 
-   t\ :sub:`0`, τ and a are fitted to latch_overdrive_v and latch_delay_s when the model starts. For each a on
-   a logarithmic grid from 0.1 mV to 100 V (80 points a decade), t\ :sub:`0` and τ follow by least squares in
-   relative error, with t\ :sub:`0` held at 0 where it would be negative, and the a with the smallest worst
-   relative error over the table is kept. A worst error above 5 % stops the run with $fatal. The model prints the
-   fit as latch_fit_output_delay_ps, latch_fit_time_constant_ps, latch_fit_overdrive_scale_mv and
-   latch_fit_error_pct.
+   t\ :sub:`0`, τ and a come from the parameter file, where the characterisation has fitted them to the
+   transistor latch's flips (see Characterisation). The model prints them as latch_output_delay_ps,
+   latch_time_constant_ps and latch_overdrive_scale_mv.
 limiter
    The sign of the limiter output changes at the latch output transition plus limiter_delay_s +
    data_ripple_delay_per_v·v\ :sub:`r`. For its eye, the output is drawn as ±limiter_swing_v with a linear edge of
@@ -123,40 +120,168 @@ step_response             latch input after a driver transition from −1 to +1 
 latch_up_v, latch_down_v  switching thresholds at code 64, up above down
 dac_lsb_v, dac_unit_v     threshold shift per binary LSB and per thermometer unit; a higher code moves both down
 latch_hold                1 when both states hold at zero input at code 64; must agree with the thresholds
-latch_overdrive_v         overdrives over the threshold, increasing
-latch_delay_s             latch delay at those overdrives, input crossing to output zero crossing
-limiter_delay_s           latch output zero crossing to limiter output zero crossing
+latch_output_delay_s      t\ :sub:`0`, flip of the regeneration state to the latch output's zero crossing
+latch_time_constant_s     τ, time constant of the regeneration
+latch_overdrive_scale_v   a, overdrive scale of the regeneration
+limiter_delay_s           latch output zero crossing to the sampler input's zero crossing, mean over PRBS7
 limiter_swing_v           settled differential peak at the limiter output
 limiter_edge_s            20 to 80 % edge time at the limiter output
 clock_codes               phase codes at which clock_delay_s is given, increasing within 0 to 63
-clock_delay_s             forwarded clock's rising edge at the driver to clk's rising edge at the samplers
-clkb_spacing_s            clk to clkb spacing
-sampler_aperture_s        sampling instant after the clk rising edge
+clock_delay_s             forwarded clock's rising edge at the driver to clk's mid-rail rising edge
+clkb_spacing_s            clk to clkb spacing, mid-rail rising edges
+sampler_aperture_s        instant at which the sampler decides, after clk's mid-rail rising edge
 clock_delay_per_v         clock-path delay per volt of vdd
 latch_offset_per_v        input-referred latch offset per volt of vdd
 data_ripple_delay_per_v   data-path delay per volt of vdd
 ========================  ==========================================================================================
 
-tests/cases/model_tt.params is the characterisation of the schematic blocks at tt, written by
-``python3 -m gabrel.characterise --out tests/cases/model_tt.params`` as the model bench's command under signoff,
-and its first line says so. The logic bench and the model's tests read it. On this file the logic bench's case
-skew_0 fails, because the skew that the case picks still leaves a passing run clear of both ends of the phase range
-(pass map 3ffffffc3ffffffc). The latch that switched at each crossing gives the same miss on this file, so the
-miss comes from the characterised parameters, not from the regenerative latch. Its latch delay table and the fit that
-the model makes of it are:
+tests/cases/model_tt.params and tests/cases/model_ff.params are characterisations at tt and ff (extracted front
+end), written by ``python3 -m gabrel.characterise --out FILE`` as a bench command under signoff, and the first line
+of each says so. The logic bench and the model's tests read them.
 
-=========  ===========  ==========  =======
-Overdrive  Table        Fit         Error
-=========  ===========  ==========  =======
-5 mV       540.6 ps     535.9 ps    −0.9 %
-10 mV      420.5 ps     422.3 ps    +0.4 %
-20 mV      317.2 ps     320.4 ps    +1.0 %
-40 mV      235.9 ps     235.9 ps    0.0 %
-80 mV      174.6 ps     172.7 ps    −1.1 %
-160 mV     130.1 ps     130.7 ps    +0.5 %
-=========  ===========  ==========  =======
+Characterisation
+----------------
 
-with t\ :sub:`0` = 76.2 ps, τ = 185.5 ps and a = 54.64 mV, a worst error of 1.08 %.
+gabrel/characterise.py measures the blocks at the corner through the netlists that signoff gives it, two decks at a
+time, with the lane's wire loads, and stops with an error when any reading misses.
+
+==========  ==============================================================  ===============================================
+Deck        Stimulus                                                        Gives
+==========  ==============================================================  ===============================================
+thresholds  ±80 mV ramps over 240 ns on vb_in_p and vb_in_n at codes 64,    latch_up_v, latch_down_v, latch_hold,
+            71 and 72, and at code 64 with vdd ±30 mV                       dac_lsb_v, dac_unit_v, latch_offset_per_v
+delays      steps to 5 to 160 mV over each threshold, the latch input       limiter_swing_v, limiter_edge_s,
+            reaching its level within about 20 ps; 40 mV at vdd ±30 mV      data_ripple_delay_per_v, 12 flips for the fit
+step        driver transitions after runs of 8 and 10 bits, through the     step_dt, step_response
+            channel
+path        one PRBS7 period after 24 bits of lead, driver to the sampler   limiter_delay_s, 64 flips for the fit, the
+            inputs (front end, second stage, both samplers as load)         data path's latency
+clock       forwarded clock at codes 0, 16, 48, 63 and 32 (8 ns, then 7 ns  clock_codes, clock_delay_s, clkb_spacing_s,
+            each), then 14 ns at code 32 with a 30 mV, 100 MHz sine on vdd  clock_delay_per_v
+aperture    clk edges replayed from the clock deck, data edges 100 ps       sampler_aperture_s
+            either side of them in 8 ps steps
+==========  ==============================================================  ===============================================
+
+The latch input reaches vb_in_p and vb_in_n through the input bias resistors against the coupling and input
+capacitance, a time constant of 130 to 300 ps, while a pulse through the coupler arrives in tens of ps. The delay
+deck therefore drives each level both on vb_in and, divided by 0.42 (the share of a line step that reaches the latch
+input at once), on the line at the pads. What the fit uses is the recorded input, not the nominal overdrive.
+
+The characterisation fits the model latch itself. For a trial τ and a the model's equation is solved on the input of
+each recorded flip, from just before the overdrive on the threshold ahead turns positive, and t\ :sub:`0` is the
+weighted mean of the differences to the transistor latch's zero crossings. The 64 flips of the PRBS7 period are
+solved on the input that the model itself forms from step_response (20 points a bit), the 12 step flips on their
+recorded input. Each flip is weighted by the inverse square of the time for which its overdrive was positive, so
+that the error is relative, and τ (10 ps to 10 ns, 20 points a decade) and a (0.1 mV to 1 V, 80 a decade) are
+searched on a grid and then on a finer one around the best. A flip that comes before the input passes its static
+threshold, or a trial that misses a flip, is refused. limiter_delay_s is the mean delay from the latch's zero
+crossing to the sampler input's over the PRBS7 period. Last, t\ :sub:`0` is moved so that the model's errors at
+the earliest and the latest crossing of the period are equal and opposite, because training centres the eye between
+its edges rather than on its mean crossing (t\ :sub:`0` is never taken below 0).
+
+Every crossing of the path deck is matched to the transition that causes it by one latency: each crossing of the
+first transition's direction within six bits gives a trial, and exactly one trial must find, for every transition,
+one crossing of its direction within half a bit of its boundary plus that latency, with no crossing left over
+between them. The characterisation prints:
+
+===========================  ==================================================================================
+Figure                       Meaning
+===========================  ==================================================================================
+path_latency_min_ps          driver's bit boundary to the sampler input's crossing, earliest (strongest pulse)
+path_latency_max_ps          the same, latest (weakest pulse)
+path_crossing_ps             mean phase of the sampler input's crossings modulo 500 ps (circular)
+model_latency_error_min_ps   the fitted model latch's error at the earliest crossing
+model_latency_error_max_ps   the same at the latest
+latch_fit_rms_ps             rms error of the fit over the PRBS7 flips
+clkb_spacing_ps              clkb_spacing_s
+sampler_aperture_ps          sampler_aperture_s
+===========================  ==================================================================================
+
+and the model bench adds model_crossing_ps, the model's own mean crossing phase in its first ripple run (no ripple,
+the stated noise and jitter), and model_crossing_error_ps, that less path_crossing_ps.
+
+An edge that is in the delay line when the code steps comes out with the old delay or a mixed one. Each clock
+window is therefore read only from its settled edges, counted back from its last edge while the phase moves by at
+most 4 ps from one edge to the next, and a window with fewer than three of them stops the characterisation.
+clkb_spacing_s is the median of the windows' spacings, because the first window also carries the clock receiver's
+start. The ripple window continues the code of the last quiet window, so that the sine starts with no code step, and
+skips the edges within the longest settling time of the code steps.
+
+The aperture deck gives the sampler the clk edges that the clock deck recorded (the instants at which the last
+whole period of the code-32 window passes 2 to 98 % of the rail) and linear data edges with the limiter's settled
+swing and 20 to 80 % edge about the common mode measured at the sampler input in the path deck. The offsets are
+taken from the recorded clk's mid-rail crossings and the recorded data's zero crossings, and each decision where clk
+falls through mid-rail, as the set-reset latch holds it from there.
+
+No search window is placed by a fixed offset. The limiter's 20 % level is searched back from its own zero crossing
+and its 80 % level forward from it, the latch and limiter zero crossings from the step, a clock window from its
+settled edges and the ripple fit from the measured settling time.
+
+Placing the eye
+---------------
+
+The first characterisation stepped only vb_in_p and vb_in_n for its latch delay table. The latch input then rose
+with a 10 to 90 % time of 530 to 950 ps (tt), the overdrive at the flip was about half the nominal one, and the
+model's latch, fitted to that table as delays after a step, put every data crossing at the sampler input late. On
+the PRBS7 period of the path deck at tt, that latch run on the recorded latch input was 118 ps late and on its own
+input 123 ps late, while the limiter delay agreed within 1 ps, so the cause was the latch's delay table and not the
+channel or the limiter. Driving the same table's steps through the pads as well gave a fit whose flips fell within
+−7 to +24 ps of the transistors', and adding the PRBS flips to the fit gives the figures above.
+
+The lane bench (``signoff sim signoff/gabrel.toml lane --corner C -j 1``) compares the model's mean crossing phase
+in its plain run with the transistor lane's, read from the lane's own table (v(xlane.data_p) − v(xlane.data_n),
+differential zero crossings after the 12 ns settle, circular mean modulo 500 ps). The runs before were made on a copy
+of the tree at c3895b6, the runs after on the tree at 2d03227, both with the extracted front end.
+
+======  =========================  ====================  ============  =================  ===================
+Corner  Run                        Transistor crossing   Model         Model less         Trained phase code
+                                                         crossing      transistors
+======  =========================  ====================  ============  =================  ===================
+tt      before, lane_tt_before     275.0 ps              393.5 ps      +118.5 ps          32
+tt      after, lane_tt             274.1 ps              271.7 ps      −2.4 ps            25
+ss      before, lane_ss_before     304.3 ps              443.0 ps      +138.7 ps          21
+ss      after, lane_ss             302.5 ps              298.2 ps      −4.3 ps            13
+======  =========================  ====================  ============  =================  ===================
+
+The run folders are under build/model/. Both lanes made no bit error before and after. The characterised
+clkb_spacing_s at ss is 497.8 ps (544 ps before, read in unsettled windows), and sampler_aperture_s is 40 ps at tt
+and 56 ps at ss (40 ps at both before, with 60 ps clock edges and a common mode of 1.2 V).
+
+======  ==========  =====================  =====================  ================  ================
+Corner  Transition  Lane (transistors)     Path deck              Model, path deck  Model less lane
+======  ==========  =====================  =====================  ================  ================
+tt      strongest   737.6 ps               731.9 ps               741.6 ps          +4.0 ps
+tt      weakest     823.8 ps               814.3 ps               804.6 ps          −19.2 ps
+ss      strongest   755.4 ps               749.4 ps               758.2 ps          +2.8 ps
+ss      weakest     863.6 ps               853.5 ps               844.7 ps          −18.9 ps
+======  ==========  =====================  =====================  ================  ================
+
+The table gives the latency from the driver's bit boundary to the sampler input's crossing, the earliest and the
+latest of the lane's 100 transitions after its settle and of the path deck's PRBS7 period. The model's figures are
+the fitted latch's flips on its own input plus limiter_delay_s, as the fit computes them, not a run of the Verilog
+model. The lane's transitions come 6 to 10 ps later than the quiet path deck's, with 80 mVpp of ripple and a mean
+supply about 6 mV low.
+
+The model bench also ran at the four crossings that benches/crossed.toml defines, from a scratch configuration
+that gives that file's corners the model bench entry of signoff/gabrel.toml (``signoff sim CONFIG model --corner C
+--samples 0 -j 1``, tree at 2d03227, extracted front end). Before this change the characterisation stopped at
+ff_hot, because the limiter crossed its 20 % level at 3.33 ns, before a window set 0.2 ns ahead of the latch's zero
+crossing opened.
+
+==========  ==================  ===============  =============  =========  ========  ==========  ==============
+Corner      Transistor          Model crossing   Model error,   clkb       Aperture  Trained     Characterisation
+            crossing (path)     less transistor  earliest and   spacing              phase code  CPU
+                                                 latest
+==========  ==================  ===============  =============  =========  ========  ==========  ==============
+ff_hot      252.7 ps            +1.4 ps          ±5.6 ps        497.9 ps   32 ps     27          145 s
+ss_cold     291.2 ps            +2.1 ps          ±17.4 ps       497.2 ps   48 ps     18          146 s
+ss_rc_low   284.2 ps            +2.7 ps          ±6.8 ps        497.1 ps   40 ps     27          127 s
+ff_rc_high  254.3 ps            +0.7 ps          ±11.6 ps       498.9 ps   24 ps     23          176 s
+==========  ==================  ===============  =============  =========  ========  ==========  ==============
+
+At each the logic trained, and the long run made no error with its longest run of 75 to 77 bits received. The
+model crosses late (+) after the strongest pulse and early (−) after the weakest, by equal amounts as
+t\ :sub:`0` is placed.
 
 Latch failures
 --------------
@@ -172,11 +297,13 @@ transistors do, with h the half hysteresis and A the weakest pulse at the latch 
   Because the latch must regenerate before the pulse falls back below the threshold, a pulse that only just
   crosses is lost too, so this failure comes some millivolts before A − h.
 
-Both were checked with tests/cases/model_tt.params (h = 20.4 mV, A = 77.2 mV for PRBS7) in plain runs of 1000
-bits at codes 64 and 27. The first failure bounds the contour at ±17 codes from the trim, and +offset_mv of ±18
-and +20 gave no error where −22 gave 24 errors and +22 gave 32. For the second, both thresholds were moved to
-±40 mV, so that A − h is about 37 mV and the hold failure lies beyond it: +offset_mv of 0 and ±5 gave no error,
-−10 and +10 gave 88 and 84 errors and +15 gave 255. With both coupling capacitors ten times too small
+Both were checked with tests/cases/model_tt.params (h = 20.5 mV, A = 73.1 mV for PRBS7) in plain runs of 1000
+bits at codes 64 and 25. +offset_mv of ±18 gave no error where −20 and +20 gave 64 and 61 errors and −22 and +22
+gave 168 and 192. For the second, both thresholds were moved to ±30 mV, so that A − h is about 43 mV and the hold
+failure lies beyond it: +offset_mv of 0 and ±5 gave no error, −10 and +10 gave 32 and 31 errors and −15 and +15
+gave 247 and 255. This failure comes about 30 mV before A − h, because the weakest pulse falls back within about
+200 ps of crossing and the fitted latch needs about as long to regenerate on it. With both coupling capacitors ten
+times too small
 (a patch of the schematic couple on a copy, l = 0.9 um in place of 9 um, before the front end was drawn), the characterised step peak is about 25 mV, about 5 mV over the
 threshold for about 50 ps. The model latch then sets on no pulse (504 errors in 1000 bits at phase codes 16, 24 and
 32), and in the model bench at tt training stops in centring. The transistor lane with the same fault made 16
@@ -239,45 +366,50 @@ through clock_delay_per_v − data_ripple_delay_per_v off each margin. ``python3
 Results at tt
 -------------
 
-The model bench at tt (``signoff sim signoff/gabrel.toml model --corner tt``, seed 1) characterised the schematic
-blocks, wrote the same parameters as tests/cases/model_tt.params (h = 20.4 mV, 1.24 mV a code), and gave the figures
-below. It ran on this machine while other simulations shared it.
+The lane bench at tt (``signoff sim signoff/gabrel.toml lane --corner tt -j 1``, seed 1, build/model/lane_tt, tree at
+2d03227, extracted front end) first runs the model bench's steps. It characterised the blocks, wrote the same
+parameters as tests/cases/model_tt.params (h = 20.5 mV, 1.29 mV a code), and gave the model figures below. It ran
+on this machine while other simulations shared it, which shows in the CPU time (the same decks took 123 s in the run
+that wrote the parameter file).
 
 ==================================  ===============================
 Figure                              Model bench, tt
 ==================================  ===============================
 trained, status                     1, 0
 trim code (up, down thresholds)     64 (81, 47)
-phase code                          27
-long run: bits, longest run         1504, 74
+phase code                          25
+long run: bits, longest run         1504, 79
 long run: errors                    0
-eye at the limiter output           893.8 mV, 0.90 UI
-contour at the trained phase        +17, −17 codes
+eye at the limiter output           892.3 mV, 0.87 UI
+contour at the trained phase        +16, −16 codes
+mean data crossing                  271.7 ps, transistors 269.8 ps (path deck)
 ripple search                       capped: nan, no error at 360 mVpp
-CPU time                            116 s characterisation, 58 s Icarus with two ripple runs
+CPU time                            196 s characterisation, 45 s Icarus with two ripple runs
 ==================================  ===============================
 
-The contour at ±17 codes is the first latch failure, h over the code step (16.5 codes). On the lane bench's own
-parameter file of its last run at tt, a plain run of 2000 bits at the lane's codes (64, 25) and ripple (70.9 mVpp at
-253 MHz) gives 0.89 UI against the transistor lane's 0.88 UI.
+The contour at ±16 codes is the first latch failure, h over the code step (15.9 codes). A plain run of 2000 bits at
+the lane's codes (64, 25) and ripple (82.3 mVpp at 250 MHz) gives 892.3 mV and 0.87 UI against the transistor lane's
+903.8 mV and 0.825 UI.
 
-The characterised supply sensitivities at tt are −268 ps/V for the clock path, −88 ps/V for the data path and
-1.1 mV/V of input-referred latch offset, each from steps of ±30 mV on vdd. At 360 mVpp they move the sampling
-instant against the data by ±32 ps and the thresholds by ±0.2 mV, against a timing margin of about ±200 ps and a
-hysteresis of 20 mV, so the linear model would need well over a volt of ripple to fail, and the search is capped.
-The clock figure is of the order of the delay_ripple bench's (23.6 ps peak to peak for 60 mVpp at ss, 0.39 ns/V). The offset
-figure changes sign between characterisations of the schematic (−1.5, +2.1 and +1.1 mV/V at tt), so it is read as
-zero within the threshold measurement, as expected of a latch without mismatch whose two sides share the supply.
-The sensitivities are plausible for small ripple, but the model holds no loss of headroom, gain, hysteresis or
-pulse height at a low supply, and the transistors are shown only to 64 mVpp (lane bench) and at 1.68 V (headroom
-runs). A ripple tolerance far above 100 mVpp from this model would be an extrapolation.
+The characterised supply sensitivities at tt are −303 ps/V for the clock path, −37 ps/V for the data path and
+2.8 mV/V of input-referred latch offset, each from steps of ±30 mV on vdd (the clock path's from a 30 mV sine). At
+360 mVpp they move the sampling instant against the data by ±48 ps and the thresholds by ±0.5 mV, against a timing
+margin of about ±200 ps and a hysteresis of 20 mV, so the linear model would need well over a volt of ripple to
+fail, and the search is capped. The clock figure is of the order of the delay_ripple bench's (23.6 ps peak to peak
+for 60 mVpp at ss, 0.39 ns/V). The offset figure changes sign between characterisations (−1.5, +2.1, +1.1 and
++2.8 mV/V at tt), so it is read as zero within the threshold measurement, as expected of a latch without mismatch
+whose two sides share the supply. The sensitivities are plausible for small ripple, but the model holds no loss of
+headroom, gain, hysteresis or pulse height at a low supply, and the transistors are shown only to 83 mVpp (lane
+bench) and at 1.68 V (headroom runs). A ripple tolerance far above 100 mVpp from this model would be an
+extrapolation.
 
 The link budget (``python3 -m gabrel.budget --params tests/cases/model_tt.params --run`` on the bench's training
-log) reads 19.8 mV of voltage margin and 225 ps of timing margin, and an estimate far below 10\ :sup:`−12` even at
+log) reads 18.9 mV of voltage margin and 218 ps of timing margin, and an estimate far below 10\ :sup:`−12` even at
 400 mVpp of ripple, the top of its own search. The ripple tolerance is therefore set by the supply sensitivities and
 by what the model leaves out, not by the stated noise and jitter.
 
-The training plot and the contour below come from tb/train.sv on tests/cases/model_tt.params at tt, seed 1.
+The training plot and the contour below are drawn by ``make plots`` from the model bench of the sign-off run at
+tt (seed 1) that each names.
 
 .. image:: plots/training_tt.png
 
@@ -289,9 +421,12 @@ What the model leaves out
 * Thermal noise only as the stated Gaussian figures; no flicker noise and no crosstalk.
 * Ripple moves only the clock delay, the latch offset and the data delay. The hysteresis, the DAC steps, the pulse
   and the limiter swing stay at their quiet values.
-* The latch is one first-order regenerative state with a fixed output delay t\ :sub:`0` after its flip. The
-  delay table is measured with overdrive steps only, so the response to a pulse that ends early rests on the
-  fitted τ and a.
+* The latch is one first-order regenerative state with a fixed output delay t\ :sub:`0` after its flip. Fitted to
+  PRBS7 pulses and steps together, it spreads the crossings of the strongest and the weakest pulse less than the
+  transistors do, by about 20 ps at tt and ss and 35 ps at ss and 0 °C, and t\ :sub:`0` splits that error
+  between the eye's two edges.
+* The model's supply is the nominal one plus the ripple, so a mean drop of the lane's supply (about 6 mV in the lane
+  bench) is not modelled.
 * The limiter is a delay and a sign; a runt latch pulse shorter than its edge is passed whole.
 * The samplers have no offset and no metastability, and decide in a fixed 200 ps. The dividers and deserialisers
   have fixed 150 ps clock-to-q and no setup or hold checks.
