@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -485,3 +487,14 @@ def test_centred_delay_balances_the_eye_edges():
     assert characterise.centred_delay(13e-12, 7e-12, -12e-12) == pytest.approx(15.5e-12)
     assert characterise.centred_delay(13e-12, -12e-12, 7e-12) == pytest.approx(15.5e-12)
     assert characterise.centred_delay(13e-12, 20e-12, 10e-12) == pytest.approx(0.0)
+
+
+def test_path_and_aperture_fail_on_an_empty_record():
+    times = np.arange(0, 20e-9, 1e-12)
+    flat = np.full_like(times, 0.2)
+    with pytest.raises(spice.SimulationError):
+        characterise.read_path(times, flat, flat, -flat, PATTERN)
+    with pytest.raises(spice.SimulationError):
+        characterise.read_aperture(times, np.zeros_like(times), flat, -flat, flat, 1.8)
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(Path("/nonexistent/path.txt"), 4)
