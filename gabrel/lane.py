@@ -138,6 +138,20 @@ def header_at(header, temperature, folder):
     return copy
 
 
+def decision_at_run(paths, folder, times, waves, table, settle):
+    """The sampler's decision delay at the run's own conditions: the aperture deck with the lane's clk edge and data
+    common mode, and the swing and edge of the training's characterisation."""
+    ground, rail = waves["v(vss_die)"], waves["v(vdd_lane)"]
+    window = (None, 0.0, settle, settle + 6e-9)
+    shape = characterise.edge_shape(times, waves["v(xlane.clk)"] - ground, rail - ground, window)
+    after = times > settle
+    common = float(np.mean((waves["v(xlane.data_p)"][after] + waves["v(xlane.data_n)"][after]) / 2
+                           - ground[after]))
+    data = (common, table["limiter_swing_v"][0], table["limiter_edge_s"][0])
+    found = characterise.measure_aperture(paths, folder, characterise.supply_volts(), shape, data)
+    return found["sampler_aperture_s"]
+
+
 def ripple_frequency(times, rail, start, step=10e-12):
     """Frequency of the largest spectral line of the supply after the start time, its mean removed."""
     times = np.asarray(times, dtype=float)
@@ -209,8 +223,8 @@ def main():
 
         table = read_params(params)
         if args.train_temp is not None:
-            hot = characterise.measure_aperture((header, netlist), folder / "aperture", characterise.supply_volts())
-            table["sampler_aperture_s"] = [hot["sampler_aperture_s"]]
+            table["sampler_aperture_s"] = [decision_at_run((header, netlist), folder / "aperture", times, waves, table,
+                                                           args.settle)]
         decision = timing.decision_delay(table)
         early, late, crossing = sampler_timing(times, waves, decided, received, decision, args.settle)
         margin, centre = timing.centring(early, late, decision)
