@@ -512,6 +512,14 @@ Even divider loaded from its own state
    each divider's outputs drive exactly one foreign load, and the odd divider's first output carries a dummy wire for
    clk_drv's input.
 
+A decision made before div_sync fell was counted as an error
+   In two lane runs the one counted error was a decision made 5.7 to 5.8 ns into the run, before div_sync fell at
+   6 ns, that reached the first compared word. The comparison started at a fixed settling time. The word register
+   loads on the clk edge that raises clk250 and holds the decisions of the fifth to the second clk edges before it
+   (clkb likewise, half a period later), so the comparison now starts at the first word whose earliest deciding
+   edge comes after div_sync's measured fall. At ss this leaves out the word captured at 12.62 ns, whose bits were
+   decided from 5.11 ns, and 200 bits are compared instead of 208.
+
 Benches and characterisation
 ----------------------------
 
@@ -587,6 +595,18 @@ The first stretch after the quiet lead set the latch late
    117.8 against 139.7 ps, and the pulse margin at the ss_rc_low crossing 10.53 against 8.42 mV; the set range of
    the weakest rise at ss rose from 19.85 to 24.82 mV.
 
+A fixed window stopped the characterisation at a legal condition
+   At ff, 1.71 V and 100 C the model bench stopped with "the limiter output does not rise through -0.202 between
+   3.382e-09 and 6e-09 s": its limiter crossing was searched in a window that opened a fixed time after the step,
+   and the limiter crossed at 3.33 ns, before it opened. Every search window of the characterisation is now found
+   from the signal it follows, and the model bench runs at the four crossings of ``make crossed``.
+
+The characterised clkb spacing read 544 ps at ss
+   The clock deck read clk and clkb at each phase code 1.6 ns after the code stepped, while edges that were in the
+   line when the code stepped still came out, so at ss the spacing read 544 ps (605 and 577 ps in the windows of
+   codes 48 and 63) against 500 to 502 ps in the lane. Each code is now held for 7 ns and read only from edges
+   that have stopped moving, which gives 497.8 ps at ss.
+
 Lane model
 ----------
 
@@ -648,6 +668,24 @@ A failed training left the long-run rows without a value
    (schematic) on a patched copy (build/fixmodel/fault): held codes 65 and 60, 754 errors in 1504 bits,
    cid_run_bits = 0, so long_run and long_run_errors fail. The clean project at tt (build/fixmodel/clean) still
    meets both rows: 74 bits, 0 errors in 1504 bits.
+
+Training placed the sampling instant late in the transistor eye
+   The model put its data crossings at the sampler input 118.5 ps (tt) and 138.7 ps (ss) later than the
+   transistors, while its clock delay table agreed within 15 ps, so the logic centred the model's eye about four
+   phase codes late in the transistors' (lane bench with the timing measurement, extracted front end, 9873ed4:
+   trained instant 111.0 and 113.7 ps late of the eye's centre as the sampler sees it, timing margin 89.6 and
+   76.5 ps). The latch delay table was measured with steps on vb_in_p and vb_in_n, which reach the latch input
+   through the input bias resistors with a 10 to 90 % time of 530 to 950 ps, so the input held only about half its
+   final overdrive when the latch flipped (80 mV of a 160 mV step). The model's regenerative latch, fitted to that
+   table as if each overdrive had been a step, then switched late on real pulses, which arrive through the couplers
+   in tens of picoseconds. A Python copy of the model latch gave the same lateness on the transistors' own recorded
+   latch input (118 ps), while the limiter delay agreed within 1 ps. The characterisation now drives its steps
+   through the pads as well, fits t0, τ and a to the transistor latch's flips on one PRBS7 period through the channel
+   and on those steps, and places t0 so that the model's errors at the earliest and the latest crossing are equal
+   and opposite. The model's mean crossing is then 2.4 ps early at tt and 4.3 ps early at ss, and training moved
+   from phase code 32 to 25 at tt and from 21 to 13 at ss (lane bench on 2d03227, extracted front end). One
+   first-order latch spreads the strong and weak crossings about 20 ps less than the transistors, so the weakest
+   transitions sit 19 ps early in the model.
 
 Logic
 -----
