@@ -215,6 +215,17 @@ def scan_range(up_at_zero, up_at_trim, up_at_top):
     return upward, downward
 
 
+def residual_steps(trim_up, trim_down, up_at_zero, up_at_top):
+    """Midpoint of the two thresholds at the trim code in mean DAC steps, signed: positive when it lies above zero,
+    which means the trim code is below the centre code."""
+    if trim_up <= trim_down:
+        raise SearchMissed(f"the thresholds at the trim code are crossed ({trim_up * 1e3:.2f}, {trim_down * 1e3:.2f} mV)")
+    lsb = (up_at_zero - up_at_top) / 127
+    if lsb <= 0:
+        raise SearchMissed(f"the threshold does not fall from code 0 to code 127 ({lsb * 1e3:.3f} mV a code)")
+    return (trim_up + trim_down) / 2 / lsb
+
+
 def step_codes(trim):
     """Adjacent pairs over the whole range: every thermometer carry, and the binary carries of the trim's octave."""
     first = 8 * (trim // 8)
@@ -576,6 +587,7 @@ def measure(paths, folder, supply):
     figure("trim_threshold_down_mv", trim_down * 1e3)
     residual = abs(trim_up + trim_down) / 2
     figure("offset_residual_mv", residual * 1e3)
+    figure("offset_residual_lsb", residual_steps(trim_up, trim_down, ups[0], ups[127]), 3)
     upward, downward = scan_range(ups[0], trim_up, ups[127])
     figure("scan_range_up_mv", upward * 1e3)
     figure("scan_range_down_mv", downward * 1e3)

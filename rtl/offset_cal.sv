@@ -41,6 +41,7 @@ module offset_cal #(
   logic                         arrived;
   logic                         settled;
   logic [7:0]                   sum;
+  logic                         round_up;
   logic [6:0]                   code_above;
   logic [6:0]                   code_below;
   logic                         at_top;
@@ -52,6 +53,11 @@ module offset_cal #(
   assign arrived = (present_code == target_code);
   assign settled = (settle_count == SETTLE);
 
+  // A half code rounds to the even code, because rounding every half code up set the trim half a code high
+  // whenever up + down was odd. The sum is odd when bit 0 of the two codes differs, and its half is then odd when
+  // bit 1 differs, so the carry-in comes from four bits.
+  assign round_up = (code_up[0] ^ code_down[0]) & (code_up[1] ^ code_down[1]);
+
   // Neighbours of the present code and the midpoint's sum are registered each cycle. A code is settled only after
   // it has stood for SETTLE cycles, so these are exact wherever the search reads them.
   always_ff @(posedge clock or negedge reset_n) begin : neighbours
@@ -60,13 +66,13 @@ module offset_cal #(
       code_below <= MIDDLE - 1'b1;
       at_top     <= 1'b0;
       at_bottom  <= 1'b0;
-      sum        <= 8'(2 * MIDDLE + 1);
+      sum        <= 8'(2 * MIDDLE);
     end else begin
       code_above <= present_code + 1'b1;
       code_below <= present_code - 1'b1;
       at_top     <= present_code == 7'd127;
       at_bottom  <= present_code == 7'd0;
-      sum        <= {1'b0, code_up} + {1'b0, code_down} + 8'd1;
+      sum        <= {1'b0, code_up} + {1'b0, code_down} + {7'd0, round_up};
     end
   end
 

@@ -237,6 +237,14 @@ module logic_bench;
     return -1;
   endfunction
 
+  // the trim rule: the midpoint, a half code rounded to the even code
+  function automatic int expected_trim_code(input int up, input int down);
+    int sum;
+    sum = up + down;
+    if (sum % 2 == 0 || (sum / 2) % 2 == 0) return sum / 2;
+    return sum / 2 + 1;
+  endfunction
+
   function automatic logic inner_run_exists(input logic [63:0] map);
     logic found;
     logic in_run;
@@ -283,7 +291,8 @@ module logic_bench;
     $display("end_rule = %0d", end_rule);
     if (expect_end_rule != 0 && !end_rule) fail("the skew meant to leave no passing run clear of both ends left one");
     if (chosen != centre) fail($sformatf("centre %0d, the rule gives %0d", centre, chosen));
-    if (trim != (up + down + 1) / 2) fail($sformatf("trim %0d is not the midpoint of %0d and %0d", trim, up, down));
+    if (trim != expected_trim_code(up, down))
+      fail($sformatf("trim %0d, the rule gives %0d from %0d and %0d", trim, expected_trim_code(up, down), up, down));
     count_errors(512, logic_errors, own_errors);
     $display("run_words = 512");
     $display("run_errors = %0d", logic_errors);

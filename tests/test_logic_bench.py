@@ -1,3 +1,6 @@
+import re
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -142,3 +145,79 @@ def test_generated_files_name_their_corner():
         first = path.read_text().splitlines()[0]
         assert first.startswith(f"# generated at {corner} by python3 -m gabrel.characterise")
         assert f"\ncorner {corner}\n" in path.read_text()
+
+
+TRIM_BENCH = """`timescale 1ns/1ps
+module trim_probe;
+  logic clock = 0, reset_n = 0, start = 0, latch = 0, busy, done;
+  logic [1:0] status;
+  logic [6:0] target_code, present_code, code_up, code_down, trim;
+  int up, down, pair_code;
+
+  always #2 clock = ~clock;
+
+  // a hysteretic latch: set at up and above, reset at down and below, held between
+  always @(posedge clock)
+    if (present_code >= up) latch <= 1'b1;
+    else if (present_code <= down) latch <= 1'b0;
+
+  offset_cal calibrate (.clock, .reset_n, .start, .latch, .present_code, .target_code, .busy, .done, .status,
+                        .code_up, .code_down, .trim);
+  code_slew slew (.clock, .reset_n, .target(target_code), .present(present_code));
+
+  initial begin
+    repeat (3) @(posedge clock);
+    reset_n = 1;
+    for (int pair = 0; $value$plusargs($sformatf("pair%0d=%%d", pair), pair_code); pair++) begin
+      up = pair_code / 1000;
+      down = pair_code % 1000;
+      @(posedge clock) start <= 1;
+      @(posedge clock) start <= 0;
+      wait (busy);
+      wait (done);
+      @(posedge clock);
+      $display("pair %0d %0d status %0d trim %0d up %0d down %0d", up, down, status, trim, code_up, code_down);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+TRIM_LINE = re.compile(r"^pair (\d+) (\d+) status (\d+) trim (\d+) up (\d+) down (\d+)$", re.M)
+
+
+def run_trim_probe(folder, pairs):
+    program = folder / "trim_probe.vvp"
+    bench = folder / "trim_probe.sv"
+    bench.write_text(TRIM_BENCH)
+    sources = [bench, logic_bench.ROOT / "rtl" / "offset_cal.sv", logic_bench.ROOT / "rtl" / "code_slew.sv"]
+    subprocess.run([logic_bench.IVERILOG, "-g2012", "-s", "trim_probe", "-o", str(program), *map(str, sources)],
+                   check=True)
+    words = [f"+pair{index}={1000 * up + down}" for index, (up, down) in enumerate(pairs)]
+    done = subprocess.run([logic_bench.VVP, "-n", str(program), *words], capture_output=True, text=True)
+    assert done.returncode == 0 and "ERROR" not in done.stdout + done.stderr, done.stdout + done.stderr
+    found = [tuple(int(value) for value in line) for line in TRIM_LINE.findall(done.stdout)]
+    assert len(found) == len(pairs)
+    return found
+
+
+def test_trim_rounds_a_half_code_to_the_even_code(tmp_path):
+    known = {(82, 47): 64, (81, 48): 64, (81, 47): 64, (80, 47): 64, (82, 48): 65, (83, 48): 66, (83, 47): 65,
+             (2, 1): 2, (1, 0): 0, (127, 126): 126}
+    for up, down, status, trim, code_up, code_down in run_trim_probe(tmp_path, list(known)):
+        assert (status, code_up, code_down) == (0, up, down)
+        assert trim == known[(up, down)], (up, down)
+
+
+def test_trim_has_no_half_code_bias(tmp_path):
+    pairs = [(up, down) for up in range(74, 90) for down in range(40, 56)]
+    found = run_trim_probe(tmp_path, pairs)
+    errors = [trim - (up + down) / 2 for up, down, status, trim, _, _ in found]
+    assert all(status == 0 for _, _, status, *_ in found)
+    assert max(abs(error) for error in errors) == 0.5
+    assert np.mean(errors) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_trim_falls_back_when_the_latch_never_sets(tmp_path):
+    (found,) = run_trim_probe(tmp_path, [(128, 40)])
+    assert found[2:4] == (2, 64)

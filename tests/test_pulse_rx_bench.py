@@ -325,3 +325,19 @@ def test_second_round_brackets_each_kind():
     assert [magnitude for _, magnitude in trials] == pytest.approx([0.011, 0.012, 0.013, 0.0205, 0.021, 0.0215])
     assert [stretch.offset for stretch in stretches] == pytest.approx([-0.011, -0.012, -0.013, 0.0205, 0.021, 0.0215])
     assert [stretch.bit for stretch in stretches] == [48] * 3 + [127] * 3
+
+
+def test_residual_steps_sign_and_size():
+    assert bench.residual_steps(0.01707, -0.01919, 0.0719, -0.0716) == pytest.approx(-0.938, abs=0.002)
+    assert bench.residual_steps(0.01919, -0.01707, 0.0719, -0.0716) == pytest.approx(0.938, abs=0.002)
+    assert bench.residual_steps(0.018, -0.018, 0.0719, -0.0716) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [
+    (-0.01919, 0.01707, 0.0719, -0.0716),
+    (0.01707, -0.01919, -0.0716, 0.0719),
+    (0.01707, -0.01919, 0.0719, 0.0719),
+])
+def test_residual_steps_crossed_or_reversed_fails(arguments):
+    with pytest.raises(bench.SearchMissed):
+        bench.residual_steps(*arguments)
