@@ -437,7 +437,8 @@ class Stretch:
 HISTORY = 5
 QUIET_BITS = 20
 FIRST_TRIALS = (0.15, 0.3, 0.45, 0.6, 0.8)
-SECOND_TRIALS = (0.25, 0.5, 0.75)
+INNER_TRIALS = (0.25, 0.5, 0.75)
+INNER_ROUNDS = ("set", "set_fine")
 
 
 def stretch_bits(bits, bit):
@@ -518,17 +519,33 @@ def set_limit(offsets, flipped):
     return float(abs(offsets[first_failure - 1])), float(abs(offsets[first_failure]))
 
 
-def second_round(chosen, brackets):
+def inner_round(chosen, brackets):
     """Stretches and trials inside each bracket."""
     stretches, trials = [], []
     for kind in ("rise", "fall"):
         sign = -1 if kind == "rise" else 1
         low, high = brackets[kind]
-        for fraction in SECOND_TRIALS:
+        for fraction in INNER_TRIALS:
             magnitude = low + fraction * (high - low)
             trials.append((kind, magnitude))
             stretches.append(Stretch(chosen[f"weakest_{kind}"][0], sign * magnitude))
     return stretches, trials
+
+
+def refine_limits(results, chosen, trial_round):
+    """Brackets of the set limits after two rounds of trials inside them; trial_round(name, stretches, trials) runs
+    one round and returns for each trial whether the pulse set the latch. With one round the set range could lie
+    a quarter of its bracket, near 2 mV at ff, under the pulse's real limit."""
+    for name in INNER_ROUNDS:
+        brackets = {kind: set_limit(*results[kind]) for kind in results}
+        stretches, trials = inner_round(chosen, brackets)
+        flipped = trial_round(name, stretches, trials)
+        if len(flipped) != len(trials):
+            raise SearchMissed(f"the {name} round judged {len(flipped)} of {len(trials)} trials")
+        for (kind, magnitude), verdict in zip(trials, flipped):
+            results[kind][0].append(magnitude)
+            results[kind][1].append(verdict)
+    return {kind: set_limit(*results[kind]) for kind in results}
 
 
 def predictor(codes, values):
@@ -645,17 +662,17 @@ def measure(paths, folder, supply):
         results[kind][0].append(magnitude)
         results[kind][1].append(flipped)
 
-    # set trials, second round inside each bracket
-    brackets = {kind: set_limit(*results[kind]) for kind in results}
-    stretches, trials = second_round(chosen, brackets)
-    boundaries, time, signal, held = run_stretches(paths, folder, "set", bits, stretches, trim, supply)
-    for number, (kind, magnitude) in enumerate(trials):
-        flipped = latch_response(time, held, boundaries[number], kind == "rise", lag) is not None
-        results[kind][0].append(magnitude)
-        results[kind][1].append(flipped)
-    limits = {kind: set_limit(*results[kind])[0] for kind in results}
+    def trial_round(name, stretches, trials):
+        boundaries, time, signal, held = run_stretches(paths, folder, name, bits, stretches, trim, supply)
+        return [latch_response(time, held, boundaries[number], kind == "rise", lag) is not None
+                for number, (kind, _) in enumerate(trials)]
+
+    brackets = refine_limits(results, chosen, trial_round)
+    limits = {kind: brackets[kind][0] for kind in brackets}
     figure("set_range_rise_mv", limits["rise"] * 1e3)
     figure("set_range_fall_mv", limits["fall"] * 1e3)
+    figure("set_fail_rise_mv", brackets["rise"][1] * 1e3)
+    figure("set_fail_fall_mv", brackets["fall"][1] * 1e3)
     figure("pulse_margin_mv", min(hold, limits["rise"], limits["fall"]) * 1e3)
 
 

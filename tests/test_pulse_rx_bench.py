@@ -317,9 +317,9 @@ def test_bench_probes_reach_the_front_end_schematic(tmp_path):
 
 
 
-def test_second_round_brackets_each_kind():
+def test_inner_round_brackets_each_kind():
     chosen = {"weakest_rise": (48, 0.08), "weakest_fall": (127, 0.09)}
-    stretches, trials = bench.second_round(chosen, {"rise": (0.010, 0.014), "fall": (0.020, 0.022)})
+    stretches, trials = bench.inner_round(chosen, {"rise": (0.010, 0.014), "fall": (0.020, 0.022)})
     assert len(stretches) == len(trials) == 6
     assert [kind for kind, _ in trials] == ["rise"] * 3 + ["fall"] * 3
     assert [magnitude for _, magnitude in trials] == pytest.approx([0.011, 0.012, 0.013, 0.0205, 0.021, 0.0215])
@@ -341,3 +341,43 @@ def test_residual_steps_sign_and_size():
 def test_residual_steps_crossed_or_reversed_fails(arguments):
     with pytest.raises(bench.SearchMissed):
         bench.residual_steps(*arguments)
+
+
+def first_round(limits, magnitudes):
+    return {kind: (list(magnitudes[kind]), [magnitude < limits[kind] for magnitude in magnitudes[kind]])
+            for kind in limits}
+
+
+def threshold_round(limits, names):
+    def trial_round(name, stretches, trials):
+        names.append(name)
+        assert [stretch.offset for stretch in stretches] == pytest.approx(
+            [(-1 if kind == "rise" else 1) * magnitude for kind, magnitude in trials])
+        return [magnitude < limits[kind] for kind, magnitude in trials]
+    return trial_round
+
+
+def test_refine_limits_narrows_each_bracket_to_a_sixteenth():
+    chosen = {"weakest_rise": (48, 0.075), "weakest_fall": (127, 0.074)}
+    magnitudes = {"rise": [0.008, 0.016, 0.024, 0.032], "fall": [0.008, 0.016, 0.024, 0.032]}
+    limits = {"rise": 0.0129, "fall": 0.0207}
+    names = []
+    brackets = bench.refine_limits(first_round(limits, magnitudes), chosen, threshold_round(limits, names))
+    assert names == list(bench.INNER_ROUNDS)
+    assert brackets["rise"] == pytest.approx((0.0125, 0.013))
+    assert brackets["fall"] == pytest.approx((0.0205, 0.021))
+    swapped = {"rise": limits["fall"], "fall": limits["rise"]}
+    brackets = bench.refine_limits(first_round(swapped, magnitudes), chosen, threshold_round(swapped, []))
+    assert brackets["rise"] == pytest.approx((0.0205, 0.021))
+    assert brackets["fall"] == pytest.approx((0.0125, 0.013))
+
+
+def test_refine_limits_with_a_short_or_erratic_round_fails():
+    chosen = {"weakest_rise": (48, 0.075), "weakest_fall": (127, 0.074)}
+    magnitudes = {"rise": [0.008, 0.016, 0.024], "fall": [0.008, 0.016, 0.024]}
+    limits = {"rise": 0.012, "fall": 0.012}
+    with pytest.raises(bench.SearchMissed):
+        bench.refine_limits(first_round(limits, magnitudes), chosen, lambda name, stretches, trials: [True])
+    with pytest.raises(bench.SearchMissed):
+        bench.refine_limits(first_round(limits, magnitudes), chosen,
+                            lambda name, stretches, trials: [True, False, True] * 2)
