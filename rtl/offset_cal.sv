@@ -41,7 +41,6 @@ module offset_cal #(
   logic                         arrived;
   logic                         settled;
   logic [7:0]                   sum;
-  logic                         round_up;
   logic [6:0]                   code_above;
   logic [6:0]                   code_below;
   logic                         at_top;
@@ -52,11 +51,6 @@ module offset_cal #(
   // slew takes to see a new target (one in gabrel_logic, none when the slew is driven directly).
   assign arrived = (present_code == target_code);
   assign settled = (settle_count == SETTLE);
-
-  // A half code rounds to the even code, because rounding every half code up set the trim half a code high
-  // whenever up + down was odd. The sum is odd when bit 0 of the two codes differs, and its half is then odd when
-  // bit 1 differs, so the carry-in comes from four bits.
-  assign round_up = (code_up[0] ^ code_down[0]) & (code_up[1] ^ code_down[1]);
 
   // Neighbours of the present code and the midpoint's sum are registered each cycle. A code is settled only after
   // it has stood for SETTLE cycles, so these are exact wherever the search reads them.
@@ -72,7 +66,7 @@ module offset_cal #(
       code_below <= present_code - 1'b1;
       at_top     <= present_code == 7'd127;
       at_bottom  <= present_code == 7'd0;
-      sum        <= {1'b0, code_up} + {1'b0, code_down} + {7'd0, round_up};
+      sum        <= {1'b0, code_up} + {1'b0, code_down};
     end
   end
 
@@ -185,6 +179,10 @@ module offset_cal #(
             state <= TRIM;
         end
 
+        // A half code is rounded down. Every DAC cell that turns off kicks the latch toward 0, which is harmless on
+        // the way up but can reset it a code or two early on the way down, so code_down errs high and so does the
+        // midpoint. Mismatch samples of the extracted front end trimmed closer to the centre this way at tt, ss and
+        // ff than with a half code rounded up or to the even code.
         TRIM: begin
           if (!expiring) begin
             state       <= FINISH;

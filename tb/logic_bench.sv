@@ -237,12 +237,9 @@ module logic_bench;
     return -1;
   endfunction
 
-  // the trim rule: the midpoint, a half code rounded to the even code
+  // the trim rule: the midpoint, a half code rounded down
   function automatic int expected_trim_code(input int up, input int down);
-    int sum;
-    sum = up + down;
-    if (sum % 2 == 0 || (sum / 2) % 2 == 0) return sum / 2;
-    return sum / 2 + 1;
+    return (up + down) / 2;
   endfunction
 
   function automatic logic inner_run_exists(input logic [63:0] map);

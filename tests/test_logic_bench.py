@@ -201,21 +201,21 @@ def run_trim_probe(folder, pairs):
     return found
 
 
-def test_trim_rounds_a_half_code_to_the_even_code(tmp_path):
-    known = {(82, 47): 64, (81, 48): 64, (81, 47): 64, (80, 47): 64, (82, 48): 65, (83, 48): 66, (83, 47): 65,
-             (2, 1): 2, (1, 0): 0, (127, 126): 126}
+def test_trim_rounds_a_half_code_down(tmp_path):
+    known = {(82, 47): 64, (81, 48): 64, (81, 47): 64, (80, 47): 63, (82, 48): 65, (83, 48): 65, (83, 47): 65,
+             (2, 1): 1, (1, 0): 0, (127, 126): 126, (87, 55): 71}
     for up, down, status, trim, code_up, code_down in run_trim_probe(tmp_path, list(known)):
         assert (status, code_up, code_down) == (0, up, down)
         assert trim == known[(up, down)], (up, down)
 
 
-def test_trim_has_no_half_code_bias(tmp_path):
+def test_trim_lies_a_quarter_code_under_the_midpoint_on_average(tmp_path):
     pairs = [(up, down) for up in range(74, 90) for down in range(40, 56)]
     found = run_trim_probe(tmp_path, pairs)
     errors = [trim - (up + down) / 2 for up, down, status, trim, _, _ in found]
     assert all(status == 0 for _, _, status, *_ in found)
-    assert max(abs(error) for error in errors) == 0.5
-    assert np.mean(errors) == pytest.approx(0.0, abs=1e-9)
+    assert sorted(set(errors)) == [-0.5, 0.0]
+    assert np.mean(errors) == pytest.approx(-0.25)
 
 
 def test_trim_falls_back_when_the_latch_never_sets(tmp_path):
