@@ -162,10 +162,12 @@ Calibration runs with the line idle, so the latch holds its state and every samp
 code 0 (the most negative) and requires the latch to read 0, steps up one code at a time to the first code that reads
 1 (threshold_up_code), then steps down to the first code that reads 0 (threshold_down_code). Each code is held for
 SETTLE cycles after it reaches the DAC before the latch is read. The trim is the midpoint, (up + down) / 2, with a
-half code rounded to the even code, so that the trim is not half a code high whenever up + down is odd. The search
-never trusts the latch's starting state. It fails, restores code 64 and reports a status when the latch reads 1 at
-code 0 (also on the way down) or never reads 1 at code 127. Offset_cal depends on nothing but its
-ports, so that the pulse_rx bench can run the same calibration against the transistors through ngspice's d_cosim.
+half code rounded down. A DAC cell that turns off kicks the latch toward 0, two or three times as hard as one that
+turns on kicks it toward 1, and every step down turns a cell off, so the down code comes out a code or two early more
+often than the up code and the midpoint tends to lie high. The search never trusts the latch's starting state. It
+fails, restores code 64 and reports a status when the latch reads 1 at code 0 (also on the way down) or never reads 1
+at code 127. Offset_cal depends on nothing but its ports, so that the pulse_rx bench can run the same calibration
+against the transistors through ngspice's d_cosim.
 
 Phase centring
 --------------

@@ -179,10 +179,9 @@ module offset_cal #(
             state <= TRIM;
         end
 
-        // A half code is rounded down. Every DAC cell that turns off kicks the latch toward 0, which is harmless on
-        // the way up but can reset it a code or two early on the way down, so code_down errs high and so does the
-        // midpoint. Mismatch samples of the extracted front end trimmed closer to the centre this way at tt, ss and
-        // ff than with a half code rounded up or to the even code.
+        // A half code is rounded down. A DAC cell that turns off kicks the latch toward 0, two or three times as hard
+        // as one that turns on kicks it toward 1, and every step down turns a cell off. The latch near its threshold
+        // is reset early more often than it is set early, so code_down errs high and so does the midpoint.
         TRIM: begin
           if (!expiring) begin
             state       <= FINISH;
