@@ -215,6 +215,17 @@ def scan_range(up_at_zero, up_at_trim, up_at_top):
     return upward, downward
 
 
+def residual_steps(trim_up, trim_down, up_at_zero, up_at_top):
+    """Midpoint of the two thresholds at the trim code in mean DAC steps, signed: positive when it lies above zero,
+    which means the trim code is below the centre code."""
+    if trim_up <= trim_down:
+        raise SearchMissed(f"the thresholds at the trim code are crossed ({trim_up * 1e3:.2f}, {trim_down * 1e3:.2f} mV)")
+    lsb = (up_at_zero - up_at_top) / 127
+    if lsb <= 0:
+        raise SearchMissed(f"the threshold does not fall from code 0 to code 127 ({lsb * 1e3:.3f} mV a code)")
+    return (trim_up + trim_down) / 2 / lsb
+
+
 def step_codes(trim):
     """Adjacent pairs over the whole range: every thermometer carry, and the binary carries of the trim's octave."""
     first = 8 * (trim // 8)
@@ -426,7 +437,8 @@ class Stretch:
 HISTORY = 5
 QUIET_BITS = 20
 FIRST_TRIALS = (0.15, 0.3, 0.45, 0.6, 0.8)
-SECOND_TRIALS = (0.25, 0.5, 0.75)
+INNER_TRIALS = (0.25, 0.5, 0.75)
+INNER_ROUNDS = ("set", "set_fine")
 
 
 def stretch_bits(bits, bit):
@@ -507,17 +519,33 @@ def set_limit(offsets, flipped):
     return float(abs(offsets[first_failure - 1])), float(abs(offsets[first_failure]))
 
 
-def second_round(chosen, brackets):
+def inner_round(chosen, brackets):
     """Stretches and trials inside each bracket."""
     stretches, trials = [], []
     for kind in ("rise", "fall"):
         sign = -1 if kind == "rise" else 1
         low, high = brackets[kind]
-        for fraction in SECOND_TRIALS:
+        for fraction in INNER_TRIALS:
             magnitude = low + fraction * (high - low)
             trials.append((kind, magnitude))
             stretches.append(Stretch(chosen[f"weakest_{kind}"][0], sign * magnitude))
     return stretches, trials
+
+
+def refine_limits(results, chosen, trial_round):
+    """Brackets of the set limits after two rounds of trials inside them; trial_round(name, stretches, trials) runs
+    one round and returns for each trial whether the pulse set the latch. With one round the set range could lie
+    a quarter of its bracket, near 2 mV at ff, under the pulse's real limit."""
+    for name in INNER_ROUNDS:
+        brackets = {kind: set_limit(*results[kind]) for kind in results}
+        stretches, trials = inner_round(chosen, brackets)
+        flipped = trial_round(name, stretches, trials)
+        if len(flipped) != len(trials):
+            raise SearchMissed(f"the {name} round judged {len(flipped)} of {len(trials)} trials")
+        for (kind, magnitude), verdict in zip(trials, flipped):
+            results[kind][0].append(magnitude)
+            results[kind][1].append(verdict)
+    return {kind: set_limit(*results[kind]) for kind in results}
 
 
 def predictor(codes, values):
@@ -576,6 +604,7 @@ def measure(paths, folder, supply):
     figure("trim_threshold_down_mv", trim_down * 1e3)
     residual = abs(trim_up + trim_down) / 2
     figure("offset_residual_mv", residual * 1e3)
+    figure("offset_residual_lsb", residual_steps(trim_up, trim_down, ups[0], ups[127]), 3)
     upward, downward = scan_range(ups[0], trim_up, ups[127])
     figure("scan_range_up_mv", upward * 1e3)
     figure("scan_range_down_mv", downward * 1e3)
@@ -633,17 +662,17 @@ def measure(paths, folder, supply):
         results[kind][0].append(magnitude)
         results[kind][1].append(flipped)
 
-    # set trials, second round inside each bracket
-    brackets = {kind: set_limit(*results[kind]) for kind in results}
-    stretches, trials = second_round(chosen, brackets)
-    boundaries, time, signal, held = run_stretches(paths, folder, "set", bits, stretches, trim, supply)
-    for number, (kind, magnitude) in enumerate(trials):
-        flipped = latch_response(time, held, boundaries[number], kind == "rise", lag) is not None
-        results[kind][0].append(magnitude)
-        results[kind][1].append(flipped)
-    limits = {kind: set_limit(*results[kind])[0] for kind in results}
+    def trial_round(name, stretches, trials):
+        boundaries, time, signal, held = run_stretches(paths, folder, name, bits, stretches, trim, supply)
+        return [latch_response(time, held, boundaries[number], kind == "rise", lag) is not None
+                for number, (kind, _) in enumerate(trials)]
+
+    brackets = refine_limits(results, chosen, trial_round)
+    limits = {kind: brackets[kind][0] for kind in brackets}
     figure("set_range_rise_mv", limits["rise"] * 1e3)
     figure("set_range_fall_mv", limits["fall"] * 1e3)
+    figure("set_fail_rise_mv", brackets["rise"][1] * 1e3)
+    figure("set_fail_fall_mv", brackets["fall"][1] * 1e3)
     figure("pulse_margin_mv", min(hold, limits["rise"], limits["fall"]) * 1e3)
 
 

@@ -60,13 +60,13 @@ module offset_cal #(
       code_below <= MIDDLE - 1'b1;
       at_top     <= 1'b0;
       at_bottom  <= 1'b0;
-      sum        <= 8'(2 * MIDDLE + 1);
+      sum        <= 8'(2 * MIDDLE);
     end else begin
       code_above <= present_code + 1'b1;
       code_below <= present_code - 1'b1;
       at_top     <= present_code == 7'd127;
       at_bottom  <= present_code == 7'd0;
-      sum        <= {1'b0, code_up} + {1'b0, code_down} + 8'd1;
+      sum        <= {1'b0, code_up} + {1'b0, code_down};
     end
   end
 
@@ -179,6 +179,9 @@ module offset_cal #(
             state <= TRIM;
         end
 
+        // A half code is rounded down. A DAC cell that turns off kicks the latch toward 0, two or three times as hard
+        // as one that turns on kicks it toward 1, and every step down turns a cell off. The latch near its threshold
+        // is reset early more often than it is set early, so code_down errs high and so does the midpoint.
         TRIM: begin
           if (!expiring) begin
             state       <= FINISH;
