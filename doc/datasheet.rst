@@ -320,7 +320,7 @@ go to trim_code (64 after a failed calibration) and centre_code, which keeps its
    * - 2
      - calibrate
      - offset calibration on the idle line, from code 0 up to the first 1 and down to the first 0, with the trim
-       at (up + down + 1) / 2 rounded down
+       at (up + down) / 2 rounded down
      - 3520 (14.1 µs) in offset_cal, 8192 (32.8 µs) in the sequencer
      - 1, 2 or 3
    * - 3
@@ -678,9 +678,36 @@ taken at the trim code. It is the offset that the latch can take before it loses
      - 12.49
      - S pulse_rx, extracted
 
-Over the 16 mismatch samples at tt the pulse margin runs from 15.17 mV (sample 11) to 17.67 mV (sample 7), against
-the project's own row of at least 12 mV. No mismatch was simulated at ss or ff. At ff the nominal margin of 12.49 mV
-is set by the weakest falling pulse.
+The table above is the run S, whose set trials bracketed each set range to about 2 mV and reported its low end. The
+bench now adds a second round of trials inside each bracket (about 0.5 mV), and the calibration rounds a half code
+of the trim down. On that bench (pulse_rx, extracted front end, tree of commit 8c50adc, 16 mismatch samples at each
+corner with the same seeds) the nominal margin is 17.32 mV at tt, 20.84 mV at ss and 13.79 mV at ff, and the nominal
+trim is 64 at every corner, the code that the lane is trained to on the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Pulse margin over 16 mismatch samples (mV)
+     - tt
+     - ss
+     - ff
+   * - Worst sample
+     - 15.86 (sample 16)
+     - 17.52 (sample 14)
+     - 11.98 (sample 12)
+   * - Best sample
+     - 17.81
+     - 21.50
+     - 14.88
+   * - Mean residual after trim
+     - -0.34 LSB
+     - +0.07 LSB
+     - +0.01 LSB
+
+The project's own rows are at least 12 mV over 16 samples at tt and at ff and over 8 at ss. Sample 12 at ff misses
+by 0.02 mV. Its calibration read the down code two codes early, because a DAC cell that turns off kicks the latch
+toward 0, so the trim landed one code above the centre. That row stands in the pending list.
 
 Clock path
 ~~~~~~~~~~
@@ -869,6 +896,91 @@ sampling jitter, its search found no error up to 360 mVpp at every corner, the l
 .. figure:: plots/eye_limiter_ff.png
 
    Eye at the limiter output at ff, transistor lane, extracted front end, S.
+
+Sampling point
+~~~~~~~~~~~~~~
+
+The lane bench saves both sampler clocks and measures, for every compared bit at each sampler, the time from the last
+data crossing at the sampler input to the clock's mid-rail rising edge (early) and from that edge to the crossing
+that ends the bit (late). The sampler's decision delay d comes from the characterisation's aperture deck, which
+moves a data edge across the clock edge at the corner. The timing margin is min(early + d, late - d) over all
+compared bits, and the centre of the transistor eye as the sampler sees it is where early + d equals late - d. The
+figures below come from lane bench runs at each corner on commit fd40d91 (extracted front end, 200 to 208 bits
+compared, no bit error).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 8 16
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+     - Unit
+     - Limit (own rows)
+   * - Phase code trained on the model
+     - 25
+     - 13
+     - 38
+     -
+     -
+   * - Smallest early time, smallest late time
+     - 158.9, 241.7
+     - 128.7, 252.6
+     - 185.9, 243.1
+     - ps
+     -
+   * - Sampler decision delay d
+     - 40
+     - 56
+     - 24
+     - ps
+     -
+   * - Timing margin
+     - 198.9
+     - 184.7
+     - 209.9
+     - ps
+     - ≥ 150
+   * - Trained instant from the eye's centre (negative is early)
+     - -1.4
+     - -5.9
+     - -4.6
+     - ps
+     -
+   * - The same in delay-line steps
+     - 0.08
+     - 0.37
+     - 0.31
+     - codes
+     - ≤ 1
+   * - Mean data crossing at the sampler input, transistors and model
+     - 274.1, 271.7
+     - 302.5, 298.2
+     - 242.2, 241.0
+     - ps
+     -
+   * - Model timing error
+     - 2.4
+     - 4.3
+     - 1.2
+     - ps
+     - ≤ 20
+
+The crossing times are taken modulo the 500 ps unit interval from the driver's bit boundaries. Before the model's
+latch was fitted to the transistor latch's flips on real pulses, the model's crossings lay 118.5 ps (tt) and
+138.7 ps (ss) late, and training sat the instant 111 and 114 ps late of the centre, with margins of 89.6 and 76.5 ps.
+
+Retraining
+~~~~~~~~~~
+
+The clock path gains on the data path as the die warms, so the centred instant moves late by about 0.8 ps/°C. The
+lane_drift bench characterises and trains at ss and 0 °C (phase code 18) and runs the transistor lane at ss and
+100 °C on those codes. On commit fd40d91 it compared 200 bits with no error, and the instant sat 77.5 ps (4.5 steps)
+late of the centre, with a timing margin of 113.7 ps (early 212.6 ps, late 169.7 ps, d = 56 ps). The host must
+retrain the lane when the die temperature has moved by more than 40 °C since the last training, which keeps the
+margin above the 150 ps that the lane is designed to at every corner. Retraining is the start_training write of the
+training sequence above.
 
 Energy per bit by block
 -----------------------

@@ -70,6 +70,15 @@ open items stand in `signoff/pending`, each with its reason and figure. The puls
 margin row is judged on its mismatch samples at tt; at ff the nominal run's margin is 12.49 mV, the set range of the
 weakest pulse (74.2 mV) being the smaller side, and no mismatch was simulated at ff.
 
+The sampling point was measured on the transistor lane after the model's latch was fitted to the transistor latch's
+flips on real pulses (lane bench at each corner on commit fd40d91, extracted front end, 200 to 208 bits, no error).
+The trained instant sits 1.4, 5.9 and 4.6 ps early of the centre of the transistor eye as the sampler sees it at tt,
+ss and ff (0.08 to 0.37 delay-line steps), the timing margin min(early + d, late - d) is 198.9, 184.7 and 209.9 ps
+against the own row of 150 ps, and the model's mean data crossing at the sampler input lies within 4.3 ps of the
+transistors'. Before that fit the model placed its crossings 118.5 ps (tt) and 138.7 ps (ss) late and training left
+76.5 ps of margin at ss. The lane_drift bench, trained at ss and 0 °C and run at 100 °C, compared 200 bits with no
+error and 113.7 ps of margin, with the instant 4.5 steps late (the datasheet's section Retraining).
+
 The lane is trained on the model: the logic's calibration and centring run in Icarus against the model at the
 corner, and the transistor lane then runs on the offset and phase codes that they found (offset 64 at every corner,
 phase 32 at tt, 21 at ss and 45 at ff, all without mismatch). The layout slips planted in signoff/frontend.toml
@@ -160,7 +169,7 @@ While designing, one bench runs at one corner with `make bench BENCH=channel COR
 pulse_rx and limiter benches at ss with vdd at the ripple trough (1.68 V), at 100 C and at 0 C, and `make
 cold-lane` runs the lane at ss and 0 C. `make design-benches` runs the deser4, delay_ripple and limiter benches at
 ss, which the sign-off run does not run because no row of the specification reads them. `make -j2 crossed` runs the
-channel, pulse_rx, limiter, delay_line and deser4 benches at the four crossings that the locked corners miss (ss at
+channel, pulse_rx, limiter, delay_line, deser4, model and lane benches at the four crossings that the locked corners miss (ss at
 0 C, ff at 100 C and 1.71 V, and resistors and capacitors at the opposite end from the transistors at ss and at ff).
 `make lane-scan` runs the logic's eye scan in Icarus with transistor lane runs answering its dwell tests at three
 phase codes and the model at the rest (about two hours on two cores), and `make energy` runs the lane at tt with each
@@ -182,7 +191,8 @@ integrator.
 | delay_ripple | benches/delay_ripple.sp, then gabrel.delay_post | clock-path delay change under 60 mVpp of supply ripple (the same stand-ins as delay_line) |
 | deser4 | benches/deser4.sp, then gabrel.deser_post | bit errors of both half-rate paths, setup margin, word valid window, sampler delay |
 | model | gabrel.model_bench | block measurements, training on the model, codes found, long run, eye at the limiter output, ripple tolerance |
-| lane | gabrel.lane | the model bench's steps, then the transistor lane on the logic's codes: bit errors, bits compared, the logic's checker count on the lane's words beside the count that the bench's own comparison predicts, ripple, eye at the limiter output, energy, model agreement, CPU time a bit |
+| lane | gabrel.lane | the model bench's steps, then the transistor lane on the logic's codes: bit errors, bits compared, the logic's checker count on the lane's words beside the count that the bench's own comparison predicts, ripple, eye at the limiter output, energy, model agreement on the eye and on the mean data crossing, early and late times at both samplers, the sampler's decision delay, timing margin and the trained instant's distance from the eye's centre, CPU time a bit |
+| lane_drift | gabrel.lane --train-temp 0 | the lane bench's figures with the characterisation and training at 0 C and the transistor lane at the corner's temperature (ss, 100 C), without the model agreement |
 | logic | gabrel.logic_bench | the logic's cases around the model, failures, unknown outputs after reset |
 | flow | gabrel.flow_bench (flow/run.sh) | the kit's OpenROAD flow on the logic: route violations, setup and hold slack at the slow and fast corners, area, cell count |
 
