@@ -35,8 +35,17 @@ venv:
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, because the front end's alone leaves most cores idle. Each run's output is
+# printed whole once all have ended, and any failed run fails the target.
 signoff: venv pending extracted
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@mkdir -p build/signoff_logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff_logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff_logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # the lane decks as the sign-off run wrote and ran them, at every corner
 netcheck: venv
