@@ -97,11 +97,13 @@ the model accepts, so it prints no figure (see the Lane model page).
 
 ![Channel loss](doc/plots/channel_loss.png)
 
-The four crossings that the locked corners miss were run with `make -j2 crossed` (record in
-`doc/records/crossed_corners.txt`, schematic, before the front end was drawn; not yet rerun on its extraction).
-Every bench ran to its end there and every locked row held. The pulse
-receiver's half hysteresis is 16.1 to 22.3 mV and its pulse margin 14.7 to 17.1 mV over the crossings; its delay
-spread reaches 84.5 ps at ss and 0 C, which stands with the ss figure in the pending list.
+The four crossings that the locked corners miss were run with `make crossed` on commit c5265c5 (record in
+`doc/records/crossed_corners.txt`, extracted front end). The lane made no error at any of them (200 to 208 bits),
+with a timing margin of 177.2 to 201.6 ps, the trained instant within 0.86 delay-line steps of the eye's centre and
+the model's mean crossing within 4.6 ps of the transistors'. The model bench ran to its end at every crossing, the
+long run held, and its ripple search found no edge below 360 mVpp (no figure). The pulse receiver's half hysteresis
+is 15.9 to 22.0 mV and its pulse margin 11.05 to 17.06 mV, the lowest at slow transistors with low resistors and
+capacitors, which stands in the pending list. Its delay spread reaches 115.1 ps at ss and 0 C.
 
 ## Layout of the pulse front end
 
