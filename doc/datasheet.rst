@@ -292,8 +292,14 @@ extracted.
      - ``make energy ENERGY_OUT=build/sheet/energy`` on commit 9beb8ee at tt, 2026-12-20, with spice/ and the
        extracted front end as committed. Its output is the record doc/records/energy_tt.txt.
    * - C
-     - ``make -j2 crossed``, recorded in doc/records/crossed_corners.txt. It ran with the schematic front end,
-       before the layout existed.
+     - ``make crossed`` on commit c5265c5, 2026-12-20, recorded in doc/records/crossed_corners.txt. Its pulse_rx,
+       model and lane benches simulate the extracted front end.
+   * - L
+     - The lane and lane_drift benches alone (``signoff sim signoff/gabrel.toml lane --corner X``) on commit
+       fd40d91, 2026-12-20, at tt, ss and ff, and lane_drift at ss, extracted front end.
+   * - P
+     - The pulse_rx bench alone with 16 mismatch samples at each of tt, ss and ff on the tree of commit 8c50adc,
+       2026-12-20, extracted front end.
 
 Training
 --------
@@ -680,9 +686,9 @@ taken at the trim code. It is the offset that the latch can take before it loses
 
 The table above is the run S, whose set trials bracketed each set range to about 2 mV and reported its low end. The
 bench now adds a second round of trials inside each bracket (about 0.5 mV), and the calibration rounds a half code
-of the trim down. On that bench (pulse_rx, extracted front end, tree of commit 8c50adc, 16 mismatch samples at each
-corner with the same seeds) the nominal margin is 17.32 mV at tt, 20.84 mV at ss and 13.79 mV at ff, and the nominal
-trim is 64 at every corner, the code that the lane is trained to on the model.
+of the trim down. In P (16 mismatch samples at each corner with the same seeds, extracted) the nominal margin is
+17.32 mV at tt, 20.84 mV at ss and 13.79 mV at ff, and the nominal trim is 64 at every corner, the code that the
+lane is trained to on the model.
 
 .. list-table::
    :header-rows: 1
@@ -905,8 +911,7 @@ data crossing at the sampler input to the clock's mid-rail rising edge (early) a
 that ends the bit (late). The sampler's decision delay d comes from the characterisation's aperture deck, which
 moves a data edge across the clock edge at the corner. The timing margin is min(early + d, late - d) over all
 compared bits, and the centre of the transistor eye as the sampler sees it is where early + d equals late - d. The
-figures below come from lane bench runs at each corner on commit fd40d91 (extracted front end, 200 to 208 bits
-compared, no bit error).
+figures below come from L (extracted front end, 200 to 208 bits compared, no bit error).
 
 .. list-table::
    :header-rows: 1
@@ -976,7 +981,7 @@ Retraining
 
 The clock path gains on the data path as the die warms, so the centred instant moves late by about 0.8 ps/°C. The
 lane_drift bench characterises and trains at ss and 0 °C (phase code 18) and runs the transistor lane at ss and
-100 °C on those codes. On commit fd40d91 it compared 200 bits with no error, and the instant sat 77.5 ps (4.5 steps)
+100 °C on those codes. In L it compared 200 bits with no error, and the instant sat 77.5 ps (4.5 steps)
 late of the centre, with a timing margin of 113.7 ps (early 212.6 ps, late 169.7 ps, d = 56 ps). The host must
 retrain the lane when the die temperature has moved by more than 40 °C since the last training, which keeps the
 margin above the 150 ps that the lane is designed to at every corner. Retraining is the start_training write of the
@@ -1129,16 +1134,18 @@ which its eye-width agreement at the centre does not show.
 Crossed corners
 ---------------
 
-C ran the channel, pulse_rx, limiter, delay_line and deser4 benches at the four crossings of the supply, temperature
-and resistor and capacitor ranges that the three corners miss. It ran with the schematic front end, before the
-layout existed, and has not been run again on the extraction. Every bench ran to its end, and every row that these
-benches hold was met.
+C ran the channel, pulse_rx, limiter, delay_line, deser4, model and lane benches at the four crossings of the
+supply, temperature and resistor and capacitor ranges that the three corners miss (``make crossed`` on commit c5265c5,
+record doc/records/crossed_corners.txt). The pulse receiver, model and lane benches simulate the extracted front end,
+the other benches the schematic blocks. Every bench ran to its end. Every row that these benches hold was met except
+the pulse margin at ss_rc_low (11.05 mV against the own 12 mV), which stands in the pending list, and the ripple
+stretch row, for which the model prints no figure.
 
 .. list-table::
    :header-rows: 1
    :widths: 36 16 16 16 16
 
-   * - Figure (C, schematic)
+   * - Figure (C; pulse_rx, model and lane extracted)
      - ss_cold
      - ff_hot
      - ss_rc_low
@@ -1154,30 +1161,30 @@ benches hold was met.
      - 78.02
      - 82.02
    * - Half hysteresis (mV)
-     - 17.37
-     - 16.77
-     - 22.32
-     - 16.13
+     - 17.23
+     - 16.90
+     - 22.01
+     - 15.94
    * - Pulse margin (mV)
-     - 17.14
-     - 16.76
-     - 14.65
+     - 17.06
+     - 15.47
+     - 11.05
      - 16.00
    * - Latch delay spread (ps)
-     - 84.45
-     - 37.22
-     - 50.42
-     - 60.56
+     - 115.1
+     - 49.52
+     - 63.76
+     - 86.55
    * - Offset scan range, smaller side (mV)
-     - 93.1
-     - 75.83
-     - 72.66
-     - 78.29
+     - 92.43
+     - 76.69
+     - 71.53
+     - 79.91
    * - Largest offset scan step (mV)
-     - 2.662
-     - 1.458
-     - 1.386
-     - 1.94
+     - 2.486
+     - 1.615
+     - 1.360
+     - 1.995
    * - Largest phase step (ps)
      - 20.00
      - 16.45
@@ -1213,6 +1220,31 @@ benches hold was met.
      - 0.354
      - 0.246
      - 0.321
+   * - Lane bit errors, bits compared
+     - 0, 208
+     - 0, 208
+     - 0, 208
+     - 0, 200
+   * - Lane phase code trained on the model
+     - 18
+     - 27
+     - 27
+     - 23
+   * - Lane eye at the limiter output (mVppd, UI)
+     - 1031.3, 0.755
+     - 651.5, 0.880
+     - 671.3, 0.860
+     - 1059.2, 0.810
+   * - Timing margin (ps), distance from the eye's centre (steps)
+     - 177.2, 0.11
+     - 201.6, 0.86
+     - 197.3, 0.62
+     - 195.3, 0.22
+   * - Model timing error (ps)
+     - 3.0
+     - 2.6
+     - 0.5
+     - 4.6
 
 Logic implementation
 --------------------
