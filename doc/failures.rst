@@ -712,6 +712,18 @@ Logic case skew_0 could not leave only end runs on the tt parameter file
    fffffffe7fffffff, end_rule 1, centre 15 and no error in 512 words. With centring patched on a copy to take the
    first code of an end run, skew_0 failed with centre 0 against the rule's 15.
 
+The trim landed above the centre code
+   The calibration trimmed to (up + down + 1) / 2. Its up code is the first to read 1 and its down code the first
+   to read 0, so (up + down) / 2 would estimate the centre, and the +1 raised every half code. A second cause
+   raised it further: every DAC cell that turns off kicks the latch toward 0 (2 to 38 mV at its output) while one
+   that turns on kicks it toward 1 by only 4 to 8 mV, and every step down turns a cell off, so the down code can come
+   out early. Over 16 mismatch samples at each corner (pulse_rx bench, extracted front end) the mean residual was
+   -0.62, -0.64 and -0.64 LSB at tt, ss and ff with the old rule, -0.51, -0.17 and -0.21 with a half code rounded to
+   the even code, and -0.34, +0.07 and +0.01 with it rounded down, which the logic now does. The nominal trim is then
+   64 at every corner, the code that the lane is trained to, where the old rule gave 65 at ff. Sample 12 at ff still
+   reads its down code two codes early, at 55 where slow ramps show the latch holding 1, and its pulse margin is
+   11.98 mV against the own 12 mV. No rounding removes that kick.
+
 Architecture budgets
 --------------------
 
