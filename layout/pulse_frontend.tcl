@@ -804,11 +804,24 @@ proc draw_dac {} {
   foreach code $codes a [lrange $xp 0 17] b $xn y [lrange $ytrack 2 end] {
     set xa [expr {$a - 0.65}]
     set xb [expr {$b + 0.9}]
-    rect metal3 [expr {$xa - 0.15}] 0 [expr {$xa + 0.15}] [expr {$ntop + 0.275}]
+    # The code climbs on metal4 in both groups: on metal3 it ran between two tail lines and put a few fF on each,
+    # which kicked the latch every time the code stepped.
+    contact via3 $xa 0.5
+    rect metal4 [expr {$xa - 0.15}] 0.3 [expr {$xa + 0.15}] [expr {$ntop + 0.475}]
+    foreach yv [list $y [expr {$ntop + 0.275}]] {
+      rect metal3 [expr {$xa - 0.2}] [expr {$yv - 0.3}] [expr {$xa + 0.2}] [expr {$yv + 0.3}]
+      contact via3 $xa $yv
+    }
     rect metal2 $xa [expr {$y - 0.07}] $xb [expr {$y + 0.07}]
     contact via2 $xa $y
     contact via2 $xb $y
-    rect metal3 [expr {$xb - 0.15}] $y [expr {$xb + 0.15}] [expr {$ys - 0.485}]
+    rect metal4 [expr {$xb - 0.15}] [expr {$y - 0.2}] [expr {$xb + 0.15}] [expr {$ys - 0.285}]
+    rect metal3 [expr {$xb - 0.2}] [expr {$y - 0.3}] [expr {$xb + 0.2}] [expr {$y + 0.3}]
+    contact via3 $xb $y
+
+    # the top via3 sits right of the gate via, clear of the tail's via2 on the left
+    rect metal3 [expr {$xb - 0.185}] [expr {$ys - 0.785}] [expr {$xb + 0.25}] [expr {$ys - 0.185}]
+    contact via3 [expr {$xb + 0.05}] [expr {$ys - 0.485}]
     contact via2 $xb [expr {$ys - 0.485}]
     dict set ports offset_$code [list metal3 [expr {$xa - 0.5}] 0 [expr {$xa + 0.5}] 1]
   }
