@@ -300,6 +300,9 @@ extracted.
    * - P
      - The pulse_rx bench alone with 16 mismatch samples at each of tt, ss and ff on the tree of commit 8c50adc,
        2026-12-20, extracted front end.
+   * - P2
+     - The pulse_rx bench alone on commit 26ba359 (the DAC's code lines on metal4), 2026-12-20, extracted front end,
+       with 16 mismatch samples at ff and the nominal runs at tt and ss.
 
 Training
 --------
@@ -711,9 +714,12 @@ lane is trained to on the model.
      - +0.07 LSB
      - +0.01 LSB
 
-The project's own rows are at least 12 mV over 16 samples at tt and at ff and over 8 at ss. Sample 12 at ff misses
-by 0.02 mV. Its calibration read the down code two codes early, because a DAC cell that turns off kicks the latch
-toward 0, so the trim landed one code above the centre. That row stands in the pending list.
+The project's own rows are at least 12 mV over 16 samples at tt and at ff and over 8 at ss. In P sample 12 at ff
+missed by 0.02 mV, because its calibration read the down code two codes early: a DAC cell that turned off kicked the
+latch toward 0 through the code lines' coupling into the DAC's tails. With the code lines moved to metal4 (run P2,
+the pulse_rx bench alone at ff with the same 16 samples on commit 26ba359, extracted), sample 12 trims to its centre
+code with 13.27 mV, and the 16 samples at ff range from 12.46 mV (sample 7) to 14.89 mV with a nominal margin of
+13.80 mV. The nominal runs at tt and ss on that layout give 17.33 and 20.74 mV, with the same trim codes as P.
 
 Clock path
 ~~~~~~~~~~

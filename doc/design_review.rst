@@ -236,9 +236,10 @@ the pending list.
      - The thinnest pulse margin, at ff, had no mismatch samples, and the trim (up + down + 1) / 2 rounded every
        half code up.
      - risks the pulse margin row
-     - Mismatch samples at ss and ff as well as tt; the calibration rounds a half code down.
-     - Rows pulse_rx_pulse_margin (16 samples at tt) and pulse_rx_pulse_margin_corners (8 samples at ss and ff);
-       tests/test_logic_bench.py for the rounding.
+     - Mismatch samples at ss and ff as well as tt; the calibration rounds a half code down; the DAC's code lines
+       run on metal4, away from its tail lines, whose coupling kicked the latch as a cell turned off.
+     - Rows pulse_rx_pulse_margin (16 samples at tt), pulse_rx_pulse_margin_ss (8) and pulse_rx_pulse_margin_ff
+       (16); tests/test_logic_bench.py for the rounding.
    * - R18
      - The specification's two circuit slips are missing, since both earlier circuit slips became layout slips.
      - blocks the specification's fault count

@@ -721,8 +721,22 @@ The trim landed above the centre code
    -0.62, -0.64 and -0.64 LSB at tt, ss and ff with the old rule, -0.51, -0.17 and -0.21 with a half code rounded to
    the even code, and -0.34, +0.07 and +0.01 with it rounded down, which the logic now does. The nominal trim is then
    64 at every corner, the code that the lane is trained to, where the old rule gave 65 at ff. Sample 12 at ff still
-   reads its down code two codes early, at 55 where slow ramps show the latch holding 1, and its pulse margin is
-   11.98 mV against the own 12 mV. No rounding removes that kick.
+   read its down code two codes early, at 55 where slow ramps show the latch holding 1, and its pulse margin was
+   11.98 mV against the own 12 mV. No rounding removes that kick; the next entry gives its cause and fix.
+
+Code lines coupled into the DAC's tails
+   The kick of a DAC cell that turns off was first taken for its switches' break-before-make gap. Both switches are
+   indeed off for a moment (the gates cross at about 0.55 V and the tail dips 0.14 to 0.27 V), but a local inverter
+   up to a pfet of w = 5 with an nfet of l = 2 raised that crossing only to 0.78 V and left the kick at about
+   10.5 mV. Deleting only the extracted capacitors between the code lines and the DAC's tail lines removed the kick
+   (0.0 mV) with the gap still there. Each code line ran the array's height on metal3 between two tail lines, 0.38 and
+   0.57 um away, so a falling code line pulled those tails down and their switches refilled them with a burst of
+   charge from the core nodes (52 fF to its own tail and 72 fF to the others in all). The code lines now climb the
+   array on metal4 and come down only at their channel track and inverter input, which leaves 16 and 28 fF and cuts
+   the kick of lsb0 turning off from 11.1 to 2.7 mV (a short deck on the extracted front end at ff). With that layout
+   sample 12 at ff trims to its centre code 70 with a pulse margin of 13.27 mV, and the 16 samples at ff range from
+   12.46 to 14.89 mV (pulse_rx bench, extracted, commit 26ba359). Metal3 ground shields under the metal4 lines gave
+   2.0 mV and were not kept, for 18 more via stacks.
 
 Architecture budgets
 --------------------
