@@ -115,13 +115,15 @@ every wire between them as an explicit shape; `make layout` writes `build/layout
 ![Pulse front end layout](doc/plots/layout_frontend.png)
 
 The offset DAC fills the lower half. Its 128 unit-source fingers (l = 3.2 µm) form an 8 × 8 array of two-finger
-islands with dummies around it, and each thermometer unit takes four islands placed symmetrically about the
-array's centre. Its switches sit in two groups, one under each output bus, so that the buses neither cross nor run
-side by side. The latch is above it inside a p-tap guard ring. Its input pair is interdigitated (b a a b b a) and
-its hold pair common-centroid (a b b a), both in two-finger units that share one drain strip, with dummies at the
-ends and the two sides mirrored. The couplers sit to the latch's left with their bottom plates on the pad side, and
-the first limiter stage to its right. The ports are labelled on metal in the top cell: the pads, vb_in_p and vb_in_n
-and nbias on the left edge, the codes on the bottom edge, the outputs on the right edge.
+islands with dummies around it, and each thermometer unit takes four islands placed symmetrically about the array's
+centre. Its switches sit in two groups, one under each output bus, so that the buses neither cross nor run side by
+side. The code lines climb the array on metal4, away from the tail lines on metal3, because their coupling into the
+tails kicked the latch as a cell turned off. The latch is above it inside a p-tap guard ring. Its input pair is
+interdigitated (b a a b b a) and its hold pair common-centroid (a b b a), both in two-finger units that share one
+drain strip, with dummies at the ends and the two sides mirrored. The couplers sit to the latch's left with their
+bottom plates on the pad side, and the first limiter stage to its right. The ports are labelled on metal in the top
+cell: the pads, vb_in_p and vb_in_n and nbias on the left edge, the codes on the bottom edge, the outputs on the
+right edge.
 
 `signoff/frontend.toml` checks the block alone: DRC in Magic's full rules and the kit's KLayout deck, LVS against
 `spice/pulse_frontend.spice` and its blocks, and the eye-width row at tt, ss and ff with PRBS7 through the channel
