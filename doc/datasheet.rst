@@ -294,9 +294,10 @@ extracted.
    * - C
      - ``make crossed`` on commit c5265c5, 2026-12-20, recorded in doc/records/crossed_corners.txt. Its pulse_rx,
        model and lane benches simulate the extracted front end.
-   * - L
-     - The lane and lane_drift benches alone (``signoff sim signoff/gabrel.toml lane --corner X``) on commit
-       fd40d91, 2026-12-20, at tt, ss and ff, and lane_drift at ss, extracted front end.
+   * - T
+     - The sign-off run of commit c84724f: ``bash .ci/run`` in a clean clone with an empty HOME on 2026-12-20
+       (28.4 minutes on 8 cores), with 16 mismatch samples of the pulse_rx bench at tt and at ff and 8 at ss, and
+       the lane_drift bench at ss. Its front end has the DAC's code lines on metal4.
    * - P
      - The pulse_rx bench alone with 16 mismatch samples at each of tt, ss and ff on the tree of commit 8c50adc,
        2026-12-20, extracted front end.
@@ -721,6 +722,10 @@ the pulse_rx bench alone at ff with the same 16 samples on commit 26ba359, extra
 code with 13.27 mV, and the 16 samples at ff range from 12.46 mV (sample 7) to 14.89 mV with a nominal margin of
 13.80 mV. The nominal runs at tt and ss on that layout give 17.33 and 20.74 mV, with the same trim codes as P.
 
+In T, on the same layout, every row holds: the worst of 16 samples is 15.53 mV at tt (sample 9) and 12.46 mV at ff
+(sample 7), the worst of 8 at ss is 19.14 mV (sample 6), and the nominal margins are 17.33, 20.74 and 13.80 mV with
+trim 64 at every corner.
+
 Clock path
 ~~~~~~~~~~
 
@@ -917,7 +922,7 @@ data crossing at the sampler input to the clock's mid-rail rising edge (early) a
 that ends the bit (late). The sampler's decision delay d comes from the characterisation's aperture deck, which
 moves a data edge across the clock edge at the corner. The timing margin is min(early + d, late - d) over all
 compared bits, and the centre of the transistor eye as the sampler sees it is where early + d equals late - d. The
-figures below come from L (extracted front end, 200 to 208 bits compared, no bit error).
+figures below come from T (extracted front end, 200 to 208 bits compared, no bit error).
 
 .. list-table::
    :header-rows: 1
@@ -936,45 +941,45 @@ figures below come from L (extracted front end, 200 to 208 bits compared, no bit
      -
      -
    * - Smallest early time, smallest late time
-     - 158.9, 241.7
-     - 128.7, 252.6
-     - 185.9, 243.1
+     - 156.3, 242.1
+     - 125.8, 253.0
+     - 183.3, 243.5
      - ps
      -
    * - Sampler decision delay d
-     - 40
+     - 32
      - 56
      - 24
      - ps
      -
    * - Timing margin
-     - 198.9
-     - 184.7
-     - 209.9
+     - 188.3
+     - 181.8
+     - 207.3
      - ps
      - ≥ 150
    * - Trained instant from the eye's centre (negative is early)
-     - -1.4
-     - -5.9
-     - -4.6
+     - -10.9
+     - -7.6
+     - -6.1
      - ps
      -
    * - The same in delay-line steps
-     - 0.08
-     - 0.37
-     - 0.31
+     - 0.68
+     - 0.47
+     - 0.41
      - codes
      - ≤ 1
    * - Mean data crossing at the sampler input, transistors and model
-     - 274.1, 271.7
-     - 302.5, 298.2
-     - 242.2, 241.0
+     - 274.9, 272.4
+     - 303.3, 298.9
+     - 243.0, 241.2
      - ps
      -
    * - Model timing error
-     - 2.4
-     - 4.3
-     - 1.2
+     - 2.5
+     - 4.4
+     - 1.8
      - ps
      - ≤ 20
 
@@ -987,11 +992,11 @@ Retraining
 
 The clock path gains on the data path as the die warms, so the centred instant moves late by about 0.8 ps/°C. The
 lane_drift bench characterises and trains at ss and 0 °C (phase code 18) and runs the transistor lane at ss and
-100 °C on those codes. In L it compared 200 bits with no error, and the instant sat 77.5 ps (4.5 steps)
-late of the centre, with a timing margin of 113.7 ps (early 212.6 ps, late 169.7 ps, d = 56 ps). The host must
-retrain the lane when the die temperature has moved by more than 40 °C since the last training, which keeps the
-margin above the 150 ps that the lane is designed to at every corner. Retraining is the start_training write of the
-training sequence above.
+100 °C on those codes. In T it compared 200 bits with no error, and the instant sat 74.8 ps (4.3 steps) late of the
+centre, with a timing margin of 115.5 ps (early 209.0 ps, late 171.5 ps, d = 56 ps). The host must retrain the lane
+when the die temperature has moved by more than 40 °C since the last training, which keeps the margin above the
+150 ps that the lane is designed to at every corner. Retraining is the start_training write of the training
+sequence above.
 
 Energy per bit by block
 -----------------------

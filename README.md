@@ -71,13 +71,15 @@ margin row is judged on its mismatch samples at tt; at ff the nominal run's marg
 weakest pulse (74.2 mV) being the smaller side, and no mismatch was simulated at ff.
 
 The sampling point was measured on the transistor lane after the model's latch was fitted to the transistor latch's
-flips on real pulses (lane bench at each corner on commit fd40d91, extracted front end, 200 to 208 bits, no error).
-The trained instant sits 1.4, 5.9 and 4.6 ps early of the centre of the transistor eye as the sampler sees it at tt,
-ss and ff (0.08 to 0.37 delay-line steps), the timing margin min(early + d, late - d) is 198.9, 184.7 and 209.9 ps
-against the own row of 150 ps, and the model's mean data crossing at the sampler input lies within 4.3 ps of the
-transistors'. Before that fit the model placed its crossings 118.5 ps (tt) and 138.7 ps (ss) late and training left
-76.5 ps of margin at ss. The lane_drift bench, trained at ss and 0 °C and run at 100 °C, compared 200 bits with no
-error and 113.7 ps of margin, with the instant 4.5 steps late (the datasheet's section Retraining).
+flips on real pulses. In the sign-off run of commit c84724f (`bash .ci/run` in a clean clone, 28.4 minutes on 8
+cores, extracted front end, 200 to 208 bits a corner, no error) the trained instant sits 10.9, 7.6 and 6.1 ps early
+of the centre of the transistor eye as the sampler sees it at tt, ss and ff (0.41 to 0.68 delay-line steps), the
+timing margin min(early + d, late - d) is 188.3, 181.8 and 207.3 ps against the own row of 150 ps, and the model's
+mean data crossing at the sampler input lies within 4.4 ps of the transistors'. Before that fit the model placed its
+crossings 118.5 ps (tt) and 138.7 ps (ss) late, and training left 76.5 ps of margin at ss. The lane_drift bench of
+the same run, trained at ss and 0 °C and run at 100 °C, compared 200 bits with no error and 115.5 ps of margin, with
+the instant 4.3 steps late (the datasheet's section Retraining). The pulse margin rows hold over 16 mismatch samples
+at tt and ff and 8 at ss (worst 15.53, 12.46 and 19.14 mV).
 
 The lane is trained on the model: the logic's calibration and centring run in Icarus against the model at the
 corner, and the transistor lane then runs on the offset and phase codes that they found (offset 64 at every corner,
