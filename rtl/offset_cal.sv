@@ -179,9 +179,9 @@ module offset_cal #(
             state <= TRIM;
         end
 
-        // A half code is rounded down. A DAC cell that turns off kicks the latch toward 0, two or three times as hard
-        // as one that turns on kicks it toward 1, and every step down turns a cell off. The latch near its threshold
-        // is reset early more often than it is set early, so code_down errs high and so does the midpoint.
+        // A half code is rounded down. A DAC cell that turns off kicks the latch toward 0 harder than one that turns
+        // on kicks it toward 1, and every step down turns a cell off, so code_down can err high and so can the
+        // midpoint. The front end's layout keeps that kick small; the rounding leaves what remains unbiased.
         TRIM: begin
           if (!expiring) begin
             state       <= FINISH;
