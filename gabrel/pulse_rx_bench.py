@@ -251,6 +251,7 @@ def run_ramps(paths, folder, name, ramps, supply, time_step, held_code=None):
     deck = [f"pulse receiver {name}", *core(header, netlist), *quiet_line(), *idle_sampler(),
             *ramp_offsets(points), *code_sources(schedule, supply),
             ".control", "set num_threads=1", "set wr_singlescale",
+            "save " + " ".join(vectors),
             f"tran 0.1n {stop:.5e} 0 {time_step:.4e}",
             f"wrdata {name}.txt " + " ".join(vectors),
             ".endc", ".end"]
@@ -331,6 +332,7 @@ def calibrate(paths, folder, supply):
 
             # ngspice drops trtol to 1 for any A device, which doubles the time points of this run
             "set xtrtol=7",
+            "save v(calibration_reported)",
             f"stop when v(calibration_reported) > {middle}",
             f"tran 0.1n {stop:.4e} 0 2n",
             ".endc", ".end"]
@@ -414,7 +416,7 @@ def rank_pulses(header, netlist, folder, bits):
             # the channel bench's load, only to rank the pulses
             "vload_bias load_bias 0 1.0", "rload_p in_p load_bias 1k", "rload_n in_n load_bias 1k",
             "cload_p in_p 0 25f", "cload_n in_n 0 25f",
-            ".control", "set num_threads=1", "set wr_singlescale", "option klu",
+            ".control", "set num_threads=1", "set wr_singlescale", "save v(in_p) v(in_n)", "option klu",
             f"tran 5p {stop:.4e} 0 5p",
             "wrdata rank.txt v(in_p) v(in_n)",
             ".endc", ".end"]
@@ -470,12 +472,14 @@ def run_stretches(paths, folder, name, bits, stretches, code, supply):
     header, netlist = paths
     pattern, boundaries, points = stretch_pattern(bits, stretches)
     stop = len(pattern) * UNIT
+    vectors = ["v(xfront.in_p)", "v(xfront.in_n)", *LATCH]
     deck = [f"pulse receiver {name}", *core(header, netlist, [ROOT / "benches" / "models" / "channel.spice"]),
             *driver_lines(pattern, stop), *idle_sampler(), *ramp_offsets(points),
             *code_sources([(0.0, code)], supply),
-            ".control", "set num_threads=1", "set wr_singlescale", "option klu",
+            ".control", "set num_threads=1", "set wr_singlescale",
+            "save " + " ".join(vectors), "option klu",
             f"tran 5p {stop:.4e} 0 25p",
-            f"wrdata {name}.txt v(xfront.in_p) v(xfront.in_n) " + " ".join(LATCH),
+            f"wrdata {name}.txt " + " ".join(vectors),
             ".endc", ".end"]
     run("\n".join(deck), folder, name)
     time, (positive, negative, high, low) = spice.read_table(Path(folder) / f"{name}.txt", 4)
