@@ -607,6 +607,16 @@ The characterised clkb spacing read 544 ps at ss
    codes 48 and 63) against 500 to 502 ps in the lane. Each code is now held for 7 ns and read only from edges
    that have stopped moving, which gives 497.8 ps at ss.
 
+The pulse_rx decks kept every vector
+   The pulse_rx decks had no save line, so ngspice kept every node and branch current of the extracted front end,
+   sampler, pads and channel at each time point, though a deck writes at most ten vectors and the calibration deck
+   reads only its log (323 MB for the calibration of ff sample 12). Each deck now saves what it writes or stops on.
+   On the decks of ff sample 12, in two interleaved rounds, the fine ramps took 17.9 and 19.0 CPU s against 19.7
+   and 20.2, the pulse stretches 10.0 and 11.7 against 13.3 and 13.0, and the calibration 171 MB with its CPU time
+   within the spread of the machine's load, and every written table came out byte for byte the same
+   (build/speed/exp/cal12). The bench's figures did not change at ff, ff at 0 C and ff samples 1 to 12
+   (build/speed/save_pulse_ff and build/speed/save_samples_ff against the sign-off run of 65ca6b3, extracted).
+
 Lane model
 ----------
 
