@@ -261,5 +261,6 @@ the pending list.
      - The own row pulse_rx_delay_spread names prose in out_of_reach, where the files of three attempts' records
        are expected, so the row reports an error.
      - blocks a clean release
-     - Not built yet.
-     - Not covered yet; the row stands in the pending list.
+     - The row names three record files under doc/records/, one for each group of attempts (the pulse deck, the
+       schematic and the drawn block).
+     - Sign-off run: the row stands unmet and out of reach with its figure, and in the pending list.
