@@ -8,7 +8,16 @@ CORNER ?= tt
 
 .PHONY: test venv layout extracted pytest signoff netcheck pending channel lane bench flow frontend headroom cold-lane design-benches crossed energy lane-scan plots clean
 
-test: pytest signoff netcheck
+# pytest runs beside the sign-off runs, which leave cores idle while their last runs end
+test: venv
+	@mkdir -p build/test_logs
+	@$(PYTHON) -m pytest -q tests > build/test_logs/pytest.log 2>&1 & tests=$$!; \
+	status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	wait $$tests || status=1; \
+	echo "pytest:"; cat build/test_logs/pytest.log; \
+	$(MAKE) --no-print-directory netcheck || status=1; \
+	exit $$status
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -163,9 +163,9 @@ make test
 ```
 
 `.ci/setup` installs the system packages and makes the project's own Python environment in `.venv`, which the
-Makefile puts first on PATH. `make test` runs the project's own tests (pytest), draws the front end (`make layout`)
-and writes its netlist (`make extracted`), then runs `signoff run` on each configuration in `signoff/`, then
-`gabrel.netcheck` on the lane decks that the sign-off run wrote. The sign-off tool `signoff` is a tool that the
+Makefile puts first on PATH. `make test` draws the front end (`make layout`) and writes its netlist (`make
+extracted`), then runs `signoff run` on each configuration in `signoff/` with the project's own tests (pytest)
+beside them, then `gabrel.netcheck` on the lane decks that the sign-off run wrote. The sign-off tool `signoff` is a tool that the
 project needs on the machine; it is not part of the project, and neither are ngspice, Icarus Verilog, Yosys, Magic,
 Netgen, KLayout and the SKY130 kit, which `.ci/setup` checks for. Only the last line of `signoff run`,
 `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its
