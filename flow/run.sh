@@ -28,5 +28,5 @@ make -C "$FLOW_HOME" \
   LOG_DIR="$work/logs" \
   REPORTS_DIR="$work/reports" \
   OBJECTS_DIR="$work/objects" \
-  NUM_CORES=4 \
+  NUM_CORES="${NUM_CORES:-4}" \
   finish

@@ -14,7 +14,7 @@ import numpy as np
 from . import characterise, lane, lane_check, model_bench, prbs, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["tb/lane_scan.sv", "rtl/eye_scan.sv", "rtl/dwell_test.sv", "rtl/code_slew.sv"]
+SOURCES = ["tb/lane_scan.sv", "rtl/eye_scan.sv", "rtl/dwell_test.sv", "rtl/time_out.sv", "rtl/code_slew.sv"]
 CHECKER = ["tb/lane_check.sv", "rtl/word_stage.sv", "rtl/prbs_check.sv"]
 COPIED = ["rtl/*.sv", "model/*.sv", "tb/host_tx.sv", "tb/train.sv", "tb/lane_scan.sv", "tb/lane_check.sv"]
 PHASES, OFFSETS = 64, 128

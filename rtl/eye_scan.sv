@@ -12,7 +12,7 @@ module eye_scan #(
   input  logic        settled,
   input  logic        word_checked,
   input  logic [4:0]  word_errors,
-  input  logic [5:0]  read_address,
+  input  logic [63:0] read_select,
   output logic [15:0] read_data,
   output logic [6:0]  target_offset,
   output logic [5:0]  target_phase,
@@ -55,7 +55,6 @@ module eye_scan #(
   logic signed [8:0]            last_down;
   logic signed [8:0]            guess;
   logic [7:0]                   up_field;
-  logic [$clog2(TIMEOUT+2)-1:0] elapsed;
   logic                         expiring;
   logic                         test_start;
   logic                         test_done;
@@ -102,66 +101,51 @@ module eye_scan #(
     return {sum.low[5] ? sum.high_carried : sum.high, sum.low[4:0]};
   endfunction
 
+  time_out #(.LIMIT(TIMEOUT)) timer (
+    .clock, .reset_n, .restart(state == IDLE && start), .counting(busy && state != RESTORE), .expiring
+  );
+
   dwell_test #(.DWELL(DWELL)) test (
     .clock, .reset_n, .start(test_start), .settled, .word_checked, .word_errors,
     .busy(), .done(test_done), .pass(test_pass)
   );
 
-  // The read port selects its word by AND and OR rather than a tree of four-way multiplexers, which take over
-  // a nanosecond a level at the slow corner.
+  // The read port selects its word by AND and OR from a one-hot select rather than a tree of four-way
+  // multiplexers, which take over a nanosecond a level at the slow corner.
   always_comb begin
     read_data = '0;
     for (int p = 0; p < 64; p++)
-      read_data |= contour[p] & {16{read_address == 6'(p)}};
+      read_data |= contour[p] & {16{read_select[p]}};
   end
 
   // Every sum that a step needs is registered each cycle from the bracket, distance and step, which change at
   // most once in three cycles, so that no step adds and selects in the same clk250 period at the slow corner.
+  // These registers are reloaded every cycle and read only in the steps of a scan, so they need no reset.
   // The wider ones are split, and the state that reads one picks its high bits by the carry. The offset codes are
   // formed in nine bits and cut to seven, which wraps them as the seven-bit sums did.
-  always_ff @(posedge clock or negedge reset_n) begin : sums
-    if (!reset_n) begin
-      width          <= '0;
-      down_candidate <= '0;
-      up_candidate   <= '0;
-      bracket_sum    <= '0;
-      lower_above    <= '0;
-      upper_below    <= '0;
-      distance_above <= '0;
-      distance_below <= '0;
-      offset_above   <= '0;
-      offset_below   <= '0;
-      code_above     <= '0;
-      code_below     <= '0;
-      over_limit     <= 1'b0;
-    end else begin
-      width          <= split_add(upper, ~lower, 1'b1);
-      down_candidate <= split_add(upper, ~9'(2 * step), 1'b1);
-      up_candidate   <= split_add(lower, 9'(2 * step), 1'b0);
-      bracket_sum    <= split_add(lower, upper, 1'b0);
-      lower_above    <= lower + 9'sd1;
-      upper_below    <= upper - 9'sd1;
-      distance_above <= distance + 9'sd1;
-      distance_below <= distance - 9'sd1;
-      offset_above   <= split_add({2'b00, trim_held}, {2'b00, distance[6:0]}, 1'b0);
-      offset_below   <= split_add({2'b00, trim_held}, ~{2'b00, distance[6:0]}, 1'b1);
-      code_above     <= split_add({2'b00, trim_held}, {2'b00, upper[6:0]}, 1'b0);
-      code_below     <= split_add({2'b00, trim_held}, ~{2'b00, upper[6:0]}, 1'b1);
-      over_limit     <= upper > limit;
-    end
+  always_ff @(posedge clock) begin : sums
+    width          <= split_add(upper, ~lower, 1'b1);
+    down_candidate <= split_add(upper, ~9'(2 * step), 1'b1);
+    up_candidate   <= split_add(lower, 9'(2 * step), 1'b0);
+    bracket_sum    <= split_add(lower, upper, 1'b0);
+    lower_above    <= lower + 9'sd1;
+    upper_below    <= upper - 9'sd1;
+    distance_above <= distance + 9'sd1;
+    distance_below <= distance - 9'sd1;
+    offset_above   <= split_add({2'b00, trim_held}, {2'b00, distance[6:0]}, 1'b0);
+    offset_below   <= split_add({2'b00, trim_held}, ~{2'b00, distance[6:0]}, 1'b1);
+    code_above     <= split_add({2'b00, trim_held}, {2'b00, upper[6:0]}, 1'b0);
+    code_below     <= split_add({2'b00, trim_held}, ~{2'b00, upper[6:0]}, 1'b1);
+    over_limit     <= upper > limit;
   end
 
   // The contour memory is written a cycle after its word is formed, at the word that the row and column select.
   // Both are decoded from the phase when the word is formed, and the row is all zero when nothing is written.
-  always_ff @(posedge clock or negedge reset_n) begin : memory
-    if (!reset_n) begin
-      for (int p = 0; p < 64; p++)
-        contour[p] <= '0;
-    end else begin
-      for (int p = 0; p < 64; p++)
-        if (contour_row[p / 8] && contour_column[p % 8])
-          contour[p] <= contour_word;
-    end
+  // The words need no reset, because the register block reads them only once a scan has written all of them.
+  always_ff @(posedge clock) begin : memory
+    for (int p = 0; p < 64; p++)
+      if (contour_row[p / 8] && contour_column[p % 8])
+        contour[p] <= contour_word;
   end
 
   // failure grows with the distance from the trim, so the first failing distance is bracketed
@@ -184,8 +168,6 @@ module eye_scan #(
       last_down      <= '0;
       guess          <= '0;
       up_field       <= '0;
-      elapsed        <= '0;
-      expiring       <= 1'b0;
       test_start     <= 1'b0;
       passed         <= 1'b0;
       narrow         <= 1'b0;
@@ -218,7 +200,6 @@ module eye_scan #(
             busy         <= 1'b1;
             done         <= 1'b0;
             timed_out    <= 1'b0;
-            elapsed      <= '0;
           end else begin
             target_offset <= trim;
             target_phase  <= centre;
@@ -341,11 +322,7 @@ module eye_scan #(
         default: state <= IDLE;
       endcase
 
-      // expiring is elapsed == TIMEOUT, found a cycle ahead
-      expiring <= 1'b0;
       if (busy && state != RESTORE) begin
-        elapsed  <= elapsed + 1'b1;
-        expiring <= elapsed == ($clog2(TIMEOUT+2))'(TIMEOUT - 1);
         if (expiring) begin
           state         <= RESTORE;
           timed_out     <= 1'b1;

@@ -69,6 +69,7 @@ module gabrel_logic #(
   logic        scan_finished;
   logic        scan_timed_out;
   logic [15:0] contour;
+  logic [63:0] contour_select;
   logic        sync_request;
   logic [3:0]  state_code;
   logic [3:0]  status_code;
@@ -104,16 +105,13 @@ module gabrel_logic #(
     .status({4'd0, status_held[7:4], status_code, status_held[3:0]}),
     .offset_code(offset_present), .phase_code(phase_present), .trim_code(trim),
     .threshold_up_code(code_up), .threshold_down_code(code_down), .error_count, .pass_map,
-    .centre_code(centre), .contour
+    .centre_code(centre), .contour_valid(scan_finished && !scan_timed_out), .contour_select, .contour
   );
 
   // The sequencer writes its status code a cycle after a step ends, so the rest of the status word is held for a
   // cycle too, and a read sees all of it from one moment.
-  always_ff @(posedge clk250 or negedge reset_sync_n) begin : status_snapshot
-    if (!reset_sync_n)
-      status_held <= '0;
-    else
-      status_held <= {sequencer_busy, waiting_for_host, scan_done, trained, state_code};
+  always_ff @(posedge clk250) begin : status_snapshot
+    status_held <= {sequencer_busy, waiting_for_host, scan_done, trained, state_code};
   end
 
   // code targets; a manual target is taken as the host's write makes it, so that a write moves the code no later
@@ -140,15 +138,11 @@ module gabrel_logic #(
 
   // The targets and the settled flag are registered, because the target selection and the comparisons behind it
   // do not fit one clk250 period at the slow corner. A code therefore starts to move a cycle after its target,
-  // and settled falls a cycle after the target moves.
-  always_ff @(posedge clk250 or negedge reset_sync_n) begin : slew_targets
-    if (!reset_sync_n) begin
-      offset_slew_target <= 7'd64;
-      phase_slew_target  <= '0;
-    end else begin
-      offset_slew_target <= offset_target;
-      phase_slew_target  <= phase_target;
-    end
+  // and settled falls a cycle after the target moves. The targets and the previous codes are reloaded every
+  // cycle, also during the two cycles that the reset release holds the logic in reset, so they need no reset.
+  always_ff @(posedge clk250) begin : slew_targets
+    offset_slew_target <= offset_target;
+    phase_slew_target  <= phase_target;
   end
 
   code_slew #(.WIDTH(7), .START(64)) offset_slew (
@@ -160,14 +154,9 @@ module gabrel_logic #(
   );
 
   // a code step or a divider sync disturbs the words for a while, so the checker flushes
-  always_ff @(posedge clk250 or negedge reset_sync_n) begin : code_history
-    if (!reset_sync_n) begin
-      offset_previous <= 7'd64;
-      phase_previous  <= '0;
-    end else begin
-      offset_previous <= offset_present;
-      phase_previous  <= phase_present;
-    end
+  always_ff @(posedge clk250) begin : code_history
+    offset_previous <= offset_present;
+    phase_previous  <= phase_present;
   end
 
   assign changing = (offset_present != offset_previous) || (phase_present != phase_previous) || div_sync;
@@ -219,7 +208,7 @@ module gabrel_logic #(
   eye_scan #(.DWELL(DWELL)) scan (
     .clock(clk250), .reset_n(reset_sync_n), .start(scan_start), .trim, .centre,
     .present_offset(offset_present), .present_phase(phase_present), .settled, .word_checked,
-    .word_errors, .read_address(reg_address[5:0]), .read_data(contour), .target_offset(scan_offset),
+    .word_errors, .read_select(contour_select), .read_data(contour), .target_offset(scan_offset),
     .target_phase(scan_phase), .busy(scan_busy), .done(scan_finished), .timed_out(scan_timed_out)
   );
 

@@ -35,7 +35,6 @@ module offset_cal #(
 
   state_t                       state;
   logic [$clog2(SETTLE+2)-1:0]  settle_count;
-  logic [$clog2(TIMEOUT+2)-1:0] elapsed;
   logic                         expiring;
   logic                         counting;
   logic                         arrived;
@@ -54,6 +53,10 @@ module offset_cal #(
 
   // Neighbours of the present code and the midpoint's sum are registered each cycle. A code is settled only after
   // it has stood for SETTLE cycles, so these are exact wherever the search reads them.
+  time_out #(.LIMIT(TIMEOUT)) timer (
+    .clock, .reset_n, .restart(state == IDLE && start), .counting, .expiring
+  );
+
   always_ff @(posedge clock or negedge reset_n) begin : neighbours
     if (!reset_n) begin
       code_above <= MIDDLE + 1'b1;
@@ -81,8 +84,6 @@ module offset_cal #(
       code_down    <= MIDDLE;
       trim         <= MIDDLE;
       settle_count <= '0;
-      elapsed      <= '0;
-      expiring     <= 1'b0;
       counting     <= 1'b0;
     end else begin
       if (!arrived)
@@ -90,11 +91,8 @@ module offset_cal #(
       else if (settle_count != SETTLE)
         settle_count <= settle_count + 1'b1;
 
-      // counting is busy && state != FINISH and expiring is elapsed == TIMEOUT, each found a cycle ahead
-      expiring <= 1'b0;
+      // counting is busy && state != FINISH, found a cycle ahead
       if (counting) begin
-        elapsed  <= elapsed + 1'b1;
-        expiring <= elapsed == ($clog2(TIMEOUT+2))'(TIMEOUT - 1);
         if (expiring) begin
           state       <= FINISH;
           counting    <= 1'b0;
@@ -112,8 +110,6 @@ module offset_cal #(
             busy         <= 1'b1;
             done         <= 1'b0;
             status       <= STATUS_OK;
-            elapsed      <= '0;
-            expiring     <= 1'b0;
             counting     <= 1'b1;
             settle_count <= '0;
           end

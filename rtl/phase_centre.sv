@@ -53,11 +53,14 @@ module phase_centre #(
   logic                         ended_at_end;
   logic                         longer_than_edge;
   logic                         longer_than_inner;
-  logic [$clog2(TIMEOUT+2)-1:0] elapsed;
   logic                         expiring;
   logic                         test_start;
   logic                         test_done;
   logic                         test_pass;
+
+  time_out #(.LIMIT(TIMEOUT)) timer (
+    .clock, .reset_n, .restart(state == IDLE && start), .counting(busy), .expiring
+  );
 
   dwell_test #(.DWELL(DWELL)) test (
     .clock, .reset_n, .start(test_start), .settled, .word_checked, .word_errors,
@@ -104,8 +107,6 @@ module phase_centre #(
       ended_at_end      <= 1'b0;
       longer_than_edge  <= 1'b0;
       longer_than_inner <= 1'b0;
-      elapsed           <= '0;
-      expiring          <= 1'b0;
       test_start        <= 1'b0;
     end else begin
       test_start <= 1'b0;
@@ -117,8 +118,6 @@ module phase_centre #(
             busy        <= 1'b1;
             done        <= 1'b0;
             status      <= STATUS_OK;
-            elapsed     <= '0;
-            expiring    <= 1'b0;
             index       <= '0;
             pass_map    <= '0;
             target_code <= '0;
@@ -228,11 +227,7 @@ module phase_centre #(
         default: state <= IDLE;
       endcase
 
-      // expiring is elapsed == TIMEOUT, found a cycle ahead
-      expiring <= 1'b0;
       if (busy) begin
-        elapsed  <= elapsed + 1'b1;
-        expiring <= elapsed == ($clog2(TIMEOUT+2))'(TIMEOUT - 1);
         if (expiring) begin
           state  <= IDLE;
           busy   <= 1'b0;

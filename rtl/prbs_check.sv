@@ -21,7 +21,6 @@ module prbs_check #(
   logic [$clog2(FLUSH+1)-1:0]  flush_left;
   logic [2:0]                  quarters [4];
   logic                        check_pending;
-  logic                        zero_pending;
   logic                        just_cleared;
   logic [5:0]                  low_sum;
   logic [10:0]                 high_next;
@@ -43,36 +42,31 @@ module prbs_check #(
   assign zero_error = (data == 16'd0) && (zero_words == 2'd2 || zero_words == 2'd3);
 
   // A word's mismatches are counted by quarters on its strobe and summed a cycle later, so that each step fits a
-  // clk250 period at the slow corner. word_checked follows the strobe by two cycles, and word_errors holds only
-  // while word_checked is high.
-  always_ff @(posedge clock or negedge reset_n) begin : count_quarters
-    if (!reset_n) begin
+  // clk250 period at the slow corner. The first quarter takes the all-zero error too. word_checked follows the
+  // strobe by two cycles, and word_errors holds only while word_checked is high. The history, the quarters and
+  // word_errors are read only under word_checked, which the flush holds low until a whole history has come in,
+  // so they need no reset.
+  always_ff @(posedge clock) begin : count_quarters
+    word_errors <= (5'(quarters[0]) + 5'(quarters[1])) + (5'(quarters[2]) + 5'(quarters[3]));
+    if (word_strobe) begin
+      history <= stream[46:16];
       for (int q = 0; q < 4; q++)
-        quarters[q] <= '0;
-    end else if (word_strobe) begin
-      for (int q = 0; q < 4; q++)
-        quarters[q] <= 3'(mismatch[4*q]) + 3'(mismatch[4*q + 1]) + 3'(mismatch[4*q + 2]) + 3'(mismatch[4*q + 3]);
+        quarters[q] <= 3'(mismatch[4*q]) + 3'(mismatch[4*q + 1]) + 3'(mismatch[4*q + 2]) + 3'(mismatch[4*q + 3])
+                       + 3'(q == 0 && zero_error);
     end
   end
 
   always_ff @(posedge clock or negedge reset_n) begin : check
     if (!reset_n) begin
-      history       <= '0;
       zero_words    <= '0;
       flush_left    <= ($clog2(FLUSH+1))'(FLUSH);
       check_pending <= 1'b0;
-      zero_pending  <= 1'b0;
       word_checked  <= 1'b0;
-      word_errors   <= '0;
     end else begin
       check_pending <= 1'b0;
       word_checked  <= check_pending;
-      word_errors   <= (5'(quarters[0]) + 5'(quarters[1])) + (5'(quarters[2]) + 5'(quarters[3])) + 5'(zero_pending);
 
       if (word_strobe) begin
-        history      <= stream[46:16];
-        zero_pending <= zero_error;
-
         if (data != 16'd0)
           zero_words <= '0;
         else if (zero_words != 2'd3)
@@ -93,20 +87,20 @@ module prbs_check #(
   // before the check took two cycles.
   assign low_sum = {1'b0, error_count[4:0]} + 6'(word_errors);
 
+  // high_next and high_full are reloaded every cycle and taken only on a checked word, so they need no reset
+  always_ff @(posedge clock) begin : count_ahead
+    high_next <= error_count[15:5] + 1'b1;
+    high_full <= error_count[15:5] == 11'h7ff;
+  end
+
   always_ff @(posedge clock or negedge reset_n) begin : count
     if (!reset_n) begin
       error_count  <= '0;
-      high_next    <= 11'd1;
-      high_full    <= 1'b0;
       just_cleared <= 1'b0;
     end else if (clear) begin
       error_count  <= '0;
-      high_next    <= 11'd1;
-      high_full    <= 1'b0;
       just_cleared <= 1'b1;
     end else begin
-      high_next    <= error_count[15:5] + 1'b1;
-      high_full    <= error_count[15:5] == 11'h7ff;
       just_cleared <= 1'b0;
       if (word_checked && !just_cleared) begin
         if (low_sum[5] && high_full)

@@ -22,6 +22,8 @@ module registers (
   input  logic [15:0] error_count,
   input  logic [63:0] pass_map,
   input  logic [5:0]  centre_code,
+  input  logic        contour_valid,
+  output logic [63:0] contour_select,
   input  logic [15:0] contour
 );
 
@@ -41,26 +43,33 @@ module registers (
 
   logic [6:0]  manual_offset;
   logic [5:0]  manual_phase;
-  logic        write_held;
   logic [6:0]  address_held;
+  logic [15:0] register_held;
   logic [15:0] data_held;
   logic        control_write;
+  logic        offset_write;
+  logic        phase_write;
+  logic [15:0] register_word;
 
-  // Writes are taken from registered copies of the bus, because decoding them straight from the pins does not fit
-  // half a clk250 period at the slow corner. A write therefore acts a cycle later. Reads stay combinational.
+  // Writes act a cycle after the bus, from a registered copy that is decoded as it is taken, so that nothing
+  // behind the held copy compares an address.
   always_ff @(posedge clock or negedge reset_n) begin : host_bus
     if (!reset_n) begin
-      write_held   <= 1'b0;
-      address_held <= '0;
-      data_held    <= '0;
+      control_write <= 1'b0;
+      offset_write  <= 1'b0;
+      phase_write   <= 1'b0;
     end else begin
-      write_held   <= write;
-      address_held <= address;
-      data_held    <= write_data;
+      control_write <= write && (address == CONTROL);
+      offset_write  <= write && (address == OFFSET_CODE);
+      phase_write   <= write && (address == PHASE_CODE);
     end
   end
 
-  assign control_write = write_held && (address_held == CONTROL);
+  // the held address and data count only behind a decoded write or the read's own stages, so they need no reset
+  always_ff @(posedge clock) begin : host_bus_data
+    address_held <= address;
+    data_held    <= write_data;
+  end
 
   always_ff @(posedge clock or negedge reset_n) begin : control
     if (!reset_n) begin
@@ -89,10 +98,10 @@ module registers (
     if (!manual) begin
       manual_offset_next = offset_code;
       manual_phase_next  = phase_code;
-    end else if (write_held) begin
-      if (address_held == OFFSET_CODE)
+    end else begin
+      if (offset_write)
         manual_offset_next = data_held[6:0];
-      if (address_held == PHASE_CODE)
+      if (phase_write)
         manual_phase_next = data_held[5:0];
     end
   end
@@ -107,24 +116,41 @@ module registers (
     end
   end
 
+  // A read takes three registers: the address, then the contour word's select and the other registers' word,
+  // then the word for the port. The host therefore takes the word at the third rising edge after the one that
+  // takes its address. A contour word is selected only while the contour is valid, and no scan writes it then,
+  // so a read never returns a mix of two words.
   always_comb begin
-    read_data = '0;
-    case (address)
-      CONTROL:        read_data = {10'd0, manual, 2'd0, pattern, prbs_running, 1'b0};
-      STATUS:         read_data = status;
-      OFFSET_CODE:    read_data = {9'd0, offset_code};
-      PHASE_CODE:     read_data = {10'd0, phase_code};
-      TRIM_CODE:      read_data = {9'd0, trim_code};
-      THRESHOLD_UP:   read_data = {9'd0, threshold_up_code};
-      THRESHOLD_DOWN: read_data = {9'd0, threshold_down_code};
-      ERROR_COUNT:    read_data = error_count;
-      PASS_MAP_0:     read_data = pass_map[15:0];
-      PASS_MAP_1:     read_data = pass_map[31:16];
-      PASS_MAP_2:     read_data = pass_map[47:32];
-      PASS_MAP_3:     read_data = pass_map[63:48];
-      CENTRE_CODE:    read_data = {10'd0, centre_code};
-      default:        read_data = address[6] ? contour : 16'd0;
+    register_word = '0;
+    case (address_held)
+      CONTROL:        register_word = {10'd0, manual, 2'd0, pattern, prbs_running, 1'b0};
+      STATUS:         register_word = status;
+      OFFSET_CODE:    register_word = {9'd0, offset_code};
+      PHASE_CODE:     register_word = {10'd0, phase_code};
+      TRIM_CODE:      register_word = {9'd0, trim_code};
+      THRESHOLD_UP:   register_word = {9'd0, threshold_up_code};
+      THRESHOLD_DOWN: register_word = {9'd0, threshold_down_code};
+      ERROR_COUNT:    register_word = error_count;
+      PASS_MAP_0:     register_word = pass_map[15:0];
+      PASS_MAP_1:     register_word = pass_map[31:16];
+      PASS_MAP_2:     register_word = pass_map[47:32];
+      PASS_MAP_3:     register_word = pass_map[63:48];
+      CENTRE_CODE:    register_word = {10'd0, centre_code};
+      default:        register_word = 16'd0;
     endcase
+  end
+
+  always_ff @(posedge clock) begin : read_select
+    register_held <= register_word;
+    for (int p = 0; p < 64; p++)
+      contour_select[p] <= contour_valid && address_held[6] && (address_held[5:0] == 6'(p));
+  end
+
+  always_ff @(posedge clock or negedge reset_n) begin : read_port
+    if (!reset_n)
+      read_data <= '0;
+    else
+      read_data <= register_held | contour;
   end
 
 endmodule

@@ -69,6 +69,10 @@ module sequencer #(
   logic        low_full;
   logic [3:0]  status_next;
   logic        status_written;
+  state_t      left_state;
+  logic        left_calibrated;
+  logic        left_centred;
+  logic        left_confirmed;
   logic        checking;
   logic        confirm_start;
   logic        confirm_done;
@@ -100,16 +104,43 @@ module sequencer #(
   assign waiting_for_host = (state == WAIT_HOST);
   assign busy = (state != IDLE) && (state != RUN);
 
-  // the count before each step's time-out
-  always_comb begin
+  // The count before each step's time-out is registered from the state. It is compared only from the second
+  // cycle after a restart, and the state changes only at a restart, so it is always the present step's.
+  // A restart takes effect on elapsed a cycle late, where it starts at 1, so that the count is not held up by
+  // the decision; the flags in steps cover the cycle between. The high half counts on a carry found a cycle
+  // ahead. None of these is read before the first restart, which reset starts, so they need no reset.
+  always_ff @(posedge clock) begin : count
     case (state)
-      SYNC, SYNC_AGAIN: last_count = 20'(SYNC_TIMEOUT - 1);
-      CALIBRATE:        last_count = 20'(CALIBRATE_TIMEOUT - 1);
-      WAIT_HOST:        last_count = 20'(HOST_TIMEOUT - 1);
-      CENTRE:           last_count = 20'(CENTRE_TIMEOUT - 1);
-      CONFIRM:          last_count = 20'(CONFIRM_TIMEOUT - 1);
-      SCAN:             last_count = 20'(SCAN_TIMEOUT - 1);
-      default:          last_count = 20'hffffe;
+      SYNC, SYNC_AGAIN: last_count <= 20'(SYNC_TIMEOUT - 1);
+      CALIBRATE:        last_count <= 20'(CALIBRATE_TIMEOUT - 1);
+      WAIT_HOST:        last_count <= 20'(HOST_TIMEOUT - 1);
+      CENTRE:           last_count <= 20'(CENTRE_TIMEOUT - 1);
+      CONFIRM:          last_count <= 20'(CONFIRM_TIMEOUT - 1);
+      SCAN:             last_count <= 20'(SCAN_TIMEOUT - 1);
+      default:          last_count <= 20'hffffe;
+    endcase
+
+    low_full <= !restarted && elapsed[9:0] == 10'd1022;
+    if (restarted)
+      elapsed <= 20'd1;
+    else begin
+      elapsed[9:0] <= elapsed[9:0] + 1'b1;
+      if (low_full)
+        elapsed[19:10] <= elapsed[19:10] + 1'b1;
+    end
+  end
+
+  // the status of a step that has just ended
+  always_comb begin
+    case (left_state)
+      SYNC, SYNC_AGAIN: status_next = SYNC_TIMED_OUT;
+      CALIBRATE:        status_next = left_calibrated ? {2'b00, calibration_status} : CALIBRATION_TIMEOUT;
+      WAIT_HOST:        status_next = HOST_TIMED_OUT;
+      CENTRE:           status_next = (left_centred && centring_status == 2'd1) ? CENTRING_NO_PASS
+                                                                                 : CENTRING_TIMEOUT;
+      CONFIRM:          status_next = left_confirmed ? CONFIRM_ERRORS : CONFIRM_TIMED_OUT;
+      SCAN:             status_next = SCAN_TIMED_OUT;
+      default:          status_next = OK;
     endcase
   end
 
@@ -117,15 +148,16 @@ module sequencer #(
     logic restart;
     if (!reset_n) begin
       state             <= IDLE;
-      elapsed           <= '0;
       restarted         <= 1'b1;
-      low_full          <= 1'b0;
       checking          <= 1'b0;
       expiring          <= 1'b0;
       synced            <= 1'b0;
       status_code       <= OK;
-      status_next       <= OK;
       status_written    <= 1'b0;
+      left_state        <= IDLE;
+      left_calibrated   <= 1'b0;
+      left_centred      <= 1'b0;
+      left_confirmed    <= 1'b0;
       trained           <= 1'b0;
       scan_done         <= 1'b0;
       div_sync          <= 1'b0;
@@ -149,7 +181,6 @@ module sequencer #(
           if (start_training && !manual) begin
             state          <= SYNC;
             restart = 1'b1;
-            status_next    <= OK;
             status_written <= 1'b1;
             trained        <= 1'b0;
             scan_done      <= 1'b0;
@@ -174,7 +205,6 @@ module sequencer #(
             end
           end else if (expiring) begin
             state          <= IDLE;
-            status_next    <= SYNC_TIMED_OUT;
             status_written <= 1'b1;
           end
         end
@@ -186,12 +216,10 @@ module sequencer #(
               state <= WAIT_HOST;
             else begin
               state          <= IDLE;
-              status_next    <= {2'b00, calibration_status};
               status_written <= 1'b1;
             end
           end else if (expiring) begin
             state          <= IDLE;
-            status_next    <= CALIBRATION_TIMEOUT;
             status_written <= 1'b1;
           end
         end
@@ -203,7 +231,6 @@ module sequencer #(
             centring_start <= 1'b1;
           end else if (expiring) begin
             state          <= IDLE;
-            status_next    <= HOST_TIMED_OUT;
             status_written <= 1'b1;
           end
         end
@@ -215,18 +242,15 @@ module sequencer #(
               2'd0: state <= SYNC_AGAIN;
               2'd1: begin
                 state          <= IDLE;
-                status_next    <= CENTRING_NO_PASS;
                 status_written <= 1'b1;
               end
               default: begin
                 state          <= IDLE;
-                status_next    <= CENTRING_TIMEOUT;
                 status_written <= 1'b1;
               end
             endcase
           end else if (expiring) begin
             state          <= IDLE;
-            status_next    <= CENTRING_TIMEOUT;
             status_written <= 1'b1;
           end
         end
@@ -240,12 +264,10 @@ module sequencer #(
               clear_errors <= 1'b1;
             end else begin
               state          <= IDLE;
-              status_next    <= CONFIRM_ERRORS;
               status_written <= 1'b1;
             end
           end else if (expiring) begin
             state          <= IDLE;
-            status_next    <= CONFIRM_TIMED_OUT;
             status_written <= 1'b1;
           end
         end
@@ -257,12 +279,10 @@ module sequencer #(
             if (trained)
               state <= RUN;
             if (scan_timed_out) begin
-              status_next    <= SCAN_TIMED_OUT;
               status_written <= 1'b1;
             end
           end else if (expiring) begin
             state          <= IDLE;
-            status_next    <= SCAN_TIMED_OUT;
             status_written <= 1'b1;
             if (trained)
               state <= RUN;
@@ -288,25 +308,32 @@ module sequencer #(
         synced   <= elapsed >= 20'(SYNC_CYCLES - 1);
       end
 
-      // A restart takes effect on elapsed a cycle late, where it starts at 1, so that the count is not held up by
-      // the decision; the flags above cover the cycle between. The high half counts on a carry found a cycle ahead.
       restarted <= restart;
-      low_full  <= !restarted && elapsed[9:0] == 10'd1022;
-      if (restarted)
-        elapsed <= 20'd1;
-      else begin
-        elapsed[9:0] <= elapsed[9:0] + 1'b1;
-        if (low_full)
-          elapsed[19:10] <= elapsed[19:10] + 1'b1;
-      end
 
-      // the status code is written a cycle after its step ends, from a request registered then
+      // The status code is written a cycle after its step ends, from the step and the way it ended, so that
+      // the decision to end a step carries no choice of code.
+      left_state      <= state;
+      left_calibrated <= checking && calibration_done;
+      left_centred    <= checking && centring_done;
+      left_confirmed  <= checking && confirm_done;
       if (status_written)
         status_code <= status_next;
     end
   end
 
 `ifndef SYNTHESIS
+  logic [1:0] calibration_status_before;
+  logic [1:0] centring_status_before;
+
+  // a block's status stands for the cycle after its done, when the status code is formed from it
+  always @(posedge clock) begin : ended_status_check
+    calibration_status_before <= calibration_status;
+    centring_status_before    <= centring_status;
+    if (reset_n && status_written)
+      assert (calibration_status == calibration_status_before && centring_status == centring_status_before)
+        else $error("sequencer: a block's status changed while its step's code was formed");
+  end
+
   always @(posedge clock) begin : trained_check
     if (reset_n && trained)
       assert (status_code == OK || status_code == SCAN_TIMED_OUT)

@@ -30,22 +30,26 @@ module word_stage (
     assign half[2*i + 1] = odd_captured[i];
   end
 
+  // A word changes on the clk250 edge on which clk125 falls, so that a register on the rising edge of clk125
+  // takes it half a clk125 period after it changed and half a period before it changes again.
   always_ff @(posedge clk250 or negedge reset_n) begin : assemble
     if (!reset_n) begin
       clk125      <= 1'b0;
-      first_half  <= '0;
       data        <= '0;
       word_strobe <= 1'b0;
-      latch       <= 1'b0;
     end else begin
       clk125      <= !clk125;
-      word_strobe <= !clk125;
-      latch       <= even_captured[0];
+      word_strobe <= clk125;
       if (clk125)
-        first_half <= half;
-      else
         data <= {half, first_half};
     end
+  end
+
+  // the first half only ever reaches the word with the half after it
+  always_ff @(posedge clk250) begin : halves
+    latch <= even_captured[0];
+    if (!clk125)
+      first_half <= half;
   end
 
 endmodule

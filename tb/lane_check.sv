@@ -36,7 +36,7 @@ module lane_check;
   end
 
   always @(posedge clk250) begin
-    if (reset_n && !clk125)
+    if (reset_n && clk125)
       assembled_at <= earlier_capture;
     if (word_strobe) begin
       strobed    <= data;

@@ -35,7 +35,8 @@ module lane_scan;
 
   eye_scan #(.DWELL(DWELL)) scan (
     .clock, .reset_n, .start, .trim, .centre, .present_offset, .present_phase, .settled, .word_checked,
-    .word_errors, .read_address, .read_data, .target_offset, .target_phase, .busy, .done, .timed_out
+    .word_errors, .read_select(64'd1 << read_address), .read_data, .target_offset, .target_phase, .busy, .done,
+    .timed_out
   );
 
   code_slew #(.WIDTH(7), .START(64)) offset_slew (

@@ -21,6 +21,9 @@ module logic_bench;
   localparam logic [15:0] CLEAR_ERRORS   = 16'h0010;
   localparam logic [15:0] MANUAL         = 16'h0020;
 
+  // a read's address is taken at a rising edge and its word at the third rising edge after it
+  localparam int READ_LATENCY = 3;
+
   localparam int IDLE_STATE = 0;
   localparam int WAIT_HOST_STATE = 3;
   localparam int RUN_STATE = 7;
@@ -124,11 +127,35 @@ module logic_bench;
     reg_write = 1'b0;
   endtask
 
+  // the word is sampled half a cycle ahead of the edge at which the host takes it, when it stands
   task automatic read_register(input logic [6:0] address, output logic [15:0] value);
     @(negedge clk250);
     reg_address = address;
-    #1;
+    repeat (READ_LATENCY) @(posedge clk250);
+    @(negedge clk250);
     value = reg_read_data;
+  endtask
+
+  // A new address every cycle, each word taken at the earliest edge the read's latency allows, against the word
+  // that a read on its own returns.
+  logic [6:0]  burst [128];
+  logic [15:0] alone [128];
+
+  task automatic check_read_burst(input int count);
+    logic [15:0] value;
+    for (int k = 0; k < count; k++) begin
+      read_register(burst[k], value);
+      alone[k] = value;
+    end
+    for (int i = 0; i < count + READ_LATENCY; i++) begin
+      @(negedge clk250);
+      if (i >= READ_LATENCY && reg_read_data !== alone[i - READ_LATENCY])
+        fail($sformatf("register %02h read back to back gives %04h, alone %04h", burst[i - READ_LATENCY],
+                       reg_read_data, alone[i - READ_LATENCY]));
+      if (i < count)
+        reg_address = burst[i];
+    end
+    $display("burst_reads = %0d", count);
   endtask
 
   logic [15:0] control_now;
@@ -167,15 +194,15 @@ module logic_bench;
     state = 1;
     while (!waiting && state != IDLE_STATE && cycles_taken < 20000) begin
       read_status(state, status, trained, scan_done, waiting);
-      cycles_taken++;
+      cycles_taken += READ_LATENCY + 1;
     end
     if (waiting) begin
       waited = 0;
       while (waited < host_delay) begin
         read_status(state, status, trained, scan_done, waiting);
         if (!waiting || state != WAIT_HOST_STATE) fail($sformatf("left the wait before the host started (state %0d)", state));
-        waited++;
-        cycles_taken++;
+        waited += READ_LATENCY + 1;
+        cycles_taken += READ_LATENCY + 1;
       end
       host_pattern = prbs31 ? 3'd2 : 3'd1;
       cycles(64);
@@ -183,7 +210,7 @@ module logic_bench;
       state = WAIT_HOST_STATE;
       while (state != IDLE_STATE && state != RUN_STATE && cycles_taken < 40000) begin
         read_status(state, status, trained, scan_done, waiting);
-        cycles_taken++;
+        cycles_taken += READ_LATENCY + 1;
       end
     end
     read_status(state, status, trained, scan_done, waiting);
@@ -341,7 +368,7 @@ module logic_bench;
 
   task automatic case_steps_in_traffic;
     logic [15:0] value;
-    int centre, trim, up, down, logic_errors, arrival;
+    int centre, trim, up, down, logic_errors, arrival, first_move, code;
     int steps[8];
     check_trained_run(1'b0, 0);
     if (problems != 0) return;
@@ -366,15 +393,22 @@ module logic_bench;
     if (logic_errors != 0 || reference_errors != 0)
       fail($sformatf("%0d errors (reference %0d) while codes stepped", logic_errors, reference_errors));
 
-    // a jump of eight codes takes eight cycles
+    // A jump of eight codes moves the offset output at the third edge after the one that takes the write (target,
+    // slew, output register) and then one code a cycle.
     write_register(OFFSET_CODE, trim + 8);
+    first_move = -1;
     arrival = -1;
-    for (int c = 0; c < 20 && arrival < 0; c++) begin
-      read_register(OFFSET_CODE, value);
-      if (value == trim + 8) arrival = c;
+    for (int edge_count = 1; edge_count <= 20 && arrival < 0; edge_count++) begin
+      @(posedge clk250);
+      #1;
+      code = 8 * $countones(offset_unit) + offset_lsb;
+      if (code != trim && first_move < 0) first_move = edge_count;
+      if (code == trim + 8) arrival = edge_count;
     end
-    $display("slew_cycles_for_eight = %0d", arrival + 1);
-    if (arrival + 1 < 8 || arrival + 1 > 9) fail($sformatf("eight codes took %0d cycles", arrival + 1));
+    $display("slew_first_move_edge = %0d", first_move);
+    $display("slew_cycles_for_eight = %0d", arrival - first_move + 1);
+    if (first_move != 3 || arrival - first_move + 1 != 8)
+      fail($sformatf("eight codes moved from edge %0d to edge %0d", first_move, arrival));
     write_register(OFFSET_CODE, trim);
     cycles(20);
   endtask
@@ -410,6 +444,9 @@ module logic_bench;
       half[p] = (value[7] || value[15]) ? -1.0 : (up_code[p] - down_code[p]) / 2.0;
       $display("contour %0d %0d %0d", p, value[7] ? -1 : up_code[p], value[15] ? -1 : down_code[p]);
     end
+    for (int a = 0; a <= 12; a++) burst[a] = 7'(a);
+    for (int p = 0; p < 64; p++) burst[13 + p] = CONTOUR + 7'(p);
+    check_read_burst(13 + 64);
     read_register(OFFSET_CODE, value);
     if (value != trim) fail($sformatf("offset code %0d after the scan, trim %0d", value, trim));
     read_register(PHASE_CODE, value);
@@ -452,6 +489,13 @@ module logic_bench;
     if (value != 16'h002a) fail($sformatf("offset_code reads %04h", value));
     read_register(PHASE_CODE, value);
     if (value != 16'h0015) fail($sformatf("phase_code reads %04h", value));
+    // the idle line keeps the error count rising, so the burst leaves it out
+    for (int a = 0; a <= 12; a++) burst[a] = 7'(a);
+    burst[ERROR_COUNT] = 7'h0d;
+    burst[13] = 7'h3f;
+    burst[14] = CONTOUR;
+    burst[15] = 7'h7f;
+    check_read_burst(16);
     write_register(OFFSET_CODE, 16'hff40);
     write_register(PHASE_CODE, 16'hffc0);
     cycles(80);

@@ -30,11 +30,20 @@ module reset_test;
     return count;
   endfunction
 
-  // every output, and the read port at every address
-  task automatic count_unknown(input string moment);
+  task automatic clock_cycle;
+    #2000 clk250 = 1'b1;
+    #2000 clk250 = 1'b0;
+  endtask
+
+  // Every output, and the read port at every address. The port is registered, so with the clock stopped it
+  // shows the word of its reset at every address, and with the clock running each address is held for the
+  // three edges a read takes.
+  task automatic count_unknown(input string moment, input logic clocked);
     int found = 0;
     for (int address = 0; address < 128; address++) begin
       reg_address = address;
+      if (clocked)
+        repeat (3) clock_cycle();
       #1;
       found += unknown_bits(reg_read_data, 16);
     end
@@ -62,15 +71,12 @@ module reset_test;
     #1000;
     reset_n = 1'b0;
     #1000;
-    count_unknown("in_reset");
+    count_unknown("in_reset", 1'b0);
     reset_n = 1'b1;
     #1000;
-    count_unknown("after_release");
-    repeat (8) begin
-      #2000 clk250 = 1'b1;
-      #2000 clk250 = 1'b0;
-    end
-    count_unknown("after_clocks");
+    count_unknown("after_release", 1'b0);
+    repeat (8) clock_cycle();
+    count_unknown("after_clocks", 1'b1);
     $display("reset_unknown_outputs = %0d", unknown);
     $finish;
   end
