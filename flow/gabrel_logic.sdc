@@ -31,23 +31,14 @@ set_input_delay -clock clk250 -clock_fall -max 2.354 $words
 set_input_delay -clock clk250 -clock_fall -min 1.711 $words
 
 # host bus
-# The host drives its bus from clk250 and has it valid within half a period. It takes read data at a rising edge.
+# The host drives its bus from clk250 and has it valid within half a period. Reads are registered: the word
+# leaves a register on the third rising edge after the one that takes its address, and the host takes it at the
+# next rising edge with a setup time of 1 ns and no hold time.
 set host [get_ports {reg_write reg_address[*] reg_write_data[*]}]
 set_input_delay {*}$outside -max 2.0 $host
 set_input_delay {*}$outside -min 0.0 $host
-set_output_delay {*}$outside -max 0.0 [get_ports {reg_read_data[*]}]
+set_output_delay {*}$outside -max 1.0 [get_ports {reg_read_data[*]}]
 set_output_delay {*}$outside -min 0.0 [get_ports {reg_read_data[*]}]
-
-# Read data is combinational from the address, through the 64-word contour memory. The host holds an address for
-# two periods and takes its data at the second rising edge, so this path has two periods.
-set_multicycle_path -setup 2 -from [get_ports {reg_address[*]}] -to [get_ports {reg_read_data[*]}]
-set_multicycle_path -hold 1 -from [get_ports {reg_address[*]}] -to [get_ports {reg_read_data[*]}]
-
-# A contour word is written once a phase while the eye scan runs and stands still after it, when the host reads the
-# contour, so its path to the read data has two periods as well. A word read in the cycle after its own write can
-# come back as a mix of the old and the new word.
-set_multicycle_path -setup 2 -from [get_cells {scan.contour[*}] -to [get_ports {reg_read_data[*]}]
-set_multicycle_path -hold 1 -from [get_cells {scan.contour[*}] -to [get_ports {reg_read_data[*]}]
 
 # reset
 # reset_n is asynchronous and its release is resynchronised by two registers, so its path is only bounded. The
@@ -65,8 +56,19 @@ set choices [get_cells {centring.centre* centring.target_code*}]
 set_multicycle_path -setup 2 -from $runs -to $choices
 set_multicycle_path -hold 1 -from $runs -to $choices
 
-# codes, sync and words
+# codes and sync
 # Every one comes from a register on the rising edge and must reach its port within one clk250 period.
-set registered [get_ports {offset_unit[*] offset_lsb[*] phase_unit[*] div_sync data[*]}]
+set registered [get_ports {offset_unit[*] offset_lsb[*] phase_unit[*] div_sync}]
 set_output_delay {*}$outside -max 0.0 $registered
 set_output_delay {*}$outside -min 0.0 $registered
+
+# words for a clk125 consumer
+# A word changes only on the clk250 edges on which clk125 falls, and its consumer takes it on the rising edge of
+# clk125 at the port, with a setup time of 1 ns and a hold time of 1 ns. The default setup check (clk250 edge at
+# 4 ns to clk125 rising at 8 ns) is the one that occurs. The default hold check pairs the clk250 edge on which
+# clk125 rises, which launches no word, with that same rise; the real one pairs the next clk250 edge, on which
+# the word changes, with it, so the hold check moves on by one clk250 period.
+set words_out [get_ports {data[*]}]
+set_output_delay -clock clk125 -max 1.0 $words_out
+set_output_delay -clock clk125 -min -1.0 $words_out
+set_multicycle_path -hold -start 1 -from [get_clocks clk250] -to $words_out

@@ -8,7 +8,10 @@ module code_slew #(
   output logic [WIDTH-1:0] present
 );
 
-  always_ff @(posedge clock or negedge reset_n) begin : step
+  // The reset is taken synchronously, so that the code leaves a register without a reset, whose clock-to-output
+  // delay is the shorter one at the slow corner. The reset release holds the reset for two clock edges, which
+  // load the start code.
+  always_ff @(posedge clock) begin : step
     if (!reset_n)
       present <= WIDTH'(START);
     else if (target > present)

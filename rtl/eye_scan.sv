@@ -30,10 +30,13 @@ module eye_scan #(
     TEST,
     WAIT,
     PLAN,
+    SPAN,
     COMPARE,
     DECIDE,
     CHOOSE,
     STORE,
+    RETURN,
+    LAND,
     RESTORE
   } state_t;
 
@@ -42,6 +45,10 @@ module eye_scan #(
   logic [6:0]                   trim_held;
   logic [5:0]                   centre_held;
   logic [5:0]                   phase;
+  logic [5:0]                   phase_after;
+  logic                         last_phase;
+  logic                         arrived;
+  logic                         counting;
   logic                         down;
   logic signed [8:0]            limit;
   logic signed [8:0]            lower;
@@ -67,6 +74,7 @@ module eye_scan #(
   logic signed [8:0]            upper_below;
   logic signed [8:0]            distance_above;
   logic signed [8:0]            distance_below;
+  logic signed [8:0]            span;
   logic                         over_limit;
   logic [7:0]                   contour_row;
   logic [7:0]                   contour_column;
@@ -101,8 +109,10 @@ module eye_scan #(
     return {sum.low[5] ? sum.high_carried : sum.high, sum.low[4:0]};
   endfunction
 
+  assign counting = busy && state != RETURN && state != LAND && state != RESTORE;
+
   time_out #(.LIMIT(TIMEOUT)) timer (
-    .clock, .reset_n, .restart(state == IDLE && start), .counting(busy && state != RESTORE), .expiring
+    .clock, .reset_n, .restart(state == IDLE && start), .counting, .expiring
   );
 
   dwell_test #(.DWELL(DWELL)) test (
@@ -137,6 +147,10 @@ module eye_scan #(
     code_above     <= split_add({2'b00, trim_held}, {2'b00, upper[6:0]}, 1'b0);
     code_below     <= split_add({2'b00, trim_held}, ~{2'b00, upper[6:0]}, 1'b1);
     over_limit     <= upper > limit;
+    span           <= joined(width);
+    phase_after    <= phase + 1'b1;
+    last_phase     <= phase == 6'd63;
+    arrived        <= present_offset == target_offset && present_phase == target_phase;
   end
 
   // The contour memory is written a cycle after its word is formed, at the word that the row and column select.
@@ -188,11 +202,11 @@ module eye_scan #(
 
       case (state)
         IDLE: begin
+          phase <= '0;
           if (start) begin
             state        <= SIDE;
             trim_held    <= trim;
             centre_held  <= centre;
-            phase        <= '0;
             target_phase <= '0;
             down         <= 1'b0;
             last_up      <= '0;
@@ -247,14 +261,16 @@ module eye_scan #(
           end
         end
 
-        // the candidates for the next distance are formed from the new bracket in this cycle
-        PLAN: state <= COMPARE;
+        // the candidates for the next distance are formed from the new bracket in this cycle, its width in the next
+        PLAN: state <= SPAN;
+
+        SPAN: state <= COMPARE;
 
         // The bracket is one code wide once its width upper - lower is 1, and a gallop of 2 * step stays inside it
         // while the width less 2 * step is positive. Steps reach 128 at most, so nine bits hold that margin.
         COMPARE: begin
-          narrow <= (joined(width) <= 9'sd1);
-          margin <= split_add(joined(width), ~9'(2 * step), 1'b1);
+          narrow <= (span <= 9'sd1);
+          margin <= split_add(span, ~9'(2 * step), 1'b1);
           state  <= DECIDE;
         end
 
@@ -299,20 +315,28 @@ module eye_scan #(
             contour_column <= 8'(1) << phase[2:0];
             contour_word   <= {over_limit ? 8'h80 : {1'b0, 7'(joined(code_below))}, up_field};
             down           <= 1'b0;
-            if (phase == 6'd63) begin
-              state         <= RESTORE;
-              target_offset <= trim_held;
-              target_phase  <= centre_held;
+            if (last_phase) begin
+              state <= RETURN;
             end else begin
-              phase        <= phase + 1'b1;
-              target_phase <= phase + 1'b1;
+              phase        <= phase_after;
+              target_phase <= phase_after;
               state        <= SIDE;
             end
           end
         end
 
+        // The end of the scan and a time-out both come here, so that neither selects a target by itself. arrived
+        // is a cycle old, so it is first read two cycles after the targets move.
+        RETURN: begin
+          state         <= LAND;
+          target_offset <= trim_held;
+          target_phase  <= centre_held;
+        end
+
+        LAND: state <= RESTORE;
+
         RESTORE: begin
-          if (present_offset == target_offset && present_phase == target_phase) begin
+          if (arrived) begin
             state <= IDLE;
             busy  <= 1'b0;
             done  <= 1'b1;
@@ -322,13 +346,9 @@ module eye_scan #(
         default: state <= IDLE;
       endcase
 
-      if (busy && state != RESTORE) begin
-        if (expiring) begin
-          state         <= RESTORE;
-          timed_out     <= 1'b1;
-          target_offset <= trim_held;
-          target_phase  <= centre_held;
-        end
+      if (counting && expiring) begin
+        state     <= RETURN;
+        timed_out <= 1'b1;
       end
     end
   end

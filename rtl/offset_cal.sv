@@ -49,14 +49,13 @@ module offset_cal #(
   // count restarts, so settled needs no second comparison. That holds while SETTLE is longer than the cycles the
   // slew takes to see a new target (one in gabrel_logic, none when the slew is driven directly).
   assign arrived = (present_code == target_code);
-  assign settled = (settle_count == SETTLE);
 
-  // Neighbours of the present code and the midpoint's sum are registered each cycle. A code is settled only after
-  // it has stood for SETTLE cycles, so these are exact wherever the search reads them.
   time_out #(.LIMIT(TIMEOUT)) timer (
     .clock, .reset_n, .restart(state == IDLE && start), .counting, .expiring
   );
 
+  // Neighbours of the present code and the midpoint's sum are registered each cycle. A code is settled only after
+  // it has stood for SETTLE cycles, so these are exact wherever the search reads them.
   always_ff @(posedge clock or negedge reset_n) begin : neighbours
     if (!reset_n) begin
       code_above <= MIDDLE + 1'b1;
@@ -84,12 +83,15 @@ module offset_cal #(
       code_down    <= MIDDLE;
       trim         <= MIDDLE;
       settle_count <= '0;
+      settled      <= 1'b0;
       counting     <= 1'b0;
     end else begin
+      // settled is settle_count == SETTLE, found a cycle ahead; every reset of the count below clears it too
       if (!arrived)
         settle_count <= '0;
       else if (settle_count != SETTLE)
         settle_count <= settle_count + 1'b1;
+      settled <= arrived && settle_count >= ($clog2(SETTLE+2))'(SETTLE - 1);
 
       // counting is busy && state != FINISH, found a cycle ahead
       if (counting) begin
@@ -112,12 +114,14 @@ module offset_cal #(
             status       <= STATUS_OK;
             counting     <= 1'b1;
             settle_count <= '0;
+            settled      <= 1'b0;
           end
         end
 
         TO_ZERO: begin
           if (settled && !expiring) begin
             settle_count <= '0;
+            settled      <= 1'b0;
             if (latch) begin
               state       <= FINISH;
               counting    <= 1'b0;
@@ -134,6 +138,7 @@ module offset_cal #(
         UP: begin
           if (settled && !expiring) begin
             settle_count <= '0;
+            settled      <= 1'b0;
             if (latch) begin
               state       <= DOWN;
               code_up     <= present_code;
@@ -154,6 +159,7 @@ module offset_cal #(
         DOWN: begin
           if (settled && !expiring) begin
             settle_count <= '0;
+            settled      <= 1'b0;
             if (!latch) begin
               state     <= MIDPOINT;
               code_down <= present_code;

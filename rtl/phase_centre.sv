@@ -45,6 +45,8 @@ module phase_centre #(
   logic [6:0]                   edge_length;
   logic [5:0]                   edge_start;
   logic                         passing;
+  logic                         inner_found;
+  logic                         edge_found;
   logic                         at_last;
   logic                         past_last;
   logic [63:0]                  unread;
@@ -72,15 +74,20 @@ module phase_centre #(
   // The pass bit of the code under analysis comes from a copy of the map that shifts one code a step, because
   // selecting it by index takes too long at the slow corner.
   // The index's end flags are registered too. The index stands still for more than a cycle wherever they are read.
+  // Whether a run was found is registered from the runs, which stand still in HOLD, ahead of CHOOSE.
   always_ff @(posedge clock or negedge reset_n) begin : lookup
     if (!reset_n) begin
-      passing   <= 1'b0;
-      at_last   <= 1'b0;
-      past_last <= 1'b0;
+      passing     <= 1'b0;
+      at_last     <= 1'b0;
+      past_last   <= 1'b0;
+      inner_found <= 1'b0;
+      edge_found  <= 1'b0;
     end else begin
-      passing   <= !index[6] && unread[0];
-      at_last   <= index == 7'd63;
-      past_last <= index == 7'd64;
+      passing     <= !index[6] && unread[0];
+      at_last     <= index == 7'd63;
+      past_last   <= index == 7'd64;
+      inner_found <= inner_length != 0;
+      edge_found  <= edge_length != 0;
     end
   end
 
@@ -199,11 +206,11 @@ module phase_centre #(
 
         // the middle of an even run is taken on its lower-delay side
         CHOOSE: begin
-          if (inner_length != 0) begin
+          if (inner_found) begin
             centre      <= inner_start + 6'((inner_length - 1'b1) >> 1);
             target_code <= inner_start + 6'((inner_length - 1'b1) >> 1);
             state       <= MOVE;
-          end else if (edge_length != 0) begin
+          end else if (edge_found) begin
             centre      <= edge_start + 6'((edge_length - 1'b1) >> 1);
             target_code <= edge_start + 6'((edge_length - 1'b1) >> 1);
             state       <= MOVE;

@@ -41,19 +41,18 @@ module prbs_check #(
   // an all-zero stream satisfies both polynomials
   assign zero_error = (data == 16'd0) && (zero_words == 2'd2 || zero_words == 2'd3);
 
-  // A word's mismatches are counted by quarters on its strobe and summed a cycle later, so that each step fits a
-  // clk250 period at the slow corner. The first quarter takes the all-zero error too. word_checked follows the
-  // strobe by two cycles, and word_errors holds only while word_checked is high. The history, the quarters and
-  // word_errors are read only under word_checked, which the flush holds low until a whole history has come in,
-  // so they need no reset.
+  // A word's mismatches are counted by quarters and summed a cycle later, so that each step fits a clk250 period
+  // at the slow corner. The first quarter takes the all-zero error too. The quarters are counted every cycle but
+  // match the word only on its strobe, and word_errors, a cycle later, holds that word's sum only while
+  // word_checked, two cycles after the strobe, is high. The history, the quarters and word_errors are read only
+  // under word_checked, which the flush holds low until a whole history has come in, so they need no reset.
   always_ff @(posedge clock) begin : count_quarters
     word_errors <= (5'(quarters[0]) + 5'(quarters[1])) + (5'(quarters[2]) + 5'(quarters[3]));
-    if (word_strobe) begin
+    for (int q = 0; q < 4; q++)
+      quarters[q] <= 3'(mismatch[4*q]) + 3'(mismatch[4*q + 1]) + 3'(mismatch[4*q + 2]) + 3'(mismatch[4*q + 3])
+                     + 3'(q == 0 && zero_error);
+    if (word_strobe)
       history <= stream[46:16];
-      for (int q = 0; q < 4; q++)
-        quarters[q] <= 3'(mismatch[4*q]) + 3'(mismatch[4*q + 1]) + 3'(mismatch[4*q + 2]) + 3'(mismatch[4*q + 3])
-                       + 3'(q == 0 && zero_error);
-    end
   end
 
   always_ff @(posedge clock or negedge reset_n) begin : check

@@ -69,7 +69,7 @@ module sequencer #(
   logic        low_full;
   logic [3:0]  status_next;
   logic        status_written;
-  state_t      left_state;
+  logic [3:0]  left_code;
   logic        left_calibrated;
   logic        left_centred;
   logic        left_confirmed;
@@ -132,15 +132,14 @@ module sequencer #(
 
   // the status of a step that has just ended
   always_comb begin
-    case (left_state)
-      SYNC, SYNC_AGAIN: status_next = SYNC_TIMED_OUT;
-      CALIBRATE:        status_next = left_calibrated ? {2'b00, calibration_status} : CALIBRATION_TIMEOUT;
-      WAIT_HOST:        status_next = HOST_TIMED_OUT;
-      CENTRE:           status_next = (left_centred && centring_status == 2'd1) ? CENTRING_NO_PASS
-                                                                                 : CENTRING_TIMEOUT;
-      CONFIRM:          status_next = left_confirmed ? CONFIRM_ERRORS : CONFIRM_TIMED_OUT;
-      SCAN:             status_next = SCAN_TIMED_OUT;
-      default:          status_next = OK;
+    case (left_code)
+      4'd1, 4'd5: status_next = SYNC_TIMED_OUT;
+      4'd2:       status_next = left_calibrated ? {2'b00, calibration_status} : CALIBRATION_TIMEOUT;
+      4'd3:       status_next = HOST_TIMED_OUT;
+      4'd4:       status_next = (left_centred && centring_status == 2'd1) ? CENTRING_NO_PASS : CENTRING_TIMEOUT;
+      4'd6:       status_next = left_confirmed ? CONFIRM_ERRORS : CONFIRM_TIMED_OUT;
+      4'd8:       status_next = SCAN_TIMED_OUT;
+      default:    status_next = OK;
     endcase
   end
 
@@ -154,7 +153,7 @@ module sequencer #(
       synced            <= 1'b0;
       status_code       <= OK;
       status_written    <= 1'b0;
-      left_state        <= IDLE;
+      left_code         <= '0;
       left_calibrated   <= 1'b0;
       left_centred      <= 1'b0;
       left_confirmed    <= 1'b0;
@@ -311,8 +310,9 @@ module sequencer #(
       restarted <= restart;
 
       // The status code is written a cycle after its step ends, from the step and the way it ended, so that
-      // the decision to end a step carries no choice of code.
-      left_state      <= state;
+      // the decision to end a step carries no choice of code. The step is kept by its code, because a copy of the
+      // state register would stop synthesis from re-encoding it.
+      left_code       <= state_code;
       left_calibrated <= checking && calibration_done;
       left_centred    <= checking && centring_done;
       left_confirmed  <= checking && confirm_done;
