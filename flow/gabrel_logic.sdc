@@ -32,7 +32,7 @@ set_input_delay -clock clk250 -clock_fall -min 1.711 $words
 
 # host bus
 # The host drives its bus from clk250 and has it valid within half a period. Reads are registered: the word
-# leaves a register on the third rising edge after the one that takes its address, and the host takes it at the
+# leaves a register on the fourth rising edge after the one that takes its address, and the host takes it at the
 # next rising edge with a setup time of 1 ns and no hold time.
 set host [get_ports {reg_write reg_address[*] reg_write_data[*]}]
 set_input_delay {*}$outside -max 2.0 $host

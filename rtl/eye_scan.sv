@@ -42,6 +42,7 @@ module eye_scan #(
 
   state_t                       state;
   logic [15:0]                  contour [64];
+  logic [15:0]                  read_groups [8];
   logic [6:0]                   trim_held;
   logic [5:0]                   centre_held;
   logic [5:0]                   phase;
@@ -121,11 +122,23 @@ module eye_scan #(
   );
 
   // The read port selects its word by AND and OR from a one-hot select rather than a tree of four-way
-  // multiplexers, which take over a nanosecond a level at the slow corner.
+  // multiplexers, which take over a nanosecond a level at the slow corner. Each group of eight words is selected
+  // into a register, so read_data follows read_select by one clock edge. The groups are reloaded every cycle and
+  // read only through the register block's select, so they need no reset.
+  always_ff @(posedge clock) begin : read_port
+    logic [15:0] group;
+    for (int g = 0; g < 8; g++) begin
+      group = '0;
+      for (int c = 0; c < 8; c++)
+        group |= contour[8*g + c] & {16{read_select[8*g + c]}};
+      read_groups[g] <= group;
+    end
+  end
+
   always_comb begin
     read_data = '0;
-    for (int p = 0; p < 64; p++)
-      read_data |= contour[p] & {16{read_select[p]}};
+    for (int g = 0; g < 8; g++)
+      read_data |= read_groups[g];
   end
 
   // Every sum that a step needs is registered each cycle from the bracket, distance and step, which change at

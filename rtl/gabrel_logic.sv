@@ -34,15 +34,14 @@ module gabrel_logic #(
   logic [6:0]  manual_offset_next;
   logic [5:0]  manual_phase_next;
   logic [6:0]  offset_target;
-  logic [6:0]  offset_slew_target;
   logic [6:0]  offset_present;
   logic [6:0]  offset_previous;
   logic [5:0]  phase_target;
-  logic [5:0]  phase_slew_target;
   logic [5:0]  phase_present;
   logic [5:0]  phase_previous;
   logic        changing;
-  logic        at_target;
+  logic        offset_steady;
+  logic        phase_steady;
   logic        settled;
   logic        word_checked;
   logic [4:0]  word_errors;
@@ -136,21 +135,15 @@ module gabrel_logic #(
   end
 `endif
 
-  // The targets and the settled flag are registered, because the target selection and the comparisons behind it
-  // do not fit one clk250 period at the slow corner. A code therefore starts to move a cycle after its target,
-  // and settled falls a cycle after the target moves. The targets and the previous codes are reloaded every
-  // cycle, also during the two cycles that the reset release holds the logic in reset, so they need no reset.
-  always_ff @(posedge clk250) begin : slew_targets
-    offset_slew_target <= offset_target;
-    phase_slew_target  <= phase_target;
-  end
-
+  // The slews register their targets, and the settled flag is registered, because the target selection and the
+  // comparisons behind it do not fit one clk250 period at the slow corner. A code therefore starts to move two
+  // cycles after its target, and settled falls two cycles after a target moves.
   code_slew #(.WIDTH(7), .START(64)) offset_slew (
-    .clock(clk250), .reset_n(reset_sync_n), .target(offset_slew_target), .present(offset_present)
+    .clock(clk250), .reset_n(reset_sync_n), .target(offset_target), .present(offset_present), .steady(offset_steady)
   );
 
   code_slew #(.WIDTH(6), .START(0)) phase_slew (
-    .clock(clk250), .reset_n(reset_sync_n), .target(phase_slew_target), .present(phase_present)
+    .clock(clk250), .reset_n(reset_sync_n), .target(phase_target), .present(phase_present), .steady(phase_steady)
   );
 
   // a code step or a divider sync disturbs the words for a while, so the checker flushes
@@ -160,13 +153,12 @@ module gabrel_logic #(
   end
 
   assign changing = (offset_present != offset_previous) || (phase_present != phase_previous) || div_sync;
-  assign at_target = (offset_present == offset_slew_target) && (phase_present == phase_slew_target);
 
   always_ff @(posedge clk250 or negedge reset_sync_n) begin : settling
     if (!reset_sync_n)
       settled <= 1'b0;
     else
-      settled <= !changing && at_target;
+      settled <= !changing && offset_steady && phase_steady;
   end
 
   offset_encode offset_encoder (.code(offset_present), .offset_unit(offset_unit_next), .offset_lsb(offset_lsb_next));

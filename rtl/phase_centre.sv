@@ -46,6 +46,7 @@ module phase_centre #(
   logic [5:0]                   edge_start;
   logic                         passing;
   logic                         inner_found;
+  logic [5:0]                   code_after;
   logic                         edge_found;
   logic                         at_last;
   logic                         past_last;
@@ -74,7 +75,8 @@ module phase_centre #(
   // The pass bit of the code under analysis comes from a copy of the map that shifts one code a step, because
   // selecting it by index takes too long at the slow corner.
   // The index's end flags are registered too. The index stands still for more than a cycle wherever they are read.
-  // Whether a run was found is registered from the runs, which stand still in HOLD, ahead of CHOOSE.
+  // Whether a run was found is registered from the runs, which stand still in HOLD, ahead of CHOOSE, and the next
+  // code from the code, which stands still while a dwell runs.
   always_ff @(posedge clock or negedge reset_n) begin : lookup
     if (!reset_n) begin
       passing     <= 1'b0;
@@ -82,12 +84,14 @@ module phase_centre #(
       past_last   <= 1'b0;
       inner_found <= 1'b0;
       edge_found  <= 1'b0;
+      code_after  <= 6'd1;
     end else begin
       passing     <= !index[6] && unread[0];
       at_last     <= index == 7'd63;
       past_last   <= index == 7'd64;
       inner_found <= inner_length != 0;
       edge_found  <= edge_length != 0;
+      code_after  <= target_code + 1'b1;
     end
   end
 
@@ -148,7 +152,7 @@ module phase_centre #(
               edge_length  <= '0;
             end else begin
               index       <= index + 1'b1;
-              target_code <= target_code + 1'b1;
+              target_code <= code_after;
               state       <= MEASURE;
             end
           end

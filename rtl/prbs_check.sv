@@ -22,6 +22,7 @@ module prbs_check #(
   logic [2:0]                  quarters [4];
   logic                        check_pending;
   logic                        just_cleared;
+  logic                        adding;
   logic [5:0]                  low_sum;
   logic [10:0]                 high_next;
   logic                        high_full;
@@ -81,13 +82,13 @@ module prbs_check #(
     end
   end
 
-  // Checked words come at most every other cycle, so the count above its low five bits is incremented in the cycle
-  // between them and only taken on a carry. A word whose check met a clear a cycle earlier is not counted, as
-  // before the check took two cycles.
-  assign low_sum = {1'b0, error_count[4:0]} + 6'(word_errors);
-
-  // high_next and high_full are reloaded every cycle and taken only on a checked word, so they need no reset
+  // Checked words come at most every other cycle, so a word's errors are added to the low five bits of the count
+  // in the cycle after its check and taken in the cycle after that, before the next word's sum reads the count.
+  // The count above its low five bits is incremented a cycle ahead and taken only on a carry. A word whose check
+  // falls in the cycle of a clear or in the cycle on either side of it is not counted. The sums are reloaded every
+  // cycle and taken only under adding, so they need no reset.
   always_ff @(posedge clock) begin : count_ahead
+    low_sum   <= {1'b0, error_count[4:0]} + 6'(word_errors);
     high_next <= error_count[15:5] + 1'b1;
     high_full <= error_count[15:5] == 11'h7ff;
   end
@@ -96,12 +97,15 @@ module prbs_check #(
     if (!reset_n) begin
       error_count  <= '0;
       just_cleared <= 1'b0;
+      adding       <= 1'b0;
     end else if (clear) begin
       error_count  <= '0;
       just_cleared <= 1'b1;
+      adding       <= 1'b0;
     end else begin
       just_cleared <= 1'b0;
-      if (word_checked && !just_cleared) begin
+      adding       <= word_checked && !just_cleared;
+      if (adding) begin
         if (low_sum[5] && high_full)
           error_count <= 16'hffff;
         else if (low_sum[5])

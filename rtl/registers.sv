@@ -45,6 +45,7 @@ module registers (
   logic [5:0]  manual_phase;
   logic [6:0]  address_held;
   logic [15:0] register_held;
+  logic [15:0] register_late;
   logic [15:0] data_held;
   logic        control_write;
   logic        offset_write;
@@ -116,10 +117,10 @@ module registers (
     end
   end
 
-  // A read takes three registers: the address, then the contour word's select and the other registers' word,
-  // then the word for the port. The host therefore takes the word at the third rising edge after the one that
-  // takes its address. A contour word is selected only while the contour is valid, and no scan writes it then,
-  // so a read never returns a mix of two words.
+  // A read takes four registers: the address, then the contour word's select and the other registers' word, then
+  // the contour's group of eight words, then the word for the port. The host therefore takes the word at the
+  // fourth rising edge after the one that takes its address. A contour word is selected only while the contour
+  // is valid, and no scan writes it then, so a read never returns a mix of two words.
   always_comb begin
     register_word = '0;
     case (address_held)
@@ -142,6 +143,7 @@ module registers (
 
   always_ff @(posedge clock) begin : read_select
     register_held <= register_word;
+    register_late <= register_held;
     for (int p = 0; p < 64; p++)
       contour_select[p] <= contour_valid && address_held[6] && (address_held[5:0] == 6'(p));
   end
@@ -150,7 +152,7 @@ module registers (
     if (!reset_n)
       read_data <= '0;
     else
-      read_data <= register_held | contour;
+      read_data <= register_late | contour;
   end
 
 endmodule

@@ -28,6 +28,10 @@ module lane_check;
   longint      assembled_at;
   longint      strobed_at;
   logic [15:0] strobed;
+  longint      checked_at;
+  logic [15:0] checked_word;
+  logic [4:0]  checked_errors;
+  logic        counted = 1'b0;
   int          checked = 0;
 
   always @(negedge clk250) begin
@@ -42,8 +46,15 @@ module lane_check;
       strobed    <= data;
       strobed_at <= assembled_at;
     end
+    // a checked word is printed on the edge on which the checker adds its errors to the count
+    counted <= word_checked;
     if (word_checked) begin
-      $display("word %0d %04h %0d", strobed_at, strobed, word_errors);
+      checked_at     <= strobed_at;
+      checked_word   <= strobed;
+      checked_errors <= word_errors;
+    end
+    if (counted) begin
+      $display("word %0d %04h %0d", checked_at, checked_word, checked_errors);
       checked = checked + 1;
     end
   end

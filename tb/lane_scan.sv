@@ -40,11 +40,11 @@ module lane_scan;
   );
 
   code_slew #(.WIDTH(7), .START(64)) offset_slew (
-    .clock, .reset_n, .target(target_offset), .present(present_offset)
+    .clock, .reset_n, .target(target_offset), .present(present_offset), .steady()
   );
 
   code_slew #(.WIDTH(6), .START(0)) phase_slew (
-    .clock, .reset_n, .target(target_phase), .present(present_phase)
+    .clock, .reset_n, .target(target_phase), .present(present_phase), .steady()
   );
 
   // settling as in the logic, without the divider sync
@@ -137,6 +137,7 @@ module lane_scan;
     $display("scan_timed_out = %0d", timed_out);
     for (int phase = 0; phase < 64; phase++) begin
       read_address = 6'(phase);
+      @(posedge clock);
       #1;
       $display("contour %0d %0d %0d", phase, read_data[6:0], read_data[14:8]);
     end

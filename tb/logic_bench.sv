@@ -21,8 +21,8 @@ module logic_bench;
   localparam logic [15:0] CLEAR_ERRORS   = 16'h0010;
   localparam logic [15:0] MANUAL         = 16'h0020;
 
-  // a read's address is taken at a rising edge and its word at the third rising edge after it
-  localparam int READ_LATENCY = 3;
+  // a read's address is taken at a rising edge and its word at the fourth rising edge after it
+  localparam int READ_LATENCY = 4;
 
   localparam int IDLE_STATE = 0;
   localparam int WAIT_HOST_STATE = 3;
@@ -127,7 +127,7 @@ module logic_bench;
     reg_write = 1'b0;
   endtask
 
-  // the word is sampled half a cycle ahead of the edge at which the host takes it, when it stands
+  // the word is sampled half a cycle ahead of the edge at which the host takes it, while it stands
   task automatic read_register(input logic [6:0] address, output logic [15:0] value);
     @(negedge clk250);
     reg_address = address;
@@ -393,8 +393,8 @@ module logic_bench;
     if (logic_errors != 0 || reference_errors != 0)
       fail($sformatf("%0d errors (reference %0d) while codes stepped", logic_errors, reference_errors));
 
-    // A jump of eight codes moves the offset output at the third edge after the one that takes the write (target,
-    // slew, output register) and then one code a cycle.
+    // A jump of eight codes moves the offset output at the fourth edge after the one that takes the write (held
+    // target, step direction, code, output register) and then one code a cycle.
     write_register(OFFSET_CODE, trim + 8);
     first_move = -1;
     arrival = -1;
@@ -407,7 +407,7 @@ module logic_bench;
     end
     $display("slew_first_move_edge = %0d", first_move);
     $display("slew_cycles_for_eight = %0d", arrival - first_move + 1);
-    if (first_move != 3 || arrival - first_move + 1 != 8)
+    if (first_move != 4 || arrival - first_move + 1 != 8)
       fail($sformatf("eight codes moved from edge %0d to edge %0d", first_move, arrival));
     write_register(OFFSET_CODE, trim);
     cycles(20);

@@ -37,13 +37,13 @@ module reset_test;
 
   // Every output, and the read port at every address. The port is registered, so with the clock stopped it
   // shows the word of its reset at every address, and with the clock running each address is held for the
-  // three edges a read takes.
+  // four edges a read takes.
   task automatic count_unknown(input string moment, input logic clocked);
     int found = 0;
     for (int address = 0; address < 128; address++) begin
       reg_address = address;
       if (clocked)
-        repeat (3) clock_cycle();
+        repeat (4) clock_cycle();
       #1;
       found += unknown_bits(reg_read_data, 16);
     end

@@ -91,12 +91,12 @@ module train;
     reg_address = STATUS;
   endtask
 
-  // the read port returns a word at the third rising edge after the one that takes its address
+  // the read port returns a word at the fourth rising edge after the one that takes its address
   task automatic read_register(logic [6:0] address, output logic [15:0] value);
     @(negedge clk250);
     #1;
     reg_address = address;
-    repeat (3) @(posedge clk250);
+    repeat (4) @(posedge clk250);
     @(negedge clk250);
     value = reg_read_data;
     reg_address = STATUS;
