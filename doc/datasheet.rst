@@ -165,8 +165,8 @@ gabrel_logic
      - write data
    * - reg_read_data[15:0]
      - out
-     - combinational from reg_address
-     - read data
+     - clk250 flip-flops
+     - read data, four rising edges after its address (see Register port timing)
    * - offset_unit[14:0], offset_lsb[2:0]
      - out
      - clk250 flip-flops
@@ -182,19 +182,20 @@ gabrel_logic
    * - clk125
      - out
      - clk250 flip-flop
-     - clk250 divided by two
+     - clk250 divided by two, rising and falling on rising edges of clk250
    * - data[15:0]
      - out
-     - clk250 flip-flops
-     - received word, which changes with the rising edge of clk125 and holds for one clk125 period
+     - clk250 flip-flops, taken on the rising edge of clk125
+     - received word, which changes on the clk250 edge on which clk125 falls and holds for one clk125 period
 
 The logic has no supply pins at register-transfer level. Its power and area come from the standard-cell flow.
 
 Registers
 ---------
 
-The register port is synchronous to clk250. A write takes effect on the clock edge with reg_write high, and
-reg_read_data follows reg_address without a clock. Addresses that are not listed read 0 and ignore writes.
+The register port is synchronous to clk250, and its timing is given under Register port timing. A write is taken
+at the rising edge with reg_write high and acts two rising edges later. Addresses that are not listed read 0 and ignore
+writes.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +268,35 @@ reg_read_data follows reg_address without a clock. Addresses that are not listed
 Offset codes are offset binary from 0 to 127 with 64 as zero, and a higher code raises out_p of the pulse receiver.
 Phase codes run from 0 (the shortest delay) to 63. Outside manual mode the manual targets follow the present codes,
 so setting manual moves nothing, and writes to offset_code and phase_code are ignored. Start_training and start_scan
-are ignored in manual mode.
+are ignored in manual mode. The contour reads 0 from reset, while a scan runs and after a scan that timed out.
+
+Register port timing
+~~~~~~~~~~~~~~~~~~~~
+
+The host drives the bus from clk250 and takes read data at a rising edge of clk250. The word of an address taken at
+rising edge k leaves its register at edge k + 3 and is taken by the host at edge k + 4, and a new address may be
+given every cycle. A read whose address is taken two edges after a write's, or later, returns the written value. The other
+registers are read as they stood after edge k, and a contour word as it stood after edge k + 1. No scan writes the
+contour while it can be read, so a contour read returns one whole word. Times count from clk250 as it reaches the
+logic's registers (the mean arrival of the built clock tree), and the flow times them at the slow and fast corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Signal
+     - Rule
+   * - reg_write, reg_address, reg_write_data
+     - valid from 2.0 ns after the rising edge before the one that takes them, held until that edge
+   * - reg_read_data
+     - valid from edge k + 3 until edge k + 4 for an address taken at edge k, with 1.0 ns of setup at the host and
+       no hold
+   * - data[15:0] to a clk125 consumer
+     - changes on the clk250 edge on which clk125 falls, and is taken on the rising edge of clk125 at the pins with
+       1.0 ns of setup and 1.0 ns of hold
+
+A write to offset_code or phase_code in manual mode moves the code output at the fifth rising edge after the one
+that takes the write, and then one code a clk250 cycle.
 
 Runs
 ----
@@ -1331,8 +1360,8 @@ What was not simulated
   only.
 * Wire resistance anywhere, and the layout of every block but the pulse front end. The other blocks are schematics
   with estimated wire loads, and the front end's extraction is capacitance only.
-* The logic as gates. It has run only as register-transfer level in Icarus. No gate-level simulation, no static
-  timing, no placement or routing.
+* The logic as gates. It has run only as register-transfer level in Icarus. Its timing comes from the flow's static
+  timing, and no gate-level simulation was run.
 * The logic and the transistor lane in one loop. The transistor lane ran on fixed codes that the logic found on the
   model. The logic's calibration ran against the transistors only in the pulse_rx bench.
 * PRBS31 and the eye scan on the transistors. Both ran on the model only.

@@ -6,9 +6,14 @@ clk250 from the lane, and its outputs drive the lane's offset DAC, delay line an
 word, checks PRBS7 or PRBS31, trims the pulse receiver's offset, centres the sampling phase and scans the eye. A host
 controls it through a small register port that is synchronous to clk250.
 
-Every flip-flop has an asynchronous reset, and the release of reset_n is synchronised to clk250 by two flip-flops, so
-every output is known from the moment reset_n falls. Immediate assertions sit beside the state that they guard and
-are left out of synthesis by ``ifndef SYNTHESIS``.
+The release of reset_n is synchronised to clk250 by two flip-flops, which hold the logic in reset for two clk250
+edges after reset_n rises. The outputs and the state of every block have an asynchronous reset, so every output is
+known from the moment reset_n falls. Registers whose contents count only under a control that is itself reset (the
+checker's history and sums, the eye scan's bracket sums and contour words, the held host bus) or that are reloaded
+every cycle from reset state (the slew targets, the previous codes, the time-out counts) have no reset, and the code
+slews take their reset synchronously. The slow corner's reset flip-flops take 0.74 to 1.09 ns from clock to output
+against 0.61 ns without reset, which is a quarter of the clk250 period. Immediate assertions sit beside the state
+that they guard and are left out of synthesis by ``ifndef SYNTHESIS``.
 
 Ports
 -----
@@ -23,17 +28,18 @@ odd[3:0]           in     odd deserialiser word, captured on the falling edge of
 reg_write          in     one-cycle write strobe
 reg_address[6:0]   in     register address
 reg_write_data     in     16-bit write data
-reg_read_data      out    16-bit read data of reg_address, combinational
+reg_read_data      out    16-bit read data, registered, of the address taken four rising edges earlier
 offset_unit[14:0]  out    offset DAC thermometer units, offset_unit[i] = (i < code / 8)
 offset_lsb[2:0]    out    offset DAC binary bits, code mod 8
 phase_unit[62:0]   out    delay line units, phase_unit[i] = (i < code)
 div_sync           out    while high, the odd divider loads the even divider's state
 clk125             out    clk250 divided by two
-data[15:0]         out    received word on the rising edge of clk125, bit 0 earliest
+data[15:0]         out    received word, which changes as clk125 falls, bit 0 earliest
 =================  =====  ===========================================================================
 
 Offset codes are offset-binary from 0 to 127, with 64 as zero, and a higher code raises out_p. Phase codes run from
-0 (the shortest delay) to 63. The code outputs, div_sync, clk125 and data come straight from flip-flops.
+0 (the shortest delay) to 63. The code outputs, div_sync, clk125, data and reg_read_data come straight from
+flip-flops.
 
 Modules
 -------
@@ -42,8 +48,8 @@ Modules
 Module          Function
 ==============  ==============================================================================================
 word_stage      captures even and odd on the falling edge of clk250, interleaves them even bit first
-                (e0 o0 e1 o1 ...) and forms data from two captures at clk125; bit 0 of even is the latch
-                reading for calibration
+                (e0 o0 e1 o1 ...) and forms data from two captures, on the clk250 edge on which clk125
+                falls; bit 0 of even is the latch reading for calibration
 prbs_check      self-synchronising PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1) checker with a
                 saturating 16-bit error count
 code_slew       moves a code one step a clk250 cycle toward its target; one instance each for offset and phase
@@ -53,19 +59,25 @@ offset_cal      offset calibration
 phase_centre    phase centring
 eye_scan        eye scan and its contour memory
 dwell_test      counts the errors of a dwell of checked words at settled codes, for centring, scan and sequencer
+time_out        a step's time-out count for offset_cal, phase_centre and eye_scan, a cycle behind its block
 sequencer       training steps, time-outs and status
-registers       register map, control bits and the manual code targets
+registers       register map, control bits, the manual code targets and the registered read port
 gabrel_logic    top: reset release, code target selection, output registers
 ==============  ==============================================================================================
 
-Every code change goes through code_slew, host writes included. The offset target comes from the host's register in
-manual mode, from the eye scan while it runs, and from offset_cal otherwise, which holds the trim code when it is
-idle. The phase target is chosen the same way between the host, the eye scan and phase_centre.
+Every code change goes through code_slew, host writes included. In the logic, code_slew holds its target in a
+register and decides each step's direction a cycle ahead, from the held target and the code that the step about to
+be taken will leave, so a code follows its target two cycles late and still moves one step a cycle. By default
+(AHEAD = 0, as the pulse_rx bench's calibration and the lane scan use it) it compares and steps in one cycle. The
+offset target comes from the host's register in manual mode, from the eye scan while it runs, and from offset_cal
+otherwise, which holds the trim code when it is idle. The phase target is chosen the same way between the host,
+the eye scan and phase_centre.
 
 The checker predicts every bit from the 31 bits before it, so it needs no word alignment. A wrong bit gives up to
 three mismatches, one where it arrives and one at each tap that uses it. An all-zero stream satisfies both
 polynomials, so the third all-zero word in a row, and every one after it, adds one error. After every code step or
-divider sync the checker flushes FLUSH words before it counts again.
+divider sync the checker flushes FLUSH words before it counts again. A word's errors reach the count two cycles
+after its check, and a word checked within a cycle of a clear is not counted.
 
 Parameters
 ----------
@@ -81,7 +93,8 @@ HOST_TIMEOUT    65535    clk250 cycles that the sequencer waits for the host's P
 
 The other time-outs are set in each module from these values (offset_cal 320 (SETTLE + 3) cycles, phase_centre
 64 (2 DWELL + 64), eye_scan 1280 (2 DWELL + 160), sequencer steps between 512 and 1048575 cycles). Each is longer than
-the longest normal duration of its step.
+the longest normal duration of its step. The time_out counts of offset_cal, phase_centre and eye_scan take their
+restart and enable from registers, so they expire a cycle later than their blocks' own counts would.
 
 Registers
 ---------
@@ -110,6 +123,18 @@ Bits 0, 3 and 4 of control are self-clearing and read as 0. Start_training and s
 mode. Outside manual mode the manual targets follow the present codes, so that setting manual moves nothing, and
 writes to offset_code and phase_code are ignored. Other addresses read 0 and ignore writes. Entering run clears the
 error count.
+
+The bus is taken at a rising edge of clk250 (edge k) into registers without decoding. A write is decoded at edge
+k + 1 and acts at edge k + 2, so a read whose address is taken at edge k + 2 or later returns the written value. A
+manual code write reaches the slew's held target at edge k + 2, its first step direction at k + 3, the code at
+k + 4 and the output at k + 5. A read is registered four times: the address at edge k, the contour select and the other registers' word at k + 1,
+the contour's group of eight words at k + 2 and the port's word at k + 3, which the host takes at edge k + 4. A new
+address may come every cycle. The registers' word is the value after edge k, and the contour word the value after
+edge k + 1.
+
+The contour reads 0 from reset, while a scan runs and after a scan that timed out, and it reads the scan's words
+once a scan has ended without a time-out. No scan writes a word while the contour can be read, so a read never
+returns a mix of two words. Its 1024 registers therefore need no reset.
 
 Sequencer
 ---------
@@ -253,13 +278,17 @@ late_host          none                 tt      host starts PRBS 3000 cycles aft
                                                 the wait all along, then as train_prbs7
 steps_in_traffic   none                 tt      after training, in manual mode, single phase and offset steps around
                                                 the centre and trim give no error in the logic's count or the bench's
-                                                own checker; a jump of 8 codes takes 8 cycles
+                                                own checker; a jump of 8 codes first moves the offset output at the
+                                                fifth edge after the write's and then moves one code a cycle
 eye_scan           none                 tt      after training, the scan ends, restores trim and centre, the half
                                                 width at the centre phases matches the expectation, the contour
-                                                narrows toward the edges of the centre's passing run, and no failing
-                                                phase is wider than the centre
+                                                narrows toward the edges of the centre's passing run, no failing
+                                                phase is wider than the centre, and back-to-back reads of registers
+                                                0x00 to 0x0c and of the 64 contour words match single reads
 registers          none                 tt      every rw register reads back what was written, self-clearing bits
-                                                read 0, and read-only registers ignore writes
+                                                read 0, read-only registers ignore writes, and back-to-back reads of
+                                                every register but error_count, of two unused addresses and of
+                                                two contour words match single reads
 skew_0             +skew_ps             ff      as train_prbs7, and no passing run clear of both ends, so that the
                                                 end-run rule chooses the centre
 skew_1 to skew_8   +skew_ps, 8 values   tt      as train_prbs7 at eight clock-to-data skews UI / 8 apart, over a
@@ -267,8 +296,12 @@ skew_1 to skew_8   +skew_ps, 8 values   tt      as train_prbs7 at eight clock-to
 =================  ===================  ======  =====================================================================
 
 The reset test (tb/reset_test.sv) asserts reset_n with no clock, releases it, and then runs 8 clocks. At each of the
-three points it counts the unknown (x or z) bits of every output, reading reg_read_data at all 128 addresses, and it
-prints their sum as reset_unknown_outputs.
+three points it counts the unknown (x or z) bits of every output and of reg_read_data at all 128 addresses, each
+address held for the four clocks of a read once the clock runs, and it prints their sum as reset_unknown_outputs.
+
+Every read in the bench sets the address after a falling edge and samples the word after the fourth rising edge, half
+a cycle before the host would take it. The back-to-back reads change the address every cycle and compare each word
+at that same point, so a read that came a cycle early or late would return its neighbour's word.
 
 In that run all 19 cases passed and the reset test found no unknown output bit. Skew_0 (393.0 ps, ff file) put the
 closed part of the eye at phase codes 31 and 32, so that both passing runs touched an end and centring took code

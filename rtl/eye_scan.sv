@@ -175,6 +175,20 @@ module eye_scan #(
         contour[p] <= contour_word;
   end
 
+  // The bracket is set in BRACKET and narrowed by each dwell's outcome. The sums above are read only after it is
+  // set, so it needs no reset, and it leaves registers whose clock-to-output delay is the shorter one.
+  always_ff @(posedge clock) begin : bracket
+    if (state == BRACKET) begin
+      lower <= -9'sd1;
+      upper <= limit + 9'sd1;
+    end else if (state == WAIT && test_done) begin
+      if (test_pass)
+        lower <= distance;
+      else
+        upper <= distance;
+    end
+  end
+
   // failure grows with the distance from the trim, so the first failing distance is bracketed
   always_ff @(posedge clock or negedge reset_n) begin : scan
     if (!reset_n) begin
@@ -184,8 +198,6 @@ module eye_scan #(
       phase          <= '0;
       down           <= 1'b0;
       limit          <= '0;
-      lower          <= '0;
-      upper          <= '0;
       distance       <= '0;
       step           <= '0;
       galloping      <= 1'b0;
@@ -243,8 +255,6 @@ module eye_scan #(
         end
 
         BRACKET: begin
-          lower        <= -9'sd1;
-          upper        <= limit + 9'sd1;
           guess_beyond <= guess > limit;
           state        <= CLIP;
         end
@@ -266,11 +276,7 @@ module eye_scan #(
         WAIT: begin
           if (test_done) begin
             passed <= test_pass;
-            if (test_pass)
-              lower <= distance;
-            else
-              upper <= distance;
-            state <= PLAN;
+            state  <= PLAN;
           end
         end
 

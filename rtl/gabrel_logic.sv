@@ -138,11 +138,11 @@ module gabrel_logic #(
   // The slews register their targets, and the settled flag is registered, because the target selection and the
   // comparisons behind it do not fit one clk250 period at the slow corner. A code therefore starts to move two
   // cycles after its target, and settled falls two cycles after a target moves.
-  code_slew #(.WIDTH(7), .START(64)) offset_slew (
+  code_slew #(.WIDTH(7), .START(64), .AHEAD(1)) offset_slew (
     .clock(clk250), .reset_n(reset_sync_n), .target(offset_target), .present(offset_present), .steady(offset_steady)
   );
 
-  code_slew #(.WIDTH(6), .START(0)) phase_slew (
+  code_slew #(.WIDTH(6), .START(0), .AHEAD(1)) phase_slew (
     .clock(clk250), .reset_n(reset_sync_n), .target(phase_target), .present(phase_present), .steady(phase_steady)
   );
 

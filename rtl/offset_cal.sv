@@ -35,6 +35,7 @@ module offset_cal #(
 
   state_t                       state;
   logic [$clog2(SETTLE+2)-1:0]  settle_count;
+  logic [$clog2(TIMEOUT+2)-1:0] elapsed;
   logic                         expiring;
   logic                         counting;
   logic                         arrived;
@@ -47,12 +48,8 @@ module offset_cal #(
 
   // A code that has stood at its target for SETTLE cycles is still there, because the target moves only where the
   // count restarts, so settled needs no second comparison. That holds while SETTLE is longer than the cycles the
-  // slew takes to see a new target (one in gabrel_logic, none when the slew is driven directly).
+  // slew takes to see a new target (two in gabrel_logic, none when the slew is driven directly).
   assign arrived = (present_code == target_code);
-
-  time_out #(.LIMIT(TIMEOUT)) timer (
-    .clock, .reset_n, .restart(state == IDLE && start), .counting, .expiring
-  );
 
   // Neighbours of the present code and the midpoint's sum are registered each cycle. A code is settled only after
   // it has stood for SETTLE cycles, so these are exact wherever the search reads them.
@@ -84,6 +81,8 @@ module offset_cal #(
       trim         <= MIDDLE;
       settle_count <= '0;
       settled      <= 1'b0;
+      elapsed      <= '0;
+      expiring     <= 1'b0;
       counting     <= 1'b0;
     end else begin
       // settled is settle_count == SETTLE, found a cycle ahead; every reset of the count below clears it too
@@ -93,8 +92,11 @@ module offset_cal #(
         settle_count <= settle_count + 1'b1;
       settled <= arrived && settle_count >= ($clog2(SETTLE+2))'(SETTLE - 1);
 
-      // counting is busy && state != FINISH, found a cycle ahead
+      // counting is busy && state != FINISH and expiring is elapsed == TIMEOUT, each found a cycle ahead
+      expiring <= 1'b0;
       if (counting) begin
+        elapsed  <= elapsed + 1'b1;
+        expiring <= elapsed == ($clog2(TIMEOUT+2))'(TIMEOUT - 1);
         if (expiring) begin
           state       <= FINISH;
           counting    <= 1'b0;
@@ -112,6 +114,8 @@ module offset_cal #(
             busy         <= 1'b1;
             done         <= 1'b0;
             status       <= STATUS_OK;
+            elapsed      <= '0;
+            expiring     <= 1'b0;
             counting     <= 1'b1;
             settle_count <= '0;
             settled      <= 1'b0;

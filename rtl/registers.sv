@@ -43,33 +43,41 @@ module registers (
 
   logic [6:0]  manual_offset;
   logic [5:0]  manual_phase;
+  logic        write_held;
   logic [6:0]  address_held;
   logic [15:0] register_held;
   logic [15:0] register_late;
   logic [15:0] data_held;
+  logic [15:0] data_written;
   logic        control_write;
   logic        offset_write;
   logic        phase_write;
   logic [15:0] register_word;
 
-  // Writes act a cycle after the bus, from a registered copy that is decoded as it is taken, so that nothing
-  // behind the held copy compares an address.
-  always_ff @(posedge clock or negedge reset_n) begin : host_bus
+  // The bus is registered as it comes, without a reset, because the reset release holds the decoded writes below
+  // in reset for the two cycles in which it fills. A write is decoded from the held bus and acts a cycle later,
+  // so that nothing behind the decode compares an address.
+  always_ff @(posedge clock) begin : host_bus
+    write_held   <= write;
+    address_held <= address;
+    data_held    <= write_data;
+  end
+
+  always_ff @(posedge clock or negedge reset_n) begin : write_decode
     if (!reset_n) begin
       control_write <= 1'b0;
       offset_write  <= 1'b0;
       phase_write   <= 1'b0;
     end else begin
-      control_write <= write && (address == CONTROL);
-      offset_write  <= write && (address == OFFSET_CODE);
-      phase_write   <= write && (address == PHASE_CODE);
+      control_write <= write_held && (address_held == CONTROL);
+      offset_write  <= write_held && (address_held == OFFSET_CODE);
+      phase_write   <= write_held && (address_held == PHASE_CODE);
     end
   end
 
-  // the held address and data count only behind a decoded write or the read's own stages, so they need no reset
-  always_ff @(posedge clock) begin : host_bus_data
-    address_held <= address;
-    data_held    <= write_data;
+  // the decoded write's data, a cycle after the bus
+  always_ff @(posedge clock) begin : write_data_held
+    data_written <= data_held;
   end
 
   always_ff @(posedge clock or negedge reset_n) begin : control
@@ -81,13 +89,13 @@ module registers (
       clear_errors   <= 1'b0;
       manual         <= 1'b0;
     end else begin
-      start_training <= control_write && data_held[0];
-      start_scan     <= control_write && data_held[3];
-      clear_errors   <= control_write && data_held[4];
+      start_training <= control_write && data_written[0];
+      start_scan     <= control_write && data_written[3];
+      clear_errors   <= control_write && data_written[4];
       if (control_write) begin
-        prbs_running <= data_held[1];
-        pattern      <= data_held[2];
-        manual       <= data_held[5];
+        prbs_running <= data_written[1];
+        pattern      <= data_written[2];
+        manual       <= data_written[5];
       end
     end
   end
@@ -101,9 +109,9 @@ module registers (
       manual_phase_next  = phase_code;
     end else begin
       if (offset_write)
-        manual_offset_next = data_held[6:0];
+        manual_offset_next = data_written[6:0];
       if (phase_write)
-        manual_phase_next = data_held[5:0];
+        manual_phase_next = data_written[5:0];
     end
   end
 

@@ -60,7 +60,7 @@ module sequencer #(
   localparam logic [3:0] CONFIRM_TIMED_OUT     = 4'd9;
   localparam logic [3:0] SCAN_TIMED_OUT        = 4'd10;
 
-  state_t      state;
+  (* fsm_encoding = "one-hot" *) state_t state;
   logic [19:0] elapsed;
   logic [19:0] last_count;
   logic        expiring;

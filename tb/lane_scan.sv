@@ -40,11 +40,11 @@ module lane_scan;
   );
 
   code_slew #(.WIDTH(7), .START(64)) offset_slew (
-    .clock, .reset_n, .target(target_offset), .present(present_offset), .steady()
+    .clock, .reset_n, .target(target_offset), .present(present_offset)
   );
 
   code_slew #(.WIDTH(6), .START(0)) phase_slew (
-    .clock, .reset_n, .target(target_phase), .present(present_phase), .steady()
+    .clock, .reset_n, .target(target_phase), .present(present_phase)
   );
 
   // settling as in the logic, without the divider sync

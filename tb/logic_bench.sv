@@ -393,8 +393,8 @@ module logic_bench;
     if (logic_errors != 0 || reference_errors != 0)
       fail($sformatf("%0d errors (reference %0d) while codes stepped", logic_errors, reference_errors));
 
-    // A jump of eight codes moves the offset output at the fourth edge after the one that takes the write (held
-    // target, step direction, code, output register) and then one code a cycle.
+    // A jump of eight codes moves the offset output at the fifth edge after the one that takes the write (decoded
+    // write, held target, step direction, code, output register) and then one code a cycle.
     write_register(OFFSET_CODE, trim + 8);
     first_move = -1;
     arrival = -1;
@@ -407,7 +407,7 @@ module logic_bench;
     end
     $display("slew_first_move_edge = %0d", first_move);
     $display("slew_cycles_for_eight = %0d", arrival - first_move + 1);
-    if (first_move != 4 || arrival - first_move + 1 != 8)
+    if (first_move != 5 || arrival - first_move + 1 != 8)
       fail($sformatf("eight codes moved from edge %0d to edge %0d", first_move, arrival));
     write_register(OFFSET_CODE, trim);
     cycles(20);
