@@ -15,8 +15,12 @@ export SYNTH_ARGS = -noabc
 
 # Majority, four-way multiplexer and three- and four-input OR and NOR cells are two to three times slower than NAND
 # and AOI logic at the slow corner, and ABC builds carry chains and selections from them, so they are kept out.
+# The enable flip-flops edfxtp and edfxbp come in one size only. At the slow corner edfxtp takes 1.0 ns from clock
+# to output and 0.57 ns of setup, against 0.6 and 0.15 to 0.3 ns for dfxtp behind a multiplexer, so both are kept
+# out too.
 export DONT_USE_CELLS = sky130_fd_sc_hd__maj3_* sky130_fd_sc_hd__mux4_* sky130_fd_sc_hd__or3* sky130_fd_sc_hd__or4* \
-  sky130_fd_sc_hd__and4* sky130_fd_sc_hd__nor4* sky130_fd_sc_hd__o311* sky130_fd_sc_hd__o41* sky130_fd_sc_hd__a2111*
+  sky130_fd_sc_hd__and4* sky130_fd_sc_hd__nor4* sky130_fd_sc_hd__o311* sky130_fd_sc_hd__o41* sky130_fd_sc_hd__a2111* \
+  sky130_fd_sc_hd__edfxtp_* sky130_fd_sc_hd__edfxbp_*
 
 # the flow unsets SDC_FILE before the tree is built, so the post-tree step reads the constraints under this name
 export GABREL_SDC = $(FLOW_DIR)gabrel_logic.sdc

@@ -161,6 +161,7 @@ module eye_scan #(
     code_below     <= split_add({2'b00, trim_held}, ~{2'b00, upper[6:0]}, 1'b1);
     over_limit     <= upper > limit;
     span           <= joined(width);
+    guess_beyond   <= guess > limit;
     phase_after    <= phase + 1'b1;
     last_phase     <= phase == 6'd63;
     arrived        <= present_offset == target_offset && present_phase == target_phase;
@@ -212,7 +213,6 @@ module eye_scan #(
       narrow         <= 1'b0;
       margin         <= '0;
       gallop_fits    <= 1'b0;
-      guess_beyond   <= 1'b0;
       contour_row    <= '0;
       contour_column <= '0;
       contour_word   <= '0;
@@ -254,10 +254,8 @@ module eye_scan #(
           state     <= BRACKET;
         end
 
-        BRACKET: begin
-          guess_beyond <= guess > limit;
-          state        <= CLIP;
-        end
+        // guess_beyond is formed from the guess and the limit in this cycle
+        BRACKET: state <= CLIP;
 
         CLIP: begin
           distance <= guess_beyond ? limit : guess;
