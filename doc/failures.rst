@@ -492,6 +492,24 @@ Setup at the slow corner
    21 minutes on two threads, most of it global routing with its timing repair (7 minutes) and detailed routing
    (12 minutes). The setup row at the slow corner stays listed with its figure.
 
+Reset flip-flops and decisions taken in the same cycle
+   The configuration of try10 routed again on three threads (build/flow/base, tree of 65ca6b3) gave -0.006 ns of
+   setup slack at the slow corner, on the eye scan's time-out count, in 954 s of wall time. Every register had an
+   asynchronous reset, whose flip-flop takes 0.74 to 1.09 ns from clock to output at the slow corner against 0.61 ns
+   without one, and several steps compared and acted in the same cycle. The registers whose contents count only
+   under a reset control, or that are reloaded every cycle, lost their reset, the time-out counts were split and
+   registered, the host's writes were decoded as they were taken, and the read was registered (build/flow/a1, on
+   0c13604). That run was stopped in detailed routing: the repair after the clock tree ended at -0.410 ns and the one
+   after global routing at -0.673 ns, both on the checker's error count, whose word sum and count still shared a
+   cycle, with the registered read's 64-word selection (-0.27 ns) and the offset slew's compare and step next. The
+   checker now adds a word's errors over two cycles, the contour is read through registered groups of eight words,
+   and the slews hold their targets and decide each step's direction a cycle ahead (build/flow/b1, on 1cc14e6):
+   0.134 ns at the slow corner on the eye scan's bracket width, 0.098 ns of hold at the slow corner and 0.024 ns at
+   the fast one, 1005 s. With the bracket without reset, the slews' neighbouring codes in registers, the host's
+   writes decoded from a held bus and the sequencer one-hot (build/flow/c1, on 9dffd70) the slack was 0.154 ns on
+   the checker's history to its quarter counts, with hold 0.165 and 0.041 ns, no route violation, and 716 s of wall
+   time (global routing 215 s, detailed routing 323 s).
+
 Lane
 ----
 

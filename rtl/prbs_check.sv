@@ -14,6 +14,8 @@ module prbs_check #(
 );
 
   logic [30:0]                 history;
+  logic [15:0]                 taps31;
+  logic [5:0]                  taps7;
   logic [46:0]                 stream;
   logic [15:0]                 mismatch;
   logic [1:0]                  zero_words;
@@ -30,10 +32,14 @@ module prbs_check #(
   // history[30] is the latest bit before this word, data[0] the earliest bit of it
   assign stream = {data, history};
 
+  // The two taps of a bit that both lie in the history are XORed as the history is taken, into taps31 (every
+  // PRBS31 bit) and taps7 (the first six PRBS7 bits), so that the word's own bit is the last one added.
   always_comb begin
     for (int j = 0; j < 16; j++) begin
       if (pattern)
-        mismatch[j] = stream[31 + j] ^ stream[31 + j - 28] ^ stream[31 + j - 31];
+        mismatch[j] = data[j] ^ taps31[j];
+      else if (j < 6)
+        mismatch[j] = data[j] ^ taps7[j];
       else
         mismatch[j] = stream[31 + j] ^ stream[31 + j - 6] ^ stream[31 + j - 7];
     end
@@ -46,14 +52,20 @@ module prbs_check #(
   // at the slow corner. The first quarter takes the all-zero error too. The quarters are counted every cycle but
   // match the word only on its strobe, and word_errors, a cycle later, holds that word's sum only while
   // word_checked, two cycles after the strobe, is high. The history, the quarters and word_errors are read only
-  // under word_checked, which the flush holds low until a whole history has come in, so they need no reset.
+  // under word_checked, which the flush holds low until a whole history has come in, so they and the taps need no
+  // reset.
   always_ff @(posedge clock) begin : count_quarters
     word_errors <= (5'(quarters[0]) + 5'(quarters[1])) + (5'(quarters[2]) + 5'(quarters[3]));
     for (int q = 0; q < 4; q++)
       quarters[q] <= 3'(mismatch[4*q]) + 3'(mismatch[4*q + 1]) + 3'(mismatch[4*q + 2]) + 3'(mismatch[4*q + 3])
                      + 3'(q == 0 && zero_error);
-    if (word_strobe)
+    if (word_strobe) begin
       history <= stream[46:16];
+      for (int j = 0; j < 16; j++)
+        taps31[j] <= stream[16 + j + 3] ^ stream[16 + j];
+      for (int j = 0; j < 6; j++)
+        taps7[j] <= stream[16 + j + 25] ^ stream[16 + j + 24];
+    end
   end
 
   always_ff @(posedge clock or negedge reset_n) begin : check
@@ -117,6 +129,14 @@ module prbs_check #(
   end
 
 `ifndef SYNTHESIS
+  always @(posedge clock) begin : taps_check
+    if (reset_n && word_strobe && !$isunknown(history))
+      for (int j = 0; j < 16; j++)
+        assert (taps31[j] == (history[j + 3] ^ history[j])
+                && (j >= 6 || taps7[j] == (history[j + 25] ^ history[j + 24])))
+          else $error("prbs_check: the taps of bit %0d do not match the history", j);
+  end
+
   logic [15:0] previous_count;
   logic        cleared;
   logic        checked_before;
