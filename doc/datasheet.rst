@@ -275,10 +275,11 @@ Register port timing
 
 The host drives the bus from clk250 and takes read data at a rising edge of clk250. The word of an address taken at
 rising edge k leaves its register at edge k + 3 and is taken by the host at edge k + 4, and a new address may be
-given every cycle. A read whose address is taken two edges after a write's, or later, returns the written value. The other
-registers are read as they stood after edge k, and a contour word as it stood after edge k + 1. No scan writes the
-contour while it can be read, so a contour read returns one whole word. Times count from clk250 as it reaches the
-logic's registers (the mean arrival of the built clock tree), and the flow times them at the slow and fast corners.
+given every cycle. A read whose address is taken two edges after a write's, or later, returns the written value.
+The registers other than the contour are read as they stood after edge k, and a contour word as it stood after edge
+k + 1. No scan writes the contour while it can be read, so a contour read returns one whole word. Times count from
+clk250 as it reaches the logic's registers (the mean arrival of the built clock tree), and the flow times them at
+the slow and fast corners.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +334,10 @@ extracted.
    * - P2
      - The pulse_rx bench alone on commit 26ba359 (the DAC's code lines on metal4), 2026-12-20, extracted front end,
        with 16 mismatch samples at ff and the nominal runs at tt and ss.
+   * - G
+     - The logic on commit 1162f67, 2026-12-21: the logic bench (``python3 -m gabrel.logic_bench``,
+       build/logic_runs/t12) and the flow run ahead of sign-off (``python3 -m gabrel.flow_bench --early`` with
+       NUM_CORES=3, build/flow/bench), which ``signoff sim signoff/gabrel.toml flow`` then took as its own.
 
 Training
 --------
@@ -1289,14 +1294,14 @@ stretch row, for which the model prints no figure.
 Logic implementation
 --------------------
 
-The logic bench of S closes the logic's loops around the model: 19 cases ran and none failed. The reset test in
+The logic bench of G closes the logic's loops around the model: 19 cases ran and none failed. The reset test in
 Icarus found no unknown output bit after reset.
 
 The logic goes through the kit's OpenROAD flow for sky130hd (``make flow``, flow/run.sh) with the slow
 ss_100C_1v60 and fast ff_n40C_1v95 Liberty views, a 5% derate, and input budgets for the words taken from the
-deser4 bench's word window. The flow's last completed run before commit c29e59e (build/flow/try10, on two
-threads, 20 min 50 s of wall time and 35 CPU minutes), whose configuration that commit holds apart from the thread
-count, gives:
+deser4 bench's word window. The port figures come from a session for each corner alone, because with both corners
+in one session clk125's latency mixes them. The flow of G took 611.8 s of wall time and 23.4 CPU minutes on three
+threads, of which global routing with its timing repair took 180 s and detailed routing 276 s, and gives:
 
 .. list-table::
    :header-rows: 1
@@ -1309,30 +1314,42 @@ count, gives:
      - 0
      - 0
    * - Worst setup slack, slow corner
-     - −0.325 ns
-     - ≥ 0, missed (pending)
+     - 0.299 ns
+     - ≥ 0
    * - Worst hold slack, slow corner
-     - 0.212 ns
+     - 0.192 ns
      - ≥ 0
    * - Worst setup slack, fast corner
-     - 1.438 ns
+     - 1.537 ns
      - ≥ 0
    * - Worst hold slack, fast corner
-     - 0.062 ns
+     - 0.051 ns
      - ≥ 0
-   * - Core area
-     - 149,954 µm²
+   * - Words to a clk125 consumer, setup and hold slack, slow corner
+     - 2.743 ns, 2.587 ns
      -
-   * - Standard-cell area, utilisation
-     - 114,422 µm², 76 %
+   * - Words to a clk125 consumer, setup and hold slack, fast corner
+     - 2.920 ns, 2.841 ns
+     -
+   * - Register read, setup and hold slack, slow corner
+     - 1.620 ns, 0.999 ns
+     -
+   * - Register read, setup and hold slack, fast corner
+     - 2.548 ns, 0.335 ns
+     -
+   * - Core area
+     - 153,868 µm²
+     -
+   * - Standard-cell utilisation
+     - 70 %
      -
    * - Standard cells (tap cells in, fill out)
-     - 11,137
+     - 9,153
      -
 
-The worst setup path at the slow corner runs from the PRBS checker's quarter counts to its word error count. The
-contour memory's 1024 registers make up much of the area. The Design failures page, section Logic through the flow,
-records the runs that led here.
+The worst setup path at the slow corner runs from the pattern bit of the control register to the checker's first
+quarter count, and the worst hold path at the fast corner from the host's write data to its held copy. The Design
+failures page, section Logic through the flow, records the runs that led here.
 
 Layout of the pulse front end
 -----------------------------

@@ -494,7 +494,7 @@ Setup at the slow corner
 
 Reset flip-flops and decisions taken in the same cycle
    The configuration of try10 routed again on three threads (build/flow/base, tree of 65ca6b3) gave -0.006 ns of
-   setup slack at the slow corner, on the eye scan's time-out count, in 954 s of wall time. Every register had an
+   setup slack at the slow corner, on the eye scan's time-out count, in 965 s of wall time. Every register had an
    asynchronous reset, whose flip-flop takes 0.74 to 1.09 ns from clock to output at the slow corner against 0.61 ns
    without one, and several steps compared and acted in the same cycle. The registers whose contents count only
    under a reset control, or that are reloaded every cycle, lost their reset, the time-out counts were split and
@@ -508,7 +508,13 @@ Reset flip-flops and decisions taken in the same cycle
    the fast one, 1005 s. With the bracket without reset, the slews' neighbouring codes in registers, the host's
    writes decoded from a held bus and the sequencer one-hot (build/flow/c1, on 9dffd70) the slack was 0.154 ns on
    the checker's history to its quarter counts, with hold 0.165 and 0.041 ns, no route violation, and 716 s of wall
-   time (global routing 215 s, detailed routing 323 s).
+   time (global routing 215 s, detailed routing 323 s). Keeping the one-size enable flip-flops out of synthesis as
+   well (build/flow/d1, on a5137a6) made 1,200 more cells, mostly multiplexers in front of the contour words, and
+   gave 0.119 ns, on the offset slew's step decision, in 849 s. With the checker's history taps XORed as the history
+   is taken as well (build/flow/bench, on 1162f67, the run that sign-off took) the slack is 0.299 ns at the slow
+   corner, on the pattern bit to the checker's first quarter count, with 1.537 ns at the fast corner, hold 0.192 and
+   0.051 ns and no route violation, in 612 s of wall time (global routing 180 s, detailed routing 276 s). The setup
+   row at the slow corner is met.
 
 Lane
 ----

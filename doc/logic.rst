@@ -226,22 +226,24 @@ latch late.
 Training time on the model
 --------------------------
 
-These figures come from the model, in the logic bench run ``signoff sim signoff/gabrel.toml logic`` with the
-characterised tt parameter file (tests/cases/model_tt.params) and seed 1. Nothing here comes from transistors.
+These figures come from the model, in the logic bench run ``python3 -m gabrel.logic_bench`` on commit 1162f67
+(build/logic_runs/t12) with the characterised tt parameter file (tests/cases/model_tt.params) and seed 1. Nothing
+here comes from transistors. The cycles are counted by the bench's polling of the status register, five cycles a
+read and 100 cycles a poll during the scan.
 
 =====================================================  ====================  ============
 Step                                                   clk250 cycles         Lane time
 =====================================================  ====================  ============
-training on PRBS7, start_training to run               4217                  16.9 µs
-training with the host 3000 cycles late                7217                  28.9 µs
-eye scan, 64 phases                                    19100                 76.4 µs
+training on PRBS7, start_training to run               4795                  19.2 µs
+training with the host 3000 cycles late                7795                  31.2 µs
+eye scan, 64 phases                                    20400                 81.6 µs
 =====================================================  ====================  ============
 
-The eye_scan case, which trains, runs 512 words and scans, took 76 CPU seconds in Icarus, and a training case
-with its 512-word run took 12.7 to 17.3 CPU seconds. The whole bench took 5.1 CPU minutes, 2.6 minutes on two
+The eye_scan case, which trains, runs 512 words and scans, took 54.2 CPU seconds in Icarus, and a training case
+with its 512-word run took 7.8 to 12.9 CPU seconds. The whole bench took 3.6 CPU minutes, 1.8 minutes on two
 cores. With +offset_mv=300 calibration stopped with status 2 and left code 64. Trained at tt, the logic chose trim
-code 64 (thresholds at codes 81 and 47) and phase code 27, with phase codes 10 to 14 and 41 to 44 failing. The
-scan's contour is 81 and 47, plus and minus 17 codes, over most of both passing runs and closes to the trim next to
+code 64 (thresholds at codes 81 and 47) and phase code 25, with phase codes 7 to 11 and 39 to 42 failing. The
+scan's contour is 80 and 48, plus and minus 16 codes, over most of both passing runs and closes to the trim next to
 the closed parts.
 
 Logic bench
@@ -303,10 +305,10 @@ Every read in the bench sets the address after a falling edge and samples the wo
 a cycle before the host would take it. The back-to-back reads change the address every cycle and compare each word
 at that same point, so a read that came a cycle early or late would return its neighbour's word.
 
-In that run all 19 cases passed and the reset test found no unknown output bit. Skew_0 (393.0 ps, ff file) put the
-closed part of the eye at phase codes 31 and 32, so that both passing runs touched an end and centring took code
-15, the middle of the lower-delay one. Skew_8 (188.4 ps, tt file) put it at codes 30 to 33 and left inner runs
-at codes 2 to 29 and 34 to 61.
+In that run all 19 cases passed and the reset test found no unknown output bit. Skew_0 (350.6 ps, ff file) put the
+closed part of the eye at phase codes 31 to 33, so that both passing runs touched an end and centring took code
+15, the middle of the lower-delay one. Skew_8 (144.4 ps, tt file) put it at codes 30 to 33 and left inner runs
+at codes 2 to 29 and 34 to 59.
 
 Skew_0 is placed from train_prbs7_ff and the sweep from train_prbs7, both at no skew, each through the
 clock_delay_s table of its own file. The bench takes the middle of the first closed run clear of both ends and moves
