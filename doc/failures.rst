@@ -513,8 +513,8 @@ Reset flip-flops and decisions taken in the same cycle
    gave 0.119 ns, on the offset slew's step decision, in 849 s. With the checker's history taps XORed as the history
    is taken as well (build/flow/bench, on 1162f67, the run that sign-off took) the slack is 0.299 ns at the slow
    corner, on the pattern bit to the checker's first quarter count, with 1.537 ns at the fast corner, hold 0.192 and
-   0.051 ns and no route violation, in 612 s of wall time (global routing 180 s, detailed routing 276 s). The setup
-   row at the slow corner is met.
+   0.051 ns and no route violation, in 612 s of wall time (global routing 180 s, detailed routing 276 s). A second run
+   of the same tree (build/flow/rep1) gave the same slack at both corners. The setup row at the slow corner is met.
 
 Lane
 ----
