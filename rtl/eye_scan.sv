@@ -12,7 +12,7 @@ module eye_scan #(
   input  logic        settled,
   input  logic        word_checked,
   input  logic [4:0]  word_errors,
-  input  logic [5:0]  read_address,
+  input  logic [63:0] read_select,
   output logic [15:0] read_data,
   output logic [6:0]  target_offset,
   output logic [5:0]  target_phase,
@@ -30,18 +30,26 @@ module eye_scan #(
     TEST,
     WAIT,
     PLAN,
+    SPAN,
     COMPARE,
     DECIDE,
     CHOOSE,
     STORE,
+    RETURN,
+    LAND,
     RESTORE
   } state_t;
 
   state_t                       state;
   logic [15:0]                  contour [64];
+  logic [15:0]                  read_groups [8];
   logic [6:0]                   trim_held;
   logic [5:0]                   centre_held;
   logic [5:0]                   phase;
+  logic [5:0]                   phase_after;
+  logic                         last_phase;
+  logic                         arrived;
+  logic                         counting;
   logic                         down;
   logic signed [8:0]            limit;
   logic signed [8:0]            lower;
@@ -55,7 +63,6 @@ module eye_scan #(
   logic signed [8:0]            last_down;
   logic signed [8:0]            guess;
   logic [7:0]                   up_field;
-  logic [$clog2(TIMEOUT+2)-1:0] elapsed;
   logic                         expiring;
   logic                         test_start;
   logic                         test_done;
@@ -68,6 +75,7 @@ module eye_scan #(
   logic signed [8:0]            upper_below;
   logic signed [8:0]            distance_above;
   logic signed [8:0]            distance_below;
+  logic signed [8:0]            span;
   logic                         over_limit;
   logic [7:0]                   contour_row;
   logic [7:0]                   contour_column;
@@ -102,65 +110,83 @@ module eye_scan #(
     return {sum.low[5] ? sum.high_carried : sum.high, sum.low[4:0]};
   endfunction
 
+  assign counting = busy && state != RETURN && state != LAND && state != RESTORE;
+
+  time_out #(.LIMIT(TIMEOUT)) timer (
+    .clock, .reset_n, .restart(state == IDLE && start), .counting, .expiring
+  );
+
   dwell_test #(.DWELL(DWELL)) test (
     .clock, .reset_n, .start(test_start), .settled, .word_checked, .word_errors,
     .busy(), .done(test_done), .pass(test_pass)
   );
 
-  // The read port selects its word by AND and OR rather than a tree of four-way multiplexers, which take over
-  // a nanosecond a level at the slow corner.
+  // The read port selects its word by AND and OR from a one-hot select rather than a tree of four-way
+  // multiplexers, which take over a nanosecond a level at the slow corner. Each group of eight words is selected
+  // into a register, so read_data follows read_select by one clock edge. The groups are reloaded every cycle and
+  // read only through the register block's select, so they need no reset.
+  always_ff @(posedge clock) begin : read_port
+    logic [15:0] group;
+    for (int g = 0; g < 8; g++) begin
+      group = '0;
+      for (int c = 0; c < 8; c++)
+        group |= contour[8*g + c] & {16{read_select[8*g + c]}};
+      read_groups[g] <= group;
+    end
+  end
+
   always_comb begin
     read_data = '0;
-    for (int p = 0; p < 64; p++)
-      read_data |= contour[p] & {16{read_address == 6'(p)}};
+    for (int g = 0; g < 8; g++)
+      read_data |= read_groups[g];
   end
 
   // Every sum that a step needs is registered each cycle from the bracket, distance and step, which change at
   // most once in three cycles, so that no step adds and selects in the same clk250 period at the slow corner.
+  // These registers are reloaded every cycle and read only in the steps of a scan, so they need no reset.
   // The wider ones are split, and the state that reads one picks its high bits by the carry. The offset codes are
   // formed in nine bits and cut to seven, which wraps them as the seven-bit sums did.
-  always_ff @(posedge clock or negedge reset_n) begin : sums
-    if (!reset_n) begin
-      width          <= '0;
-      down_candidate <= '0;
-      up_candidate   <= '0;
-      bracket_sum    <= '0;
-      lower_above    <= '0;
-      upper_below    <= '0;
-      distance_above <= '0;
-      distance_below <= '0;
-      offset_above   <= '0;
-      offset_below   <= '0;
-      code_above     <= '0;
-      code_below     <= '0;
-      over_limit     <= 1'b0;
-    end else begin
-      width          <= split_add(upper, ~lower, 1'b1);
-      down_candidate <= split_add(upper, ~9'(2 * step), 1'b1);
-      up_candidate   <= split_add(lower, 9'(2 * step), 1'b0);
-      bracket_sum    <= split_add(lower, upper, 1'b0);
-      lower_above    <= lower + 9'sd1;
-      upper_below    <= upper - 9'sd1;
-      distance_above <= distance + 9'sd1;
-      distance_below <= distance - 9'sd1;
-      offset_above   <= split_add({2'b00, trim_held}, {2'b00, distance[6:0]}, 1'b0);
-      offset_below   <= split_add({2'b00, trim_held}, ~{2'b00, distance[6:0]}, 1'b1);
-      code_above     <= split_add({2'b00, trim_held}, {2'b00, upper[6:0]}, 1'b0);
-      code_below     <= split_add({2'b00, trim_held}, ~{2'b00, upper[6:0]}, 1'b1);
-      over_limit     <= upper > limit;
-    end
+  always_ff @(posedge clock) begin : sums
+    width          <= split_add(upper, ~lower, 1'b1);
+    down_candidate <= split_add(upper, ~9'(2 * step), 1'b1);
+    up_candidate   <= split_add(lower, 9'(2 * step), 1'b0);
+    bracket_sum    <= split_add(lower, upper, 1'b0);
+    lower_above    <= lower + 9'sd1;
+    upper_below    <= upper - 9'sd1;
+    distance_above <= distance + 9'sd1;
+    distance_below <= distance - 9'sd1;
+    offset_above   <= split_add({2'b00, trim_held}, {2'b00, distance[6:0]}, 1'b0);
+    offset_below   <= split_add({2'b00, trim_held}, ~{2'b00, distance[6:0]}, 1'b1);
+    code_above     <= split_add({2'b00, trim_held}, {2'b00, upper[6:0]}, 1'b0);
+    code_below     <= split_add({2'b00, trim_held}, ~{2'b00, upper[6:0]}, 1'b1);
+    over_limit     <= upper > limit;
+    span           <= joined(width);
+    guess_beyond   <= guess > limit;
+    phase_after    <= phase + 1'b1;
+    last_phase     <= phase == 6'd63;
+    arrived        <= present_offset == target_offset && present_phase == target_phase;
   end
 
   // The contour memory is written a cycle after its word is formed, at the word that the row and column select.
   // Both are decoded from the phase when the word is formed, and the row is all zero when nothing is written.
-  always_ff @(posedge clock or negedge reset_n) begin : memory
-    if (!reset_n) begin
-      for (int p = 0; p < 64; p++)
-        contour[p] <= '0;
-    end else begin
-      for (int p = 0; p < 64; p++)
-        if (contour_row[p / 8] && contour_column[p % 8])
-          contour[p] <= contour_word;
+  // The words need no reset, because the register block reads them only once a scan has written all of them.
+  always_ff @(posedge clock) begin : memory
+    for (int p = 0; p < 64; p++)
+      if (contour_row[p / 8] && contour_column[p % 8])
+        contour[p] <= contour_word;
+  end
+
+  // The bracket is set in BRACKET and narrowed by each dwell's outcome. The sums above are read only after it is
+  // set, so it needs no reset, and it leaves registers whose clock-to-output delay is the shorter one.
+  always_ff @(posedge clock) begin : bracket
+    if (state == BRACKET) begin
+      lower <= -9'sd1;
+      upper <= limit + 9'sd1;
+    end else if (state == WAIT && test_done) begin
+      if (test_pass)
+        lower <= distance;
+      else
+        upper <= distance;
     end
   end
 
@@ -173,8 +199,6 @@ module eye_scan #(
       phase          <= '0;
       down           <= 1'b0;
       limit          <= '0;
-      lower          <= '0;
-      upper          <= '0;
       distance       <= '0;
       step           <= '0;
       galloping      <= 1'b0;
@@ -184,14 +208,11 @@ module eye_scan #(
       last_down      <= '0;
       guess          <= '0;
       up_field       <= '0;
-      elapsed        <= '0;
-      expiring       <= 1'b0;
       test_start     <= 1'b0;
       passed         <= 1'b0;
       narrow         <= 1'b0;
       margin         <= '0;
       gallop_fits    <= 1'b0;
-      guess_beyond   <= 1'b0;
       contour_row    <= '0;
       contour_column <= '0;
       contour_word   <= '0;
@@ -206,11 +227,11 @@ module eye_scan #(
 
       case (state)
         IDLE: begin
+          phase <= '0;
           if (start) begin
             state        <= SIDE;
             trim_held    <= trim;
             centre_held  <= centre;
-            phase        <= '0;
             target_phase <= '0;
             down         <= 1'b0;
             last_up      <= '0;
@@ -218,7 +239,6 @@ module eye_scan #(
             busy         <= 1'b1;
             done         <= 1'b0;
             timed_out    <= 1'b0;
-            elapsed      <= '0;
           end else begin
             target_offset <= trim;
             target_phase  <= centre;
@@ -234,12 +254,8 @@ module eye_scan #(
           state     <= BRACKET;
         end
 
-        BRACKET: begin
-          lower        <= -9'sd1;
-          upper        <= limit + 9'sd1;
-          guess_beyond <= guess > limit;
-          state        <= CLIP;
-        end
+        // guess_beyond is formed from the guess and the limit in this cycle
+        BRACKET: state <= CLIP;
 
         CLIP: begin
           distance <= guess_beyond ? limit : guess;
@@ -258,22 +274,20 @@ module eye_scan #(
         WAIT: begin
           if (test_done) begin
             passed <= test_pass;
-            if (test_pass)
-              lower <= distance;
-            else
-              upper <= distance;
-            state <= PLAN;
+            state  <= PLAN;
           end
         end
 
-        // the candidates for the next distance are formed from the new bracket in this cycle
-        PLAN: state <= COMPARE;
+        // the candidates for the next distance are formed from the new bracket in this cycle, its width in the next
+        PLAN: state <= SPAN;
+
+        SPAN: state <= COMPARE;
 
         // The bracket is one code wide once its width upper - lower is 1, and a gallop of 2 * step stays inside it
         // while the width less 2 * step is positive. Steps reach 128 at most, so nine bits hold that margin.
         COMPARE: begin
-          narrow <= (joined(width) <= 9'sd1);
-          margin <= split_add(joined(width), ~9'(2 * step), 1'b1);
+          narrow <= (span <= 9'sd1);
+          margin <= split_add(span, ~9'(2 * step), 1'b1);
           state  <= DECIDE;
         end
 
@@ -318,20 +332,28 @@ module eye_scan #(
             contour_column <= 8'(1) << phase[2:0];
             contour_word   <= {over_limit ? 8'h80 : {1'b0, 7'(joined(code_below))}, up_field};
             down           <= 1'b0;
-            if (phase == 6'd63) begin
-              state         <= RESTORE;
-              target_offset <= trim_held;
-              target_phase  <= centre_held;
+            if (last_phase) begin
+              state <= RETURN;
             end else begin
-              phase        <= phase + 1'b1;
-              target_phase <= phase + 1'b1;
+              phase        <= phase_after;
+              target_phase <= phase_after;
               state        <= SIDE;
             end
           end
         end
 
+        // The end of the scan and a time-out both come here, so that neither selects a target by itself. arrived
+        // is a cycle old, so it is first read two cycles after the targets move.
+        RETURN: begin
+          state         <= LAND;
+          target_offset <= trim_held;
+          target_phase  <= centre_held;
+        end
+
+        LAND: state <= RESTORE;
+
         RESTORE: begin
-          if (present_offset == target_offset && present_phase == target_phase) begin
+          if (arrived) begin
             state <= IDLE;
             busy  <= 1'b0;
             done  <= 1'b1;
@@ -341,17 +363,9 @@ module eye_scan #(
         default: state <= IDLE;
       endcase
 
-      // expiring is elapsed == TIMEOUT, found a cycle ahead
-      expiring <= 1'b0;
-      if (busy && state != RESTORE) begin
-        elapsed  <= elapsed + 1'b1;
-        expiring <= elapsed == ($clog2(TIMEOUT+2))'(TIMEOUT - 1);
-        if (expiring) begin
-          state         <= RESTORE;
-          timed_out     <= 1'b1;
-          target_offset <= trim_held;
-          target_phase  <= centre_held;
-        end
+      if (counting && expiring) begin
+        state     <= RETURN;
+        timed_out <= 1'b1;
       end
     end
   end

@@ -34,15 +34,14 @@ module gabrel_logic #(
   logic [6:0]  manual_offset_next;
   logic [5:0]  manual_phase_next;
   logic [6:0]  offset_target;
-  logic [6:0]  offset_slew_target;
   logic [6:0]  offset_present;
   logic [6:0]  offset_previous;
   logic [5:0]  phase_target;
-  logic [5:0]  phase_slew_target;
   logic [5:0]  phase_present;
   logic [5:0]  phase_previous;
   logic        changing;
-  logic        at_target;
+  logic        offset_steady;
+  logic        phase_steady;
   logic        settled;
   logic        word_checked;
   logic [4:0]  word_errors;
@@ -69,6 +68,7 @@ module gabrel_logic #(
   logic        scan_finished;
   logic        scan_timed_out;
   logic [15:0] contour;
+  logic [63:0] contour_select;
   logic        sync_request;
   logic [3:0]  state_code;
   logic [3:0]  status_code;
@@ -104,16 +104,13 @@ module gabrel_logic #(
     .status({4'd0, status_held[7:4], status_code, status_held[3:0]}),
     .offset_code(offset_present), .phase_code(phase_present), .trim_code(trim),
     .threshold_up_code(code_up), .threshold_down_code(code_down), .error_count, .pass_map,
-    .centre_code(centre), .contour
+    .centre_code(centre), .contour_valid(scan_finished && !scan_timed_out), .contour_select, .contour
   );
 
   // The sequencer writes its status code a cycle after a step ends, so the rest of the status word is held for a
   // cycle too, and a read sees all of it from one moment.
-  always_ff @(posedge clk250 or negedge reset_sync_n) begin : status_snapshot
-    if (!reset_sync_n)
-      status_held <= '0;
-    else
-      status_held <= {sequencer_busy, waiting_for_host, scan_done, trained, state_code};
+  always_ff @(posedge clk250) begin : status_snapshot
+    status_held <= {sequencer_busy, waiting_for_host, scan_done, trained, state_code};
   end
 
   // code targets; a manual target is taken as the host's write makes it, so that a write moves the code no later
@@ -138,46 +135,30 @@ module gabrel_logic #(
   end
 `endif
 
-  // The targets and the settled flag are registered, because the target selection and the comparisons behind it
-  // do not fit one clk250 period at the slow corner. A code therefore starts to move a cycle after its target,
-  // and settled falls a cycle after the target moves.
-  always_ff @(posedge clk250 or negedge reset_sync_n) begin : slew_targets
-    if (!reset_sync_n) begin
-      offset_slew_target <= 7'd64;
-      phase_slew_target  <= '0;
-    end else begin
-      offset_slew_target <= offset_target;
-      phase_slew_target  <= phase_target;
-    end
-  end
-
-  code_slew #(.WIDTH(7), .START(64)) offset_slew (
-    .clock(clk250), .reset_n(reset_sync_n), .target(offset_slew_target), .present(offset_present)
+  // The slews register their targets, and the settled flag is registered, because the target selection and the
+  // comparisons behind it do not fit one clk250 period at the slow corner. A code therefore starts to move two
+  // cycles after its target, and settled falls two cycles after a target moves.
+  code_slew #(.WIDTH(7), .START(64), .AHEAD(1)) offset_slew (
+    .clock(clk250), .reset_n(reset_sync_n), .target(offset_target), .present(offset_present), .steady(offset_steady)
   );
 
-  code_slew #(.WIDTH(6), .START(0)) phase_slew (
-    .clock(clk250), .reset_n(reset_sync_n), .target(phase_slew_target), .present(phase_present)
+  code_slew #(.WIDTH(6), .START(0), .AHEAD(1)) phase_slew (
+    .clock(clk250), .reset_n(reset_sync_n), .target(phase_target), .present(phase_present), .steady(phase_steady)
   );
 
   // a code step or a divider sync disturbs the words for a while, so the checker flushes
-  always_ff @(posedge clk250 or negedge reset_sync_n) begin : code_history
-    if (!reset_sync_n) begin
-      offset_previous <= 7'd64;
-      phase_previous  <= '0;
-    end else begin
-      offset_previous <= offset_present;
-      phase_previous  <= phase_present;
-    end
+  always_ff @(posedge clk250) begin : code_history
+    offset_previous <= offset_present;
+    phase_previous  <= phase_present;
   end
 
   assign changing = (offset_present != offset_previous) || (phase_present != phase_previous) || div_sync;
-  assign at_target = (offset_present == offset_slew_target) && (phase_present == phase_slew_target);
 
   always_ff @(posedge clk250 or negedge reset_sync_n) begin : settling
     if (!reset_sync_n)
       settled <= 1'b0;
     else
-      settled <= !changing && at_target;
+      settled <= !changing && offset_steady && phase_steady;
   end
 
   offset_encode offset_encoder (.code(offset_present), .offset_unit(offset_unit_next), .offset_lsb(offset_lsb_next));
@@ -219,7 +200,7 @@ module gabrel_logic #(
   eye_scan #(.DWELL(DWELL)) scan (
     .clock(clk250), .reset_n(reset_sync_n), .start(scan_start), .trim, .centre,
     .present_offset(offset_present), .present_phase(phase_present), .settled, .word_checked,
-    .word_errors, .read_address(reg_address[5:0]), .read_data(contour), .target_offset(scan_offset),
+    .word_errors, .read_select(contour_select), .read_data(contour), .target_offset(scan_offset),
     .target_phase(scan_phase), .busy(scan_busy), .done(scan_finished), .timed_out(scan_timed_out)
   );
 

@@ -48,9 +48,8 @@ module offset_cal #(
 
   // A code that has stood at its target for SETTLE cycles is still there, because the target moves only where the
   // count restarts, so settled needs no second comparison. That holds while SETTLE is longer than the cycles the
-  // slew takes to see a new target (one in gabrel_logic, none when the slew is driven directly).
+  // slew takes to see a new target (two in gabrel_logic, none when the slew is driven directly).
   assign arrived = (present_code == target_code);
-  assign settled = (settle_count == SETTLE);
 
   // Neighbours of the present code and the midpoint's sum are registered each cycle. A code is settled only after
   // it has stood for SETTLE cycles, so these are exact wherever the search reads them.
@@ -81,14 +80,17 @@ module offset_cal #(
       code_down    <= MIDDLE;
       trim         <= MIDDLE;
       settle_count <= '0;
+      settled      <= 1'b0;
       elapsed      <= '0;
       expiring     <= 1'b0;
       counting     <= 1'b0;
     end else begin
+      // settled is settle_count == SETTLE, found a cycle ahead; every reset of the count below clears it too
       if (!arrived)
         settle_count <= '0;
       else if (settle_count != SETTLE)
         settle_count <= settle_count + 1'b1;
+      settled <= arrived && settle_count >= ($clog2(SETTLE+2))'(SETTLE - 1);
 
       // counting is busy && state != FINISH and expiring is elapsed == TIMEOUT, each found a cycle ahead
       expiring <= 1'b0;
@@ -116,12 +118,14 @@ module offset_cal #(
             expiring     <= 1'b0;
             counting     <= 1'b1;
             settle_count <= '0;
+            settled      <= 1'b0;
           end
         end
 
         TO_ZERO: begin
           if (settled && !expiring) begin
             settle_count <= '0;
+            settled      <= 1'b0;
             if (latch) begin
               state       <= FINISH;
               counting    <= 1'b0;
@@ -138,6 +142,7 @@ module offset_cal #(
         UP: begin
           if (settled && !expiring) begin
             settle_count <= '0;
+            settled      <= 1'b0;
             if (latch) begin
               state       <= DOWN;
               code_up     <= present_code;
@@ -158,6 +163,7 @@ module offset_cal #(
         DOWN: begin
           if (settled && !expiring) begin
             settle_count <= '0;
+            settled      <= 1'b0;
             if (!latch) begin
               state     <= MIDPOINT;
               code_down <= present_code;

@@ -45,6 +45,9 @@ module phase_centre #(
   logic [6:0]                   edge_length;
   logic [5:0]                   edge_start;
   logic                         passing;
+  logic                         inner_found;
+  logic [5:0]                   code_after;
+  logic                         edge_found;
   logic                         at_last;
   logic                         past_last;
   logic [63:0]                  unread;
@@ -53,11 +56,14 @@ module phase_centre #(
   logic                         ended_at_end;
   logic                         longer_than_edge;
   logic                         longer_than_inner;
-  logic [$clog2(TIMEOUT+2)-1:0] elapsed;
   logic                         expiring;
   logic                         test_start;
   logic                         test_done;
   logic                         test_pass;
+
+  time_out #(.LIMIT(TIMEOUT)) timer (
+    .clock, .reset_n, .restart(state == IDLE && start), .counting(busy), .expiring
+  );
 
   dwell_test #(.DWELL(DWELL)) test (
     .clock, .reset_n, .start(test_start), .settled, .word_checked, .word_errors,
@@ -69,15 +75,23 @@ module phase_centre #(
   // The pass bit of the code under analysis comes from a copy of the map that shifts one code a step, because
   // selecting it by index takes too long at the slow corner.
   // The index's end flags are registered too. The index stands still for more than a cycle wherever they are read.
+  // Whether a run was found is registered from the runs, which stand still in HOLD, ahead of CHOOSE, and the next
+  // code from the code, which stands still while a dwell runs.
   always_ff @(posedge clock or negedge reset_n) begin : lookup
     if (!reset_n) begin
-      passing   <= 1'b0;
-      at_last   <= 1'b0;
-      past_last <= 1'b0;
+      passing     <= 1'b0;
+      at_last     <= 1'b0;
+      past_last   <= 1'b0;
+      inner_found <= 1'b0;
+      edge_found  <= 1'b0;
+      code_after  <= 6'd1;
     end else begin
-      passing   <= !index[6] && unread[0];
-      at_last   <= index == 7'd63;
-      past_last <= index == 7'd64;
+      passing     <= !index[6] && unread[0];
+      at_last     <= index == 7'd63;
+      past_last   <= index == 7'd64;
+      inner_found <= inner_length != 0;
+      edge_found  <= edge_length != 0;
+      code_after  <= target_code + 1'b1;
     end
   end
 
@@ -104,8 +118,6 @@ module phase_centre #(
       ended_at_end      <= 1'b0;
       longer_than_edge  <= 1'b0;
       longer_than_inner <= 1'b0;
-      elapsed           <= '0;
-      expiring          <= 1'b0;
       test_start        <= 1'b0;
     end else begin
       test_start <= 1'b0;
@@ -117,8 +129,6 @@ module phase_centre #(
             busy        <= 1'b1;
             done        <= 1'b0;
             status      <= STATUS_OK;
-            elapsed     <= '0;
-            expiring    <= 1'b0;
             index       <= '0;
             pass_map    <= '0;
             target_code <= '0;
@@ -142,7 +152,7 @@ module phase_centre #(
               edge_length  <= '0;
             end else begin
               index       <= index + 1'b1;
-              target_code <= target_code + 1'b1;
+              target_code <= code_after;
               state       <= MEASURE;
             end
           end
@@ -200,11 +210,11 @@ module phase_centre #(
 
         // the middle of an even run is taken on its lower-delay side
         CHOOSE: begin
-          if (inner_length != 0) begin
+          if (inner_found) begin
             centre      <= inner_start + 6'((inner_length - 1'b1) >> 1);
             target_code <= inner_start + 6'((inner_length - 1'b1) >> 1);
             state       <= MOVE;
-          end else if (edge_length != 0) begin
+          end else if (edge_found) begin
             centre      <= edge_start + 6'((edge_length - 1'b1) >> 1);
             target_code <= edge_start + 6'((edge_length - 1'b1) >> 1);
             state       <= MOVE;
@@ -228,11 +238,7 @@ module phase_centre #(
         default: state <= IDLE;
       endcase
 
-      // expiring is elapsed == TIMEOUT, found a cycle ahead
-      expiring <= 1'b0;
       if (busy) begin
-        elapsed  <= elapsed + 1'b1;
-        expiring <= elapsed == ($clog2(TIMEOUT+2))'(TIMEOUT - 1);
         if (expiring) begin
           state  <= IDLE;
           busy   <= 1'b0;

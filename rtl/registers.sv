@@ -22,6 +22,8 @@ module registers (
   input  logic [15:0] error_count,
   input  logic [63:0] pass_map,
   input  logic [5:0]  centre_code,
+  input  logic        contour_valid,
+  output logic [63:0] contour_select,
   input  logic [15:0] contour
 );
 
@@ -43,24 +45,40 @@ module registers (
   logic [5:0]  manual_phase;
   logic        write_held;
   logic [6:0]  address_held;
+  logic [15:0] register_held;
+  logic [15:0] register_late;
   logic [15:0] data_held;
+  logic [15:0] data_written;
   logic        control_write;
+  logic        offset_write;
+  logic        phase_write;
+  logic [15:0] register_word;
 
-  // Writes are taken from registered copies of the bus, because decoding them straight from the pins does not fit
-  // half a clk250 period at the slow corner. A write therefore acts a cycle later. Reads stay combinational.
-  always_ff @(posedge clock or negedge reset_n) begin : host_bus
+  // The bus is registered as it comes, without a reset, because the reset release holds the decoded writes below
+  // in reset for the two cycles in which it fills. A write is decoded from the held bus and acts a cycle later,
+  // so that nothing behind the decode compares an address.
+  always_ff @(posedge clock) begin : host_bus
+    write_held   <= write;
+    address_held <= address;
+    data_held    <= write_data;
+  end
+
+  always_ff @(posedge clock or negedge reset_n) begin : write_decode
     if (!reset_n) begin
-      write_held   <= 1'b0;
-      address_held <= '0;
-      data_held    <= '0;
+      control_write <= 1'b0;
+      offset_write  <= 1'b0;
+      phase_write   <= 1'b0;
     end else begin
-      write_held   <= write;
-      address_held <= address;
-      data_held    <= write_data;
+      control_write <= write_held && (address_held == CONTROL);
+      offset_write  <= write_held && (address_held == OFFSET_CODE);
+      phase_write   <= write_held && (address_held == PHASE_CODE);
     end
   end
 
-  assign control_write = write_held && (address_held == CONTROL);
+  // the decoded write's data, a cycle after the bus
+  always_ff @(posedge clock) begin : write_data_held
+    data_written <= data_held;
+  end
 
   always_ff @(posedge clock or negedge reset_n) begin : control
     if (!reset_n) begin
@@ -71,13 +89,13 @@ module registers (
       clear_errors   <= 1'b0;
       manual         <= 1'b0;
     end else begin
-      start_training <= control_write && data_held[0];
-      start_scan     <= control_write && data_held[3];
-      clear_errors   <= control_write && data_held[4];
+      start_training <= control_write && data_written[0];
+      start_scan     <= control_write && data_written[3];
+      clear_errors   <= control_write && data_written[4];
       if (control_write) begin
-        prbs_running <= data_held[1];
-        pattern      <= data_held[2];
-        manual       <= data_held[5];
+        prbs_running <= data_written[1];
+        pattern      <= data_written[2];
+        manual       <= data_written[5];
       end
     end
   end
@@ -89,11 +107,11 @@ module registers (
     if (!manual) begin
       manual_offset_next = offset_code;
       manual_phase_next  = phase_code;
-    end else if (write_held) begin
-      if (address_held == OFFSET_CODE)
-        manual_offset_next = data_held[6:0];
-      if (address_held == PHASE_CODE)
-        manual_phase_next = data_held[5:0];
+    end else begin
+      if (offset_write)
+        manual_offset_next = data_written[6:0];
+      if (phase_write)
+        manual_phase_next = data_written[5:0];
     end
   end
 
@@ -107,24 +125,42 @@ module registers (
     end
   end
 
+  // A read takes four registers: the address, then the contour word's select and the other registers' word, then
+  // the contour's group of eight words, then the word for the port. The host therefore takes the word at the
+  // fourth rising edge after the one that takes its address. A contour word is selected only while the contour
+  // is valid, and no scan writes it then, so a read never returns a mix of two words.
   always_comb begin
-    read_data = '0;
-    case (address)
-      CONTROL:        read_data = {10'd0, manual, 2'd0, pattern, prbs_running, 1'b0};
-      STATUS:         read_data = status;
-      OFFSET_CODE:    read_data = {9'd0, offset_code};
-      PHASE_CODE:     read_data = {10'd0, phase_code};
-      TRIM_CODE:      read_data = {9'd0, trim_code};
-      THRESHOLD_UP:   read_data = {9'd0, threshold_up_code};
-      THRESHOLD_DOWN: read_data = {9'd0, threshold_down_code};
-      ERROR_COUNT:    read_data = error_count;
-      PASS_MAP_0:     read_data = pass_map[15:0];
-      PASS_MAP_1:     read_data = pass_map[31:16];
-      PASS_MAP_2:     read_data = pass_map[47:32];
-      PASS_MAP_3:     read_data = pass_map[63:48];
-      CENTRE_CODE:    read_data = {10'd0, centre_code};
-      default:        read_data = address[6] ? contour : 16'd0;
+    register_word = '0;
+    case (address_held)
+      CONTROL:        register_word = {10'd0, manual, 2'd0, pattern, prbs_running, 1'b0};
+      STATUS:         register_word = status;
+      OFFSET_CODE:    register_word = {9'd0, offset_code};
+      PHASE_CODE:     register_word = {10'd0, phase_code};
+      TRIM_CODE:      register_word = {9'd0, trim_code};
+      THRESHOLD_UP:   register_word = {9'd0, threshold_up_code};
+      THRESHOLD_DOWN: register_word = {9'd0, threshold_down_code};
+      ERROR_COUNT:    register_word = error_count;
+      PASS_MAP_0:     register_word = pass_map[15:0];
+      PASS_MAP_1:     register_word = pass_map[31:16];
+      PASS_MAP_2:     register_word = pass_map[47:32];
+      PASS_MAP_3:     register_word = pass_map[63:48];
+      CENTRE_CODE:    register_word = {10'd0, centre_code};
+      default:        register_word = 16'd0;
     endcase
+  end
+
+  always_ff @(posedge clock) begin : read_select
+    register_held <= register_word;
+    register_late <= register_held;
+    for (int p = 0; p < 64; p++)
+      contour_select[p] <= contour_valid && address_held[6] && (address_held[5:0] == 6'(p));
+  end
+
+  always_ff @(posedge clock or negedge reset_n) begin : read_port
+    if (!reset_n)
+      read_data <= '0;
+    else
+      read_data <= register_late | contour;
   end
 
 endmodule

@@ -60,7 +60,7 @@ module sequencer #(
   localparam logic [3:0] CONFIRM_TIMED_OUT     = 4'd9;
   localparam logic [3:0] SCAN_TIMED_OUT        = 4'd10;
 
-  state_t      state;
+  (* fsm_encoding = "one-hot" *) state_t state;
   logic [19:0] elapsed;
   logic [19:0] last_count;
   logic        expiring;
@@ -69,6 +69,10 @@ module sequencer #(
   logic        low_full;
   logic [3:0]  status_next;
   logic        status_written;
+  logic [3:0]  left_code;
+  logic        left_calibrated;
+  logic        left_centred;
+  logic        left_confirmed;
   logic        checking;
   logic        confirm_start;
   logic        confirm_done;
@@ -100,16 +104,42 @@ module sequencer #(
   assign waiting_for_host = (state == WAIT_HOST);
   assign busy = (state != IDLE) && (state != RUN);
 
-  // the count before each step's time-out
-  always_comb begin
+  // The count before each step's time-out is registered from the state. It is compared only from the second
+  // cycle after a restart, and the state changes only at a restart, so it is always the present step's.
+  // A restart takes effect on elapsed a cycle late, where it starts at 1, so that the count is not held up by
+  // the decision; the flags in steps cover the cycle between. The high half counts on a carry found a cycle
+  // ahead. None of these is read before the first restart, which reset starts, so they need no reset.
+  always_ff @(posedge clock) begin : count
     case (state)
-      SYNC, SYNC_AGAIN: last_count = 20'(SYNC_TIMEOUT - 1);
-      CALIBRATE:        last_count = 20'(CALIBRATE_TIMEOUT - 1);
-      WAIT_HOST:        last_count = 20'(HOST_TIMEOUT - 1);
-      CENTRE:           last_count = 20'(CENTRE_TIMEOUT - 1);
-      CONFIRM:          last_count = 20'(CONFIRM_TIMEOUT - 1);
-      SCAN:             last_count = 20'(SCAN_TIMEOUT - 1);
-      default:          last_count = 20'hffffe;
+      SYNC, SYNC_AGAIN: last_count <= 20'(SYNC_TIMEOUT - 1);
+      CALIBRATE:        last_count <= 20'(CALIBRATE_TIMEOUT - 1);
+      WAIT_HOST:        last_count <= 20'(HOST_TIMEOUT - 1);
+      CENTRE:           last_count <= 20'(CENTRE_TIMEOUT - 1);
+      CONFIRM:          last_count <= 20'(CONFIRM_TIMEOUT - 1);
+      SCAN:             last_count <= 20'(SCAN_TIMEOUT - 1);
+      default:          last_count <= 20'hffffe;
+    endcase
+
+    low_full <= !restarted && elapsed[9:0] == 10'd1022;
+    if (restarted)
+      elapsed <= 20'd1;
+    else begin
+      elapsed[9:0] <= elapsed[9:0] + 1'b1;
+      if (low_full)
+        elapsed[19:10] <= elapsed[19:10] + 1'b1;
+    end
+  end
+
+  // the status of a step that has just ended
+  always_comb begin
+    case (left_code)
+      4'd1, 4'd5: status_next = SYNC_TIMED_OUT;
+      4'd2:       status_next = left_calibrated ? {2'b00, calibration_status} : CALIBRATION_TIMEOUT;
+      4'd3:       status_next = HOST_TIMED_OUT;
+      4'd4:       status_next = (left_centred && centring_status == 2'd1) ? CENTRING_NO_PASS : CENTRING_TIMEOUT;
+      4'd6:       status_next = left_confirmed ? CONFIRM_ERRORS : CONFIRM_TIMED_OUT;
+      4'd8:       status_next = SCAN_TIMED_OUT;
+      default:    status_next = OK;
     endcase
   end
 
@@ -117,15 +147,16 @@ module sequencer #(
     logic restart;
     if (!reset_n) begin
       state             <= IDLE;
-      elapsed           <= '0;
       restarted         <= 1'b1;
-      low_full          <= 1'b0;
       checking          <= 1'b0;
       expiring          <= 1'b0;
       synced            <= 1'b0;
       status_code       <= OK;
-      status_next       <= OK;
       status_written    <= 1'b0;
+      left_code         <= '0;
+      left_calibrated   <= 1'b0;
+      left_centred      <= 1'b0;
+      left_confirmed    <= 1'b0;
       trained           <= 1'b0;
       scan_done         <= 1'b0;
       div_sync          <= 1'b0;
@@ -149,7 +180,6 @@ module sequencer #(
           if (start_training && !manual) begin
             state          <= SYNC;
             restart = 1'b1;
-            status_next    <= OK;
             status_written <= 1'b1;
             trained        <= 1'b0;
             scan_done      <= 1'b0;
@@ -174,7 +204,6 @@ module sequencer #(
             end
           end else if (expiring) begin
             state          <= IDLE;
-            status_next    <= SYNC_TIMED_OUT;
             status_written <= 1'b1;
           end
         end
@@ -186,12 +215,10 @@ module sequencer #(
               state <= WAIT_HOST;
             else begin
               state          <= IDLE;
-              status_next    <= {2'b00, calibration_status};
               status_written <= 1'b1;
             end
           end else if (expiring) begin
             state          <= IDLE;
-            status_next    <= CALIBRATION_TIMEOUT;
             status_written <= 1'b1;
           end
         end
@@ -203,7 +230,6 @@ module sequencer #(
             centring_start <= 1'b1;
           end else if (expiring) begin
             state          <= IDLE;
-            status_next    <= HOST_TIMED_OUT;
             status_written <= 1'b1;
           end
         end
@@ -215,18 +241,15 @@ module sequencer #(
               2'd0: state <= SYNC_AGAIN;
               2'd1: begin
                 state          <= IDLE;
-                status_next    <= CENTRING_NO_PASS;
                 status_written <= 1'b1;
               end
               default: begin
                 state          <= IDLE;
-                status_next    <= CENTRING_TIMEOUT;
                 status_written <= 1'b1;
               end
             endcase
           end else if (expiring) begin
             state          <= IDLE;
-            status_next    <= CENTRING_TIMEOUT;
             status_written <= 1'b1;
           end
         end
@@ -240,12 +263,10 @@ module sequencer #(
               clear_errors <= 1'b1;
             end else begin
               state          <= IDLE;
-              status_next    <= CONFIRM_ERRORS;
               status_written <= 1'b1;
             end
           end else if (expiring) begin
             state          <= IDLE;
-            status_next    <= CONFIRM_TIMED_OUT;
             status_written <= 1'b1;
           end
         end
@@ -257,12 +278,10 @@ module sequencer #(
             if (trained)
               state <= RUN;
             if (scan_timed_out) begin
-              status_next    <= SCAN_TIMED_OUT;
               status_written <= 1'b1;
             end
           end else if (expiring) begin
             state          <= IDLE;
-            status_next    <= SCAN_TIMED_OUT;
             status_written <= 1'b1;
             if (trained)
               state <= RUN;
@@ -288,25 +307,33 @@ module sequencer #(
         synced   <= elapsed >= 20'(SYNC_CYCLES - 1);
       end
 
-      // A restart takes effect on elapsed a cycle late, where it starts at 1, so that the count is not held up by
-      // the decision; the flags above cover the cycle between. The high half counts on a carry found a cycle ahead.
       restarted <= restart;
-      low_full  <= !restarted && elapsed[9:0] == 10'd1022;
-      if (restarted)
-        elapsed <= 20'd1;
-      else begin
-        elapsed[9:0] <= elapsed[9:0] + 1'b1;
-        if (low_full)
-          elapsed[19:10] <= elapsed[19:10] + 1'b1;
-      end
 
-      // the status code is written a cycle after its step ends, from a request registered then
+      // The status code is written a cycle after its step ends, from the step and the way it ended, so that
+      // the decision to end a step carries no choice of code. The step is kept by its code, because a copy of the
+      // state register would stop synthesis from re-encoding it.
+      left_code       <= state_code;
+      left_calibrated <= checking && calibration_done;
+      left_centred    <= checking && centring_done;
+      left_confirmed  <= checking && confirm_done;
       if (status_written)
         status_code <= status_next;
     end
   end
 
 `ifndef SYNTHESIS
+  logic [1:0] calibration_status_before;
+  logic [1:0] centring_status_before;
+
+  // a block's status stands for the cycle after its done, when the status code is formed from it
+  always @(posedge clock) begin : ended_status_check
+    calibration_status_before <= calibration_status;
+    centring_status_before    <= centring_status;
+    if (reset_n && status_written)
+      assert (calibration_status == calibration_status_before && centring_status == centring_status_before)
+        else $error("sequencer: a block's status changed while its step's code was formed");
+  end
+
   always @(posedge clock) begin : trained_check
     if (reset_n && trained)
       assert (status_code == OK || status_code == SCAN_TIMED_OUT)

@@ -35,7 +35,8 @@ module lane_scan;
 
   eye_scan #(.DWELL(DWELL)) scan (
     .clock, .reset_n, .start, .trim, .centre, .present_offset, .present_phase, .settled, .word_checked,
-    .word_errors, .read_address, .read_data, .target_offset, .target_phase, .busy, .done, .timed_out
+    .word_errors, .read_select(64'd1 << read_address), .read_data, .target_offset, .target_phase, .busy, .done,
+    .timed_out
   );
 
   code_slew #(.WIDTH(7), .START(64)) offset_slew (
@@ -136,6 +137,7 @@ module lane_scan;
     $display("scan_timed_out = %0d", timed_out);
     for (int phase = 0; phase < 64; phase++) begin
       read_address = 6'(phase);
+      @(posedge clock);
       #1;
       $display("contour %0d %0d %0d", phase, read_data[6:0], read_data[14:8]);
     end
