@@ -336,8 +336,8 @@ extracted.
        with 16 mismatch samples at ff and the nominal runs at tt and ss.
    * - G
      - The logic on commit 1162f67, 2026-12-21: the logic bench (``python3 -m gabrel.logic_bench``,
-       build/logic_runs/t12) and the flow run ahead of sign-off (``python3 -m gabrel.flow_bench --early`` with
-       NUM_CORES=3, build/flow/bench), which ``signoff sim signoff/gabrel.toml flow`` then took as its own.
+       build/logic_runs/t12) and the flow (``flow/run.sh bench`` with NUM_CORES=3, build/flow/bench), whose
+       reports the flow bench read.
 
 Training
 --------

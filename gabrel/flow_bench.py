@@ -1,9 +1,5 @@
-import argparse
-import fcntl
-import hashlib
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -12,12 +8,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 RUN = "bench"
-
-# The run's stamp and lock lie beside its folder, which the flow empties when it starts.
-STAMP = ".stamp"
-LOCK = ".lock"
-INPUTS = ("rtl/*.sv", "flow/*")
-SETTINGS = ("FLOW_HOME", "PDK_ROOT")
 
 # files of a run, relative to its folder
 ROUTE_METRICS = Path("logs") / "5_2_route.json"
@@ -169,88 +159,12 @@ def figures(work):
     return result
 
 
-def flow_digest(root, environment):
-    """SHA-256 of every input of the flow: the RTL, the flow's own files and the tools' and kit's locations."""
-    root = Path(root)
-    paths = sorted({path for pattern in INPUTS for path in root.glob(pattern) if path.is_file()})
-    if not any(path.parent.name == "rtl" for path in paths):
-        raise FlowError(f"no RTL in {root / 'rtl'}")
-    digest = hashlib.sha256()
-    for path in paths:
-        content = path.read_bytes()
-        digest.update(f"file {path.relative_to(root).as_posix()} {len(content)}\n".encode())
-        digest.update(content)
-    for name in SETTINGS:
-        value = environment.get(name)
-        if not value:
-            raise FlowError(f"{name} is not set")
-        digest.update(f"setting {name} {value}\n".encode())
-    return digest.hexdigest()
-
-
-def read_stamp(path):
-    """The stamp of a finished run as (digest, status), or None when there is none or it cannot be read."""
-    try:
-        stamp = json.loads(Path(path).read_text())
-    except (OSError, json.JSONDecodeError):
-        return None
-    if not isinstance(stamp, dict):
-        return None
-    digest, status = stamp.get("digest"), stamp.get("status")
-    if not isinstance(digest, str) or isinstance(status, bool) or not isinstance(status, int):
-        return None
-    return digest, status
-
-
-def write_stamp(path, digest, status):
-    path = Path(path)
-    temporary = path.with_name(path.name + ".tmp")
-    temporary.write_text(json.dumps({"digest": digest, "status": status}) + "\n")
-    temporary.replace(path)
-
-
-def reusable(stamp, digest):
-    """A run is taken only when it finished with status 0 on inputs with the present digest."""
-    return stamp is not None and stamp[0] == digest and stamp[1] == 0
-
-
-def run_flow(work, stamp_path, digest):
-    """Run the flow into work. Its stamp goes first, so that a run that does not finish leaves none."""
-    Path(stamp_path).unlink(missing_ok=True)
-    done = subprocess.run(["bash", str(SCRIPT), work.name], cwd=ROOT)
-    write_stamp(stamp_path, digest, done.returncode)
-    return done.returncode
-
-
-def settle(work, environment, log=sys.stdout):
-    """Take the lock, which a run in progress holds, then reuse the finished run or make a new one.
-
-    Returns the flow's exit status.
-    """
-    work = Path(work)
-    work.parent.mkdir(parents=True, exist_ok=True)
-    stamp_path = work.with_name(work.name + STAMP)
-    with open(work.with_name(work.name + LOCK), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        digest = flow_digest(ROOT, environment)
-        if reusable(read_stamp(stamp_path), digest):
-            print(f"flow run in {work.relative_to(ROOT)} finished on these inputs and is reused", file=log)
-            return 0
-        return run_flow(work, stamp_path, digest)
-
-
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description="the logic through the kit's OpenROAD flow")
-    parser.add_argument("--early", action="store_true",
-                        help="only run the flow into its folder, or leave a finished run on the same inputs")
-    options = parser.parse_args(arguments)
+def main():
     work = ROOT / "build" / "flow" / RUN
     try:
-        status = settle(work, os.environ)
-        if status != 0:
-            raise FlowError(f"{SCRIPT} exited with {status}; logs in {work / LOGS}")
-        if options.early:
-            return 0
+        done = subprocess.run(["bash", str(SCRIPT), RUN], cwd=ROOT)
+        if done.returncode != 0:
+            raise FlowError(f"{SCRIPT} exited with {done.returncode}; logs in {work / LOGS}")
         result = figures(work)
     except (FlowError, OSError) as error:
         print(f"flow bench error: {error}", file=sys.stderr)

@@ -1,6 +1,4 @@
-import fcntl
 import json
-import threading
 
 import pytest
 
@@ -186,171 +184,31 @@ def test_an_unfinished_or_unreported_run_fails(tmp_path):
         flow_bench.figures(write_run(tmp_path / "untimed", logs={"6_report.log": "no time\n"}))
 
 
-ENVIRONMENT = {"FLOW_HOME": "/tools/flow", "PDK_ROOT": "/tools/pdk"}
-
-# a stand-in for flow/run.sh: counts its runs, notes whether a stamp stood while it ran, exits with $FAKE_STATUS
+# a stand-in for flow/run.sh that exits with $FAKE_STATUS
 FAKE_FLOW = """#!/usr/bin/env bash
-root=$(pwd)
-echo run >> "$root/runs.txt"
-[ -e "$root/build/flow/$1.stamp" ] && echo stamp >> "$root/stamps_seen.txt"
-mkdir -p "$root/build/flow/$1"
+mkdir -p "$(pwd)/build/flow/$1"
 exit "${FAKE_STATUS:-0}"
 """
 
 
-def project(folder):
-    (folder / "rtl").mkdir(parents=True)
-    (folder / "flow").mkdir()
-    (folder / "doc").mkdir()
-    (folder / "rtl" / "top.sv").write_text("module top; endmodule\n")
-    (folder / "rtl" / "part.sv").write_text("module part; endmodule\n")
-    (folder / "flow" / "config.mk").write_text("export CORE_UTILIZATION = 50\n")
-    (folder / "flow" / "run.sh").write_text(FAKE_FLOW)
-    (folder / "doc" / "logic.rst").write_text("Logic\n")
-    return folder
-
-
 @pytest.fixture
 def fake(tmp_path, monkeypatch):
-    root = project(tmp_path / "project")
+    root = tmp_path / "project"
+    (root / "flow").mkdir(parents=True)
+    (root / "flow" / "run.sh").write_text(FAKE_FLOW)
     monkeypatch.setattr(flow_bench, "ROOT", root)
     monkeypatch.setattr(flow_bench, "SCRIPT", root / "flow" / "run.sh")
-    for name, value in ENVIRONMENT.items():
-        monkeypatch.setenv(name, value)
     return root
-
-
-def runs(root):
-    path = root / "runs.txt"
-    return len(path.read_text().splitlines()) if path.exists() else 0
-
-
-def test_digest_follows_every_input_and_nothing_else(tmp_path):
-    root = project(tmp_path)
-    first = flow_bench.flow_digest(root, ENVIRONMENT)
-    assert len(first) == 64
-    assert flow_bench.flow_digest(root, dict(ENVIRONMENT)) == first
-    (root / "doc" / "logic.rst").write_text("Logic, edited\n")
-    assert flow_bench.flow_digest(root, ENVIRONMENT) == first
-    changes = [
-        lambda: (root / "rtl" / "part.sv").write_text("module part; wire w; endmodule\n"),
-        lambda: (root / "rtl" / "extra.sv").write_text("module extra; endmodule\n"),
-        lambda: (root / "flow" / "config.mk").write_text("export CORE_UTILIZATION = 55\n"),
-        lambda: (root / "flow" / "run.sh").rename(root / "flow" / "start.sh"),
-    ]
-    seen = {first}
-    for change in changes:
-        change()
-        digest = flow_bench.flow_digest(root, ENVIRONMENT)
-        assert digest not in seen
-        seen.add(digest)
-    for name in ENVIRONMENT:
-        digest = flow_bench.flow_digest(root, dict(ENVIRONMENT, **{name: "/elsewhere"}))
-        assert digest not in seen
-
-
-def test_digest_needs_the_rtl_and_both_settings(tmp_path):
-    root = project(tmp_path)
-    for name in ENVIRONMENT:
-        with pytest.raises(FlowError):
-            flow_bench.flow_digest(root, {key: value for key, value in ENVIRONMENT.items() if key != name})
-        with pytest.raises(FlowError):
-            flow_bench.flow_digest(root, dict(ENVIRONMENT, **{name: ""}))
-    for path in (root / "rtl").iterdir():
-        path.unlink()
-    with pytest.raises(FlowError):
-        flow_bench.flow_digest(root, ENVIRONMENT)
-
-
-def test_reuse_decision():
-    assert flow_bench.reusable(("a" * 64, 0), "a" * 64)
-    assert not flow_bench.reusable(("a" * 64, 0), "b" * 64)
-    assert not flow_bench.reusable(("a" * 64, 2), "a" * 64)
-    assert not flow_bench.reusable(None, "a" * 64)
-
-
-@pytest.mark.parametrize("text", [
-    "", "{", "[1]", '{"digest": "ab"}', '{"status": 0}', '{"digest": "ab", "status": true}',
-    '{"digest": 5, "status": 0}', '{"digest": "ab", "status": "0"}',
-])
-def test_garbled_stamp_is_no_stamp(tmp_path, text):
-    path = tmp_path / "bench.stamp"
-    path.write_text(text)
-    assert flow_bench.read_stamp(path) is None
-
-
-def test_stamp_round_trip(tmp_path):
-    path = tmp_path / "bench.stamp"
-    assert flow_bench.read_stamp(path) is None
-    flow_bench.write_stamp(path, "c" * 64, 0)
-    assert flow_bench.read_stamp(path) == ("c" * 64, 0)
-    flow_bench.write_stamp(path, "c" * 64, 3)
-    assert flow_bench.read_stamp(path) == ("c" * 64, 3)
-
-
-def test_a_finished_run_is_reused_until_an_input_changes(fake):
-    work = fake / "build" / "flow" / "bench"
-    assert flow_bench.settle(work, ENVIRONMENT) == 0
-    assert runs(fake) == 1
-    assert flow_bench.settle(work, ENVIRONMENT) == 0
-    assert runs(fake) == 1
-    (fake / "rtl" / "top.sv").write_text("module top; wire planted; endmodule\n")
-    assert flow_bench.settle(work, ENVIRONMENT) == 0
-    assert runs(fake) == 2
-    assert flow_bench.settle(work, dict(ENVIRONMENT, PDK_ROOT="/other/pdk")) == 0
-    assert runs(fake) == 3
-    # a run never starts while an earlier stamp stands
-    assert not (fake / "stamps_seen.txt").exists()
-
-
-def test_a_failed_run_is_not_reused(fake, monkeypatch):
-    work = fake / "build" / "flow" / "bench"
-    monkeypatch.setenv("FAKE_STATUS", "3")
-    assert flow_bench.settle(work, ENVIRONMENT) == 3
-    assert flow_bench.read_stamp(work.with_name("bench.stamp"))[1] == 3
-    monkeypatch.setenv("FAKE_STATUS", "0")
-    assert flow_bench.settle(work, ENVIRONMENT) == 0
-    assert runs(fake) == 2
-
-
-def test_an_unfinished_or_unstamped_run_is_not_reused(fake):
-    work = fake / "build" / "flow" / "bench"
-    assert flow_bench.settle(work, ENVIRONMENT) == 0
-    # a run that was stopped leaves its folder and no stamp, because the stamp goes when a run starts
-    work.with_name("bench.stamp").unlink()
-    assert flow_bench.settle(work, ENVIRONMENT) == 0
-    assert runs(fake) == 2
-    work.with_name("bench.stamp").write_text("{")
-    assert flow_bench.settle(work, ENVIRONMENT) == 0
-    assert runs(fake) == 3
-
-
-def test_a_run_in_progress_is_waited_for(fake):
-    work = fake / "build" / "flow" / "bench"
-    work.parent.mkdir(parents=True)
-    finished = threading.Event()
-    with open(work.with_name("bench.lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        waiter = threading.Thread(target=lambda: (flow_bench.settle(work, ENVIRONMENT), finished.set()))
-        waiter.start()
-        assert not finished.wait(0.5)
-        # the run that held the lock finishes on these inputs
-        work.mkdir()
-        flow_bench.write_stamp(work.with_name("bench.stamp"), flow_bench.flow_digest(fake, ENVIRONMENT), 0)
-    waiter.join(10)
-    assert finished.is_set()
-    assert runs(fake) == 0
-
-
-def test_the_early_run_prints_no_figure(fake, capsys):
-    assert flow_bench.main(["--early"]) == 0
-    assert runs(fake) == 1
-    assert " = " not in capsys.readouterr().out
 
 
 def test_a_failing_flow_prints_no_figure(fake, monkeypatch, capsys):
     monkeypatch.setenv("FAKE_STATUS", "3")
-    assert flow_bench.main([]) == 1
+    assert flow_bench.main() == 1
     captured = capsys.readouterr()
     assert " = " not in captured.out
     assert "exited with 3" in captured.err
+
+
+def test_a_flow_that_writes_no_report_prints_no_figure(fake, capsys):
+    assert flow_bench.main() == 1
+    assert " = " not in capsys.readouterr().out
