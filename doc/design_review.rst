@@ -249,14 +249,20 @@ the pending list.
      - Setup at the slow corner fails on 22 endpoints in four groups, worst -0.325 ns, with every register a reset
        flop.
      - blocks flow_setup_slow
-     - Plain flops where no reset is needed, decisions formed a cycle earlier, slower clock where 4 ns is not needed.
-     - Flow bench; the row flow_setup_slow stands in the pending list.
+     - Registers that count only under a reset control, or are reloaded every cycle, have no reset. Time-out counts
+       are split and driven from registered controls, the slews decide each step a cycle ahead, the checker adds a
+       word's errors over two cycles, and host writes decode from a held bus.
+     - Flow bench rows flow_routing, flow_setup_slow, flow_hold_slow, flow_setup_fast and flow_hold_fast.
    * - R20
      - The register read uses 5.89 of its two periods at ss with no host setup, while the datasheet calls it
        combinational, and clk125 is not constrained.
      - risks an integrator's read and word capture
-     - Not built yet.
-     - Not covered yet.
+     - The read is registered: the word of an address taken at edge k is taken by the host at edge k + 4 with 1 ns
+       of setup. A contour word is selected only once a scan has ended without a time-out, so a read returns one
+       whole word. clk125 is a generated clock on its port, and a word changes on the clk250 edge on which clk125
+       falls, so a consumer on clk125's rising edge has 1 ns of setup and hold.
+     - Flow bench figures for the words and the read at both corners, each timed with one corner loaded; the logic
+       bench's back-to-back reads at the earliest allowed edge in its registers and eye_scan cases.
    * - R21
      - The own row pulse_rx_delay_spread names prose in out_of_reach, where the files of three attempts' records
        are expected, so the row reports an error.
