@@ -19,7 +19,7 @@ OFFSET_UNITS, OFFSET_LSBS, PHASE_UNITS = 15, 3, 63
 ROOT = Path.cwd()
 
 KEYS = ["corner", "step_dt", "step_response", "latch_up_v", "latch_down_v", "dac_lsb_v", "dac_unit_v", "latch_hold",
-        "latch_output_delay_s", "latch_time_constant_s", "latch_overdrive_scale_v", "limiter_delay_s",
+        "latch_hold_time_s", "latch_hold_window_s", "latch_output_delay_s", "latch_time_constant_s", "latch_overdrive_scale_v", "limiter_delay_s",
         "limiter_swing_v", "limiter_edge_s", "clock_codes", "clock_delay_s", "clkb_spacing_s", "sampler_aperture_s",
         "clock_delay_per_v", "latch_offset_per_v", "data_ripple_delay_per_v"]
 
@@ -46,6 +46,10 @@ EDGE_LEVELS = (0.02, 0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.9, 0.98)
 RAMP_SPAN = 0.08
 RAMP_TIME = 240e-9
 KICK = 0.1
+SHORT_HOLD = 7e-9
+HOLD_UNITS = 80
+HOLD_SETTLE_UNITS = 2
+HOLD_FRACTION = 0.25
 
 
 def includes(header, netlist, lane=True):
@@ -216,21 +220,24 @@ def latch_deck(paths, jobs, vectors, title):
 
 # thresholds by slow ramps
 
-def threshold_ramp():
-    """Half-level PWL and its events: hold low, ramp up, hold high, ramp down (differential volts and seconds)."""
+def threshold_ramp(hold=SHORT_HOLD):
+    """Half-level PWL and its events: kick low, hold at zero, ramp up, kick high, hold at zero, ramp down
+    (differential volts and seconds)."""
     span = RAMP_SPAN
     events = {}
-    points = [(0, -KICK), (2e-9, -KICK), (3e-9, 0.0), (10e-9, 0.0)]
-    events["hold_low"] = 10e-9
-    points += [(11e-9, -span)]
-    start = 12e-9
+    points = [(0, -KICK), (2e-9, -KICK), (3e-9, 0.0), (3e-9 + hold, 0.0)]
+    events["hold_low"] = (2e-9, 3e-9 + hold)
+    time = 3e-9 + hold
+    points += [(time + 1e-9, -span)]
+    start = time + 2e-9
     points += [(start, -span), (start + RAMP_TIME, span)]
     events["up"] = (start, start + RAMP_TIME)
     base = start + RAMP_TIME
-    points += [(base + 1e-9, KICK), (base + 3e-9, KICK), (base + 4e-9, 0.0), (base + 11e-9, 0.0)]
-    events["hold_high"] = base + 11e-9
-    points += [(base + 12e-9, span)]
-    start = base + 13e-9
+    points += [(base + 1e-9, KICK), (base + 3e-9, KICK), (base + 4e-9, 0.0), (base + 4e-9 + hold, 0.0)]
+    events["hold_high"] = (base + 3e-9, base + 4e-9 + hold)
+    time = base + 4e-9 + hold
+    points += [(time + 1e-9, span)]
+    start = time + 2e-9
     points += [(start, span), (start + RAMP_TIME, -span)]
     events["down"] = (start, start + RAMP_TIME)
     events["stop"] = start + RAMP_TIME
@@ -238,9 +245,7 @@ def threshold_ramp():
 
 
 def read_thresholds(times, held, level, events):
-    """Up and down thresholds (the input at the latch's zero crossing in each ramp) and whether both states hold."""
-    low = level_at(times, held, events["hold_low"])
-    high = level_at(times, held, events["hold_high"])
+    """Up and down thresholds: the input at the latch's zero crossing in each ramp."""
     start, stop = events["up"]
     if level_at(times, held, start) >= 0:
         raise spice.SimulationError("the latch is not at 0 when the up ramp starts")
@@ -251,7 +256,29 @@ def read_thresholds(times, held, level, events):
     down = level_at(times, level, first_crossing(times, held, 0.0, -1, start, stop, "the latch output"))
     if not up > down:
         raise spice.SimulationError(f"the up threshold {up:.4g} V is not above the down threshold {down:.4g} V")
-    return up, down, int(low < 0 and high > 0)
+    return up, down
+
+
+def read_hold(times, held, level, events, window=HOLD_UNITS * UNIT, settle=HOLD_SETTLE_UNITS * UNIT):
+    """How long each state survives at zero input, and the window over which that was read.
+
+    The time runs from the instant the input, coming back from the kick, reaches zero. A state is lost when the latch
+    output first falls below HOLD_FRACTION of its value settle seconds later, once the load has let go of the kick;
+    a state that stays above it through the window is given the window's length."""
+    lasted = []
+    for name, state in (("hold_low", -1), ("hold_high", +1)):
+        first, last = events[name]
+        start = first_crossing(times, level, state * KICK / 100, -state, first, last, "the latch input")
+        if start + window > last:
+            raise spice.SimulationError(f"the record at zero input ends {(start + window - last) * 1e9:.3g} ns "
+                                        f"before the hold window")
+        settled = state * level_at(times, held, start + settle)
+        if not settled > 0:
+            raise spice.SimulationError(f"the kick to {state:+d} leaves the latch output at {state * settled:.4g} V")
+        lost = crossings(times, state * held, HOLD_FRACTION * settled, -1)
+        lost = lost[(lost > start + settle) & (lost <= start + window)]
+        lasted.append(float(lost[0] - start) if lost.size else window)
+    return min(lasted), window
 
 
 def dac_steps(middle):
@@ -839,26 +866,32 @@ def read_params(path):
 
 # the whole characterisation
 
-def latch_jobs(prefix, ramp, stop, step, limit, cases):
+def latch_jobs(prefix, ramp, stop, step, limit, cases, first=0):
     jobs = []
-    for number, (code, supply) in enumerate(cases):
+    for number, (code, supply) in enumerate(cases, first):
         jobs.append({"code": code, "supply": supply, "ramp": ramp, "line": [(0.0, 0.0), (stop, 0.0)], "stop": stop,
                      "step": step, "limit": limit, "table": f"{prefix}{number}.txt"})
     return jobs
 
 
 def measure_latch(paths, folder, volts):
-    ramp, events = threshold_ramp()
     cases = [(TRIM, volts), (TRIM, volts + SUPPLY_STEP), (TRIM, volts - SUPPLY_STEP), (TRIM + 7, volts),
              (TRIM + 8, volts)]
-    jobs = latch_jobs("thresholds", ramp, events["stop"], 0.1e-9, RAMP_TIME / 400, cases)
+
+    # only the first job holds each state through the long window, the others just past the kick
+    long_ramp, long_events = threshold_ramp(HOLD_UNITS * UNIT + 1e-9)
+    ramp, events = threshold_ramp()
+    jobs = latch_jobs("thresholds", long_ramp, long_events["stop"], 0.1e-9, RAMP_TIME / 400, cases[:1])
+    jobs += latch_jobs("thresholds", ramp, events["stop"], 0.1e-9, RAMP_TIME / 400, cases[1:], first=1)
     vectors = ["v(xfront.latch_p)", "v(xfront.latch_n)", "v(vb_in_p)", "v(vb_in_n)"]
     spice.run(latch_deck(paths, jobs, vectors, "latch thresholds"), folder, "thresholds")
     found = []
-    for job in jobs:
+    for job, job_events in zip(jobs, [long_events] + [events] * (len(jobs) - 1)):
         times, (latch_p, latch_n, input_p, input_n) = spice.read_table(folder / job["table"], len(vectors))
-        found.append(read_thresholds(times, latch_p - latch_n, input_p - input_n, events))
-    (up, down, hold), raised, lowered = found[0], found[1], found[2]
+        found.append(read_thresholds(times, latch_p - latch_n, input_p - input_n, job_events))
+        if job is jobs[0]:
+            hold_time, hold_window = read_hold(times, latch_p - latch_n, input_p - input_n, job_events)
+    (up, down), raised, lowered = found[0], found[1], found[2]
     middle = {TRIM: (up + down) / 2, TRIM + 7: sum(found[3][:2]) / 2, TRIM + 8: sum(found[4][:2]) / 2}
     lsb, unit = dac_steps(middle)
     offset_per_v = slope(sum(lowered[:2]) / 2, sum(raised[:2]) / 2, SUPPLY_STEP)
@@ -891,7 +924,8 @@ def measure_latch(paths, folder, volts):
     for supply, result in zip((volts + SUPPLY_STEP, volts - SUPPLY_STEP), results[1:]):
         path[supply] = float(np.mean([item["path"] for item in result]))
     return {
-        "latch_up_v": up, "latch_down_v": down, "latch_hold": hold, "dac_lsb_v": lsb, "dac_unit_v": unit,
+        "latch_up_v": up, "latch_down_v": down, "latch_hold": int(hold_time >= hold_window),
+        "latch_hold_time_s": hold_time, "latch_hold_window_s": hold_window, "dac_lsb_v": lsb, "dac_unit_v": unit,
         "latch_offset_per_v": offset_per_v,
         "limiter_swing_v": float(np.median([item["swing"] for item in nominal])),
         "limiter_edge_s": float(np.mean([item["edge"] for item in nominal])),

@@ -32,18 +32,89 @@ def latch_record(up, down, events, lag=0.0):
 def test_thresholds_read_from_both_ramps():
     _, events = characterise.threshold_ramp()
     times, held, level = latch_record(0.012, -0.009, events)
-    up, down, hold = characterise.read_thresholds(times, held, level, events)
+    up, down = characterise.read_thresholds(times, held, level, events)
     assert up == pytest.approx(0.012, abs=0.2e-3)
     assert down == pytest.approx(-0.009, abs=0.2e-3)
-    assert hold == 1
 
 
-def test_thresholds_without_hold():
+def test_thresholds_of_a_latch_without_hysteresis_at_zero():
     _, events = characterise.threshold_ramp()
     times, held, level = latch_record(-0.003, -0.02, events)
-    up, down, hold = characterise.read_thresholds(times, held, level, events)
+    up, down = characterise.read_thresholds(times, held, level, events)
     assert up == pytest.approx(-0.003, abs=0.2e-3)
-    assert hold == 0
+    assert down == pytest.approx(-0.02, abs=0.2e-3)
+
+
+def hold_record(low_tau, high_tau, settled=0.0, hold=characterise.HOLD_UNITS * characterise.UNIT + 1e-9):
+    """Latch output of 0.1 V under the kick that decays, from the input's return to zero and with time constant tau,
+    towards settled times that; the low state with low_tau, the high state with high_tau (None holds)."""
+    ramp, events = characterise.threshold_ramp(hold)
+    times = np.arange(0, events["stop"], 0.05e-9)
+    level = 2 * np.interp(times, *zip(*ramp))
+    held = np.where(level >= 0, 0.1, -0.1)
+    for name, state, tau in (("hold_low", -1, low_tau), ("hold_high", +1, high_tau)):
+        first, last = events[name]
+        start = first + 1e-9
+        inside = (times > start) & (times <= last)
+        if tau is not None:
+            decay = settled + (1 - settled) * np.exp(-(times[inside] - start) / tau)
+            held[inside] = state * 0.1 * decay
+        else:
+            held[inside] = state * 0.1
+    return times, held, level, events
+
+
+def test_hold_time_of_a_known_decay():
+    # a quarter of the value 1 ns after the input's return, tau ln 4 after that
+    times, held, level, events = hold_record(5e-9, None)
+    lasted, window = characterise.read_hold(times, held, level, events)
+    assert window == pytest.approx(80 * 500e-12)
+    assert lasted == pytest.approx(1e-9 + 5e-9 * np.log(4), abs=0.1e-9)
+
+
+def test_hold_time_is_the_shorter_state_in_either_order():
+    times, held, level, events = hold_record(5e-9, 10e-9)
+    first, _ = characterise.read_hold(times, held, level, events)
+    times, held, level, events = hold_record(10e-9, 5e-9)
+    second, _ = characterise.read_hold(times, held, level, events)
+    assert first == pytest.approx(1e-9 + 5e-9 * np.log(4), abs=0.1e-9)
+    assert second == pytest.approx(first, abs=0.05e-9)
+
+
+def test_a_held_latch_lasts_the_window():
+    times, held, level, events = hold_record(None, None)
+    lasted, window = characterise.read_hold(times, held, level, events)
+    assert lasted == window
+    times, held, level, events = hold_record(5e-9, 5e-9, settled=0.4)
+    lasted, window = characterise.read_hold(times, held, level, events)
+    assert lasted == window
+
+
+def test_a_decay_past_the_window_still_holds_and_one_inside_does_not():
+    times, held, level, events = hold_record(30e-9, 30e-9)
+    lasted, window = characterise.read_hold(times, held, level, events)
+    assert lasted == window
+    times, held, level, events = hold_record(25e-9, 25e-9)
+    lasted, window = characterise.read_hold(times, held, level, events)
+    assert lasted == pytest.approx(1e-9 + 25e-9 * np.log(4), abs=0.1e-9)
+
+
+def test_hold_fails_on_a_short_record_or_a_missed_kick():
+    times, held, level, events = hold_record(None, None, hold=characterise.SHORT_HOLD)
+    with pytest.raises(spice.SimulationError):
+        characterise.read_hold(times, held, level, events)
+    times, held, level, events = hold_record(None, None)
+    with pytest.raises(spice.SimulationError):
+        characterise.read_hold(times, -held, level, events)
+    with pytest.raises(spice.SimulationError):
+        characterise.read_hold(times, held, np.zeros_like(level), events)
+
+
+def test_short_hold_keeps_the_ramp_of_the_other_jobs():
+    ramp, events = characterise.threshold_ramp()
+    assert ramp[:4] == [(0, -0.05), (2e-9, -0.05), (3e-9, 0.0), (10e-9, 0.0)]
+    assert events["up"] == (12e-9, 252e-9)
+    assert events["down"] == pytest.approx((265e-9, 505e-9))
 
 
 def test_thresholds_fail_when_the_latch_never_switches():
@@ -300,7 +371,7 @@ def test_unit_sources_follow_the_codes():
 def params_example():
     params = {key: 1e-3 for key in characterise.KEYS}
     params.update(corner="tt", step_response=[0.0, 0.05, 0.02], clock_codes=[0, 63], clock_delay_s=[6e-10, 1.5e-9],
-                  latch_hold=1)
+                  latch_hold=1, latch_hold_time_s=40e-9, latch_hold_window_s=40e-9)
     return params
 
 
