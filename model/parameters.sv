@@ -13,7 +13,7 @@ package model_parameters;
   real ripple_frequency = 100.0e6;
 
   string scalar_keys[$] = '{"step_dt", "latch_up_v", "latch_down_v", "dac_lsb_v", "dac_unit_v", "latch_hold",
-                            "latch_output_delay_s", "latch_time_constant_s", "latch_overdrive_scale_v",
+                            "latch_hold_time_s", "latch_hold_window_s", "latch_output_delay_s", "latch_time_constant_s", "latch_overdrive_scale_v",
                             "limiter_delay_s", "limiter_swing_v", "limiter_edge_s", "clkb_spacing_s",
                             "sampler_aperture_s", "clock_delay_per_v", "latch_offset_per_v",
                             "data_ripple_delay_per_v"};
@@ -169,6 +169,10 @@ package model_parameters;
       else $fatal(1, "dac_unit_v %g V is out of range", scalar("dac_unit_v"));
     assert (scalar("latch_hold") == 0.0 || scalar("latch_hold") == 1.0)
       else $fatal(1, "latch_hold must be 0 or 1");
+    assert (scalar("latch_hold_window_s") > 0.0 && scalar("latch_hold_window_s") < 1.0e-6)
+      else $fatal(1, "latch_hold_window_s is out of range");
+    assert (scalar("latch_hold_time_s") >= 0.0 && scalar("latch_hold_time_s") <= scalar("latch_hold_window_s"))
+      else $fatal(1, "latch_hold_time_s must lie within 0 and latch_hold_window_s");
     assert (scalar("latch_output_delay_s") >= 0.0 && scalar("latch_output_delay_s") < 1.0e-9)
       else $fatal(1, "latch_output_delay_s is out of range");
     assert (scalar("latch_time_constant_s") > 0.0 && scalar("latch_time_constant_s") < 20.0e-9)

@@ -43,6 +43,10 @@ module pulse_rx #(parameter int POINTS = 20) (
   real sample_time;
   real flip;
   real switch_time;
+  bit holds;
+  real hold_time;
+  real refreshed;
+  real middle;
 
   function automatic real uniform();
     return (($random(state_random) & 32'h7fffffff) + 0.5) / 2147483648.0;
@@ -102,6 +106,8 @@ module pulse_rx #(parameter int POINTS = 20) (
     output_delay = scalar("latch_output_delay_s") * 1.0e12;
     time_constant = scalar("latch_time_constant_s") * 1.0e12;
     overdrive_scale = scalar("latch_overdrive_scale_v");
+    hold_time = scalar("latch_hold_time_s") * 1.0e12;
+    holds = scalar("latch_hold_time_s") >= scalar("latch_hold_window_s");
     $display("latch_output_delay_ps = %.1f", output_delay);
     $display("latch_time_constant_ps = %.1f", time_constant);
     $display("latch_overdrive_scale_mv = %.2f", overdrive_scale * 1.0e3);
@@ -112,8 +118,11 @@ module pulse_rx #(parameter int POINTS = 20) (
     regeneration = 0.0;
     previous_input = 0.0;
     previous_time = 0.0;
-    assert ((scalar("latch_hold") == 1.0) == (scalar("latch_up_v") > 0.0 && scalar("latch_down_v") < 0.0))
-      else $fatal(1, "latch_hold disagrees with the thresholds latch_up_v and latch_down_v");
+    refreshed = 0.0;
+    assert ((scalar("latch_hold") == 1.0) == holds)
+      else $fatal(1, "latch_hold disagrees with latch_hold_time_s and latch_hold_window_s");
+    assert (!holds || (scalar("latch_up_v") > 0.0 && scalar("latch_down_v") < 0.0))
+      else $fatal(1, "a latch that holds needs latch_up_v above 0 and latch_down_v below 0");
   end
 
   always @(block_ready) begin
@@ -128,9 +137,10 @@ module pulse_rx #(parameter int POINTS = 20) (
     threshold_up = latch_up - dac_unit * (units - 8) - dac_lsb * offset_lsb + offset_v
                    + offset_per_volt * supply_ripple($realtime);
     threshold_down = threshold_up - hysteresis;
+    middle = threshold_up - hysteresis / 2.0;
 
-    // a bit at rest that cannot cross the threshold facing the state is skipped
-    if (regeneration > 0.0
+    // a bit at rest that cannot cross the threshold facing the state is skipped, unless the state can fade
+    if (regeneration > 0.0 || !holds
         || (decided ? block_low - 6.0 * noise_v < threshold_down : block_high + 6.0 * noise_v > threshold_up)) begin
       for (int m = 0; m < POINTS; m++)
         noisy[m] = (noise_v > 0.0) ? latch_input[m] + noise_v * normal() : latch_input[m];
@@ -147,6 +157,19 @@ module pulse_rx #(parameter int POINTS = 20) (
           switch_time = flip + output_delay;
           if (switch_time < $realtime) switch_time = $realtime;
           latch_out <= #(switch_time - $realtime) decided;
+          refreshed = flip;
+        end else if (!holds) begin
+          // an input beyond the state's own threshold renews the state; once the state has faded for longer
+          // than the hold time, the latch follows the sign of its input as one without hysteresis would
+          if (decided ? sample_input > threshold_up : sample_input < threshold_down) begin
+            refreshed = sample_time;
+          end else if (sample_time - refreshed > hold_time && (sample_input > middle) != decided) begin
+            decided = !decided;
+            regeneration = 0.0;
+            switch_time = sample_time + output_delay;
+            if (switch_time < $realtime) switch_time = $realtime;
+            latch_out <= #(switch_time - $realtime) decided;
+          end
         end
         previous_input = sample_input;
         previous_time = sample_time;
