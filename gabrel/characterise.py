@@ -46,7 +46,6 @@ EDGE_LEVELS = (0.02, 0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.9, 0.98)
 RAMP_SPAN = 0.08
 RAMP_TIME = 240e-9
 KICK = 0.1
-SHORT_HOLD = 7e-9
 HOLD_UNITS = 80
 HOLD_SETTLE_UNITS = 2
 HOLD_FRACTION = 0.25
@@ -220,27 +219,30 @@ def latch_deck(paths, jobs, vectors, title):
 
 # thresholds by slow ramps
 
-def threshold_ramp(hold=SHORT_HOLD):
-    """Half-level PWL and its events: kick low, hold at zero, ramp up, kick high, hold at zero, ramp down
-    (differential volts and seconds)."""
+def threshold_ramp(hold=None):
+    """Half-level PWL and its events: kick low, ramp up, kick high, ramp down (differential volts and seconds).
+
+    With hold, the ramps are followed by a kick low and a kick high, each left at zero input for hold seconds, so that
+    the thresholds read as without it."""
     span = RAMP_SPAN
     events = {}
-    points = [(0, -KICK), (2e-9, -KICK), (3e-9, 0.0), (3e-9 + hold, 0.0)]
-    events["hold_low"] = (2e-9, 3e-9 + hold)
-    time = 3e-9 + hold
-    points += [(time + 1e-9, -span)]
-    start = time + 2e-9
+    points = [(0, -KICK), (2e-9, -KICK), (3e-9, 0.0), (10e-9, 0.0), (11e-9, -span)]
+    start = 12e-9
     points += [(start, -span), (start + RAMP_TIME, span)]
     events["up"] = (start, start + RAMP_TIME)
     base = start + RAMP_TIME
-    points += [(base + 1e-9, KICK), (base + 3e-9, KICK), (base + 4e-9, 0.0), (base + 4e-9 + hold, 0.0)]
-    events["hold_high"] = (base + 3e-9, base + 4e-9 + hold)
-    time = base + 4e-9 + hold
-    points += [(time + 1e-9, span)]
-    start = time + 2e-9
+    points += [(base + 1e-9, KICK), (base + 3e-9, KICK), (base + 4e-9, 0.0), (base + 11e-9, 0.0), (base + 12e-9, span)]
+    start = base + 13e-9
     points += [(start, span), (start + RAMP_TIME, -span)]
     events["down"] = (start, start + RAMP_TIME)
     events["stop"] = start + RAMP_TIME
+    if hold is not None:
+        for name, state in (("hold_low", -1), ("hold_high", +1)):
+            base = events["stop"]
+            points += [(base + 1e-9, state * KICK), (base + 3e-9, state * KICK), (base + 4e-9, 0.0),
+                       (base + 4e-9 + hold, 0.0)]
+            events[name] = (base + 3e-9, base + 4e-9 + hold)
+            events["stop"] = base + 4e-9 + hold
     return [(time, level / 2) for time, level in points], events
 
 
@@ -878,7 +880,7 @@ def measure_latch(paths, folder, volts):
     cases = [(TRIM, volts), (TRIM, volts + SUPPLY_STEP), (TRIM, volts - SUPPLY_STEP), (TRIM + 7, volts),
              (TRIM + 8, volts)]
 
-    # only the first job holds each state through the long window, the others just past the kick
+    # only the first job holds each state at zero input through the window, after its ramps
     long_ramp, long_events = threshold_ramp(HOLD_UNITS * UNIT + 1e-9)
     ramp, events = threshold_ramp()
     jobs = latch_jobs("thresholds", long_ramp, long_events["stop"], 0.1e-9, RAMP_TIME / 400, cases[:1])

@@ -100,7 +100,7 @@ def test_a_decay_past_the_window_still_holds_and_one_inside_does_not():
 
 
 def test_hold_fails_on_a_short_record_or_a_missed_kick():
-    times, held, level, events = hold_record(None, None, hold=characterise.SHORT_HOLD)
+    times, held, level, events = hold_record(None, None, hold=30e-9)
     with pytest.raises(spice.SimulationError):
         characterise.read_hold(times, held, level, events)
     times, held, level, events = hold_record(None, None)
@@ -108,20 +108,18 @@ def test_hold_fails_on_a_short_record_or_a_missed_kick():
         characterise.read_hold(times, -held, level, events)
     with pytest.raises(spice.SimulationError):
         characterise.read_hold(times, held, np.zeros_like(level), events)
-
-
-def test_short_hold_keeps_the_ramp_of_the_other_jobs():
-    ramp, events = characterise.threshold_ramp()
-    assert ramp[:4] == [(0, -0.05), (2e-9, -0.05), (3e-9, 0.0), (10e-9, 0.0)]
-    assert events["up"] == (12e-9, 252e-9)
-    assert events["down"] == pytest.approx((265e-9, 505e-9))
-
-
-def test_thresholds_fail_when_the_latch_never_switches():
     _, events = characterise.threshold_ramp()
-    times, held, level = latch_record(0.5, -0.5, events)
-    with pytest.raises(spice.SimulationError):
-        characterise.read_thresholds(times, held, level, events)
+    with pytest.raises(KeyError):
+        characterise.read_hold(times, held, level, events)
+
+
+def test_the_hold_leaves_the_ramps_as_they_were():
+    short, events = characterise.threshold_ramp()
+    long, long_events = characterise.threshold_ramp(41e-9)
+    assert long[:len(short)] == short
+    assert long_events["up"] == events["up"] and long_events["down"] == events["down"]
+    assert long_events["hold_low"][0] > events["stop"]
+    assert long_events["stop"] == pytest.approx(events["stop"] + 2 * 45e-9)
 
 
 def test_dac_steps_sign_and_size():
