@@ -72,6 +72,12 @@ pulse_rx
    is taken as linear and the equation is solved exactly, and the flip instant is bisected within its interval.
    The start state is random from the seed unless +latch_start gives it.
 
+   A latch whose state fades at zero input (latch_hold 0) keeps it for latch_hold_time_s after the last flip or the
+   last point at which the input lay beyond the threshold of its own state. Past that time, at every point between
+   the thresholds, it takes the sign of v − (V\ :sub:`up` + V\ :sub:`down`)/2 with the noise included, as a latch
+   without hysteresis would, and the output follows t\ :sub:`0` later. A latch that holds through the window
+   (latch_hold 1) is taken to hold at any length and behaves as above.
+
    t\ :sub:`0`, τ and a come from the parameter file, where the characterisation has fitted them to the
    transistor latch's flips (see Characterisation). The model prints them as latch_output_delay_ps,
    latch_time_constant_ps and latch_overdrive_scale_mv.
@@ -119,7 +125,11 @@ step_dt                   sample spacing of step_response, at most 50 ps
 step_response             latch input after a driver transition from −1 to +1 at t = 0, DC removed
 latch_up_v, latch_down_v  switching thresholds at code 64, up above down
 dac_lsb_v, dac_unit_v     threshold shift per binary LSB and per thermometer unit; a higher code moves both down
-latch_hold                1 when both states hold at zero input at code 64; must agree with the thresholds
+latch_hold                1 when both states hold through the window at zero input at code 64, which needs
+                          latch_up_v above 0 and latch_down_v below 0
+latch_hold_time_s         time for which the weaker state held at zero input after its kick ended, the window's
+                          length when both held through it; latch_hold is 1 exactly when it equals the window
+latch_hold_window_s       length of the window over which the hold was read, 80 bits
 latch_output_delay_s      t\ :sub:`0`, flip of the regeneration state to the latch output's zero crossing
 latch_time_constant_s     τ, time constant of the regeneration
 latch_overdrive_scale_v   a, overdrive scale of the regeneration
@@ -149,7 +159,9 @@ time, with the lane's wire loads, and stops with an error when any reading misse
 Deck        Stimulus                                                        Gives
 ==========  ==============================================================  ===============================================
 thresholds  ±80 mV ramps over 240 ns on vb_in_p and vb_in_n at codes 64,    latch_up_v, latch_down_v, latch_hold,
-            71 and 72, and at code 64 with vdd ±30 mV                       dac_lsb_v, dac_unit_v, latch_offset_per_v
+            71 and 72, and at code 64 with vdd ±30 mV; at code 64 and the   latch_hold_time_s, latch_hold_window_s,
+            nominal vdd then a −100 mV and a +100 mV kick, each followed    dac_lsb_v, dac_unit_v, latch_offset_per_v
+            by 41 ns at zero input
 delays      steps to 5 to 160 mV over each threshold, the latch input       limiter_swing_v, limiter_edge_s,
             reaching its level within about 20 ps; 40 mV at vdd ±30 mV      data_ripple_delay_per_v, 12 flips for the fit
 step        driver transitions after runs of 8 and 10 bits, through the     step_dt, step_response
@@ -161,6 +173,15 @@ clock       forwarded clock at codes 0, 16, 48, 63 and 32 (8 ns, then 7 ns  cloc
 aperture    clk edges replayed from the clock deck, data edges 100 ps       sampler_aperture_s
             either side of them in 8 ps steps
 ==========  ==============================================================  ===============================================
+
+The hold is read at zero input after the two kicks that follow the ramps at code 64 and the nominal supply, so the
+thresholds read as without them. Its time starts when the input, coming back from the kick, reaches zero. The
+output still carries the kick for about a nanosecond (248 mV under the kick and 111 mV held at tt, schematic), so
+the held value is taken 2 bits later, and a state is lost when the output first falls below a quarter of that
+value. The window is 80 bits, longer than the 72-bit run that the lane must keep, and the two kicks add 90 ns of
+simulated time to one of the five ramp runs. The hold is judged from the output at zero input and not from the thresholds, because a latch
+that fades slowly still shows a few millivolts of hysteresis on the ramps. A quarter and not a half is taken
+because a weak latch can settle near half its early value and still hold.
 
 The latch input reaches vb_in_p and vb_in_n through the input bias resistors against the coupling and input
 capacitance, a time constant of 130 to 300 ps, while a pulse through the coupler arrives in tens of ps. The delay
