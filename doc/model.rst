@@ -318,9 +318,9 @@ transistors do, with h the half hysteresis and A the weakest pulse at the latch 
   Because the latch must regenerate before the pulse falls back below the threshold, a pulse that only just
   crosses is lost too, so this failure comes some millivolts before A − h.
 
-Both were checked with tests/cases/model_tt.params (h = 20.5 mV, A = 73.1 mV for PRBS7) in plain runs of 1000
-bits at codes 64 and 25. +offset_mv of ±18 gave no error where −20 and +20 gave 64 and 61 errors and −22 and +22
-gave 168 and 192. For the second, both thresholds were moved to ±30 mV, so that A − h is about 43 mV and the hold
+Both were checked with the parameters that tests/cases/model_tt.params then held (h = 20.5 mV, A = 73.1 mV for
+PRBS7) in plain runs of 1000 bits at codes 64 and 25. +offset_mv of ±18 gave no error where −20 and +20 gave 64 and
+61 errors and −22 and +22 gave 168 and 192. For the second, both thresholds were moved to ±30 mV, so that A − h is about 43 mV and the hold
 failure lies beyond it: +offset_mv of 0 and ±5 gave no error, −10 and +10 gave 32 and 31 errors and −15 and +15
 gave 247 and 255. This failure comes about 30 mV before A − h, because the weakest pulse falls back within about
 200 ps of crossing and the fitted latch needs about as long to regenerate on it. With both coupling capacitors ten
@@ -389,9 +389,9 @@ Results at tt
 
 The lane bench at tt (``signoff sim signoff/gabrel.toml lane --corner tt -j 1``, seed 1, build/model/lane_tt, tree at
 2d03227, extracted front end) first runs the model bench's steps. It characterised the blocks, wrote the same
-parameters as tests/cases/model_tt.params (h = 20.5 mV, 1.29 mV a code), and gave the model figures below. It ran
-on this machine while other simulations shared it, which shows in the CPU time (the same decks took 123 s in the run
-that wrote the parameter file).
+parameters as tests/cases/model_tt.params then held (h = 20.5 mV, 1.29 mV a code), and gave the model figures
+below. It ran on this machine while other simulations shared it, which shows in the CPU time (the same decks took
+123 s in the run that wrote the parameter file).
 
 ==================================  ===============================
 Figure                              Model bench, tt
