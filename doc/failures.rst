@@ -617,6 +617,28 @@ The pulse_rx decks kept every vector
    (build/speed/exp/cal12). The bench's figures did not change at ff, ff at 0 C and ff samples 1 to 12
    (build/speed/save_pulse_ff and build/speed/save_samples_ff against the sign-off run of 65ca6b3, extracted).
 
+The latch's hold read 7 ns after the kick
+   The threshold deck judged latch_hold from the latch output 7 ns (14 bits) after each kick at zero input, and the
+   slow ramps read a few millivolts of hysteresis from the lag of a latch that is fading. A latch whose state fades
+   over 10 to 40 ns was therefore written as holding, and the model kept every run of the long-run test. With the
+   hold pair (xhold_p, xhold_n) at l = 1.5 um in place of 0.15 um the held output at ss fell to 66, 24, 7.5 and
+   1.0 mV at 2, 7, 15 and 35 ns after the input's return to zero (schematic, a copy of the threshold deck's kicks,
+   hscan/hold_pairl15_ss), yet the model bench met long_run at ss with 76 bits and 0 errors (schematic, patched copy,
+   build/slip_runs/pairl15_ss). On the extracted front end with the same slip drawn, the model bench at ff also met
+   both rows, 79 bits and 0 errors (build/slip_runs/hold_pair_length_slip_ff_oldcode). The hold is now read over 80
+   bits at zero input after two kicks that follow the ramps and written as latch_hold_time_s with the window's
+   length, and the model latch takes the sign of its input once its state has gone that long without a flip or an
+   input beyond its own threshold. With the slip the characterisation at ff reads a hold of 23.1 ns and thresholds
+   of +3.26 and -3.23 mV (the output is 71 mV 2 ns after the input returns to zero and 16 to 20 mV 40 ns after,
+   still falling), and the model makes 50 errors in the long run, so long_run and long_run_errors fail
+   (build/slip_runs/hold_pair_length_slip_ff2, extracted). At ss the hold reads 9.2 ns, but the bench stops in the
+   delay deck because the limiter output does not settle within a step (build/slip_runs/hold_pair_length_slip_ss2).
+   At tt the slipped latch settles near 39 mV and holds through the window, and the bench meets both rows with 75
+   bits (build/slip_runs/hold_pair_length_slip_tt). On the clean front end both states hold through the window at tt
+   and ss (111 and 117 mV), and the model bench gives the same parameters and figures as before (79 bits at tt and
+   75 at ss, 0 errors, build/slip_runs/model_clean_tt_after2 and model_clean_ss_after2 against
+   model_clean_tt_before and model_clean_ss_before).
+
 Lane model
 ----------
 
