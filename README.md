@@ -63,10 +63,10 @@ nevertheless the extracted one (see the layout section), and the rows marked mod
 The logic's checker on the transistor lane's words and the flow came after that run. The lane bench with the
 checker, run alone on working trees before commit c29e59e (`signoff sim signoff/gabrel.toml lane`, extracted front
 end; at tt with 216 bits and the checker before its timing changes, at ss with 232 bits as committed), found 0 checker errors over 128 and 144 bits, agreeing with its own comparison (0
-errors over 192 and 208 bits), with 0 checked words differing from the bench's record. The flow's last completed
-run of the committed configuration (build/flow/try10) routed with no violation, met hold at both corners and setup
-at the fast corner (1.438 ns), and missed setup at the slow corner by 0.325 ns. The flow's setup row and the other
-open items stand in `signoff/pending`, each with its reason and figure. The pulse
+errors over 192 and 208 bits), with 0 checked words differing from the bench's record. The flow run on commit 1162f67
+(run G in the datasheet, build/flow/bench, three threads, 612 s) routed with no violation and met setup and hold at
+both corners: setup slack 0.299 ns at the slow corner and 1.537 ns at the fast one, hold slack 0.192 and 0.051 ns.
+The open items stand in `signoff/pending`, each with its reason and figure. The pulse
 margin row is judged on its mismatch samples at tt; at ff the nominal run's margin is 12.49 mV, the set range of the
 weakest pulse (74.2 mV) being the smaller side, and no mismatch was simulated at ff.
 
