@@ -663,6 +663,13 @@ The latch's hold read 7 ns after the kick
    75 at ss, 0 errors, build/slip_runs/model_clean_tt_after2 and model_clean_ss_after2 against
    model_clean_tt_before and model_clean_ss_before).
 
+The checker counted seven words on the transistor lane
+   Once the checker added a word's errors over two cycles, its count followed a word's strobe by two more clk250
+   periods, and the 232-bit lane record ended before the eighth word was counted. The lane bench stopped at every
+   corner ("the logic's checker judged only 7 words", sign-off run of 7f1a606), although the checker counted no
+   error in 112 bits and agreed with the bench's own comparison. The lane now runs 248 bits, and at tt its checker
+   judges 128 bits with no error (build/lane248_tt, extracted front end).
+
 Lane model
 ----------
 

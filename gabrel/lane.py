@@ -196,7 +196,9 @@ def model_agreement(program, params, codes, supply_ripple, result, crossing, fol
 def main():
     parser = argparse.ArgumentParser(description="lane bench: the model bench's steps, then the transistor lane on "
                                                  "the codes that the logic found")
-    parser.add_argument("--bits", type=int, default=232)
+    # The checker counts a word several clk250 periods after its strobe, so the record must run on past the eighth
+    # checked word; 232 bits gave seven counted words once the checker added each word over two cycles.
+    parser.add_argument("--bits", type=int, default=248)
     parser.add_argument("--settle", type=float, default=12e-9)
     parser.add_argument("--train-temp", type=float,
                         help="characterise and train at this temperature (C), then run the lane at the corner's")
