@@ -169,7 +169,7 @@ beside them, then `gabrel.netcheck` on the lane decks that the sign-off run wrot
 project needs on the machine; it is not part of the project, and neither are ngspice, Icarus Verilog, Yosys, Magic,
 Netgen, KLayout and the SKY130 kit, which `.ci/setup` checks for. Only the last line of `signoff run`,
 `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its
-reason, and `make test` prints that list first. A clean-clone `.ci/run` took 35.7 minutes on 8 cores for commit 7f1a606, above the 30 minutes that CI aims at (`signoff/pending`, budget_cpu).
+reason, and `make test` prints that list first. A clean-clone `.ci/run` of commit bca0124 took 28.0 minutes on 8 cores (1682 s, of which 1335 s in the sign-off's bench runs and 316 s in its planted slips).
 
 While designing, one bench runs at one corner with `make bench BENCH=channel CORNER=tt`, and `make frontend CORNER=ss` runs the front end's own bench on its extraction (`SCHEMATIC=1` on its schematic). `make headroom` runs the
 pulse_rx and limiter benches at ss with vdd at the ripple trough (1.68 V), at 100 C and at 0 C, and `make
