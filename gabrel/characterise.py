@@ -19,9 +19,10 @@ OFFSET_UNITS, OFFSET_LSBS, PHASE_UNITS = 15, 3, 63
 ROOT = Path.cwd()
 
 KEYS = ["corner", "step_dt", "step_response", "latch_up_v", "latch_down_v", "dac_lsb_v", "dac_unit_v", "latch_hold",
-        "latch_hold_time_s", "latch_hold_window_s", "latch_output_delay_s", "latch_time_constant_s", "latch_overdrive_scale_v", "limiter_delay_s",
-        "limiter_swing_v", "limiter_edge_s", "clock_codes", "clock_delay_s", "clkb_spacing_s", "sampler_aperture_s",
-        "clock_delay_per_v", "latch_offset_per_v", "data_ripple_delay_per_v"]
+        "latch_hold_time_s", "latch_hold_window_s", "latch_output_delay_s", "latch_time_constant_s",
+        "latch_overdrive_scale_v", "limiter_delay_s", "limiter_swing_v", "limiter_edge_s", "clock_codes",
+        "clock_delay_s", "clkb_spacing_s", "sampler_aperture_s", "clock_delay_per_v", "latch_offset_per_v",
+        "data_ripple_delay_per_v"]
 
 STEP_DT = 5e-12
 STEP_LENGTH = 4e-9
