@@ -245,10 +245,11 @@ the pending list.
      - blocks the specification's fault count
      - delay_unit_width_slip enters the capacitors of delay-line unit 50 at 24 um in place of 2.4 um.
        hold_pair_length_slip draws and enters the pulse receiver's hold pair at l = 1.5 in place of 0.15, and the
-       characterisation now reads the latch's hold over 80 bits, so that the model sees a latch that loses its state.
+       characterisation now reads the latch's hold over 80 bits, so that the model sees a latch that loses its state,
+       and measures a latch too slow for its delay deck's steps again with longer ones.
      - Faults in the sign-off run: phase_step catches the delay-line slip at every corner (76.3, 75.5 and 76.3 ps
-       against 31.25 ps). long_run_errors fails on the hold-pair slip at ff (54 errors in the sign-off run of bca0124), but at ss the model bench
-       stops in its characterisation, so signoff counts no catch and the fault stands in the pending list as a miss.
+       against 31.25 ps). long_run_errors fails on the hold-pair slip at ss and ff and holds at tt; the delay deck's
+       second run with longer steps lets the characterisation measure the slow latch at ss.
    * - R19
      - Setup at the slow corner fails on 22 endpoints in four groups, worst -0.325 ns, with every register a reset
        flop.

@@ -655,13 +655,24 @@ The latch's hold read 7 ns after the kick
    input beyond its own threshold. With the slip the characterisation at ff reads a hold of 23.1 ns and thresholds
    of +3.26 and -3.23 mV (the output is 71 mV 2 ns after the input returns to zero and 16 to 20 mV 40 ns after,
    still falling), and the model makes 50 errors in the long run, so long_run and long_run_errors fail
-   (build/slip_runs/hold_pair_length_slip_ff2, extracted). At ss the hold reads 9.2 ns, but the bench stops in the
-   delay deck because the limiter output does not settle within a step (build/slip_runs/hold_pair_length_slip_ss2).
+   (build/slip_runs/hold_pair_length_slip_ff2, extracted). At ss the hold reads 9.2 ns, but the bench stopped in the
+   delay deck because the limiter output did not settle within a step (build/slip_runs/hold_pair_length_slip_ss2;
+   see the next entry).
    At tt the slipped latch settles near 39 mV and holds through the window, and the bench meets both rows with 75
    bits (build/slip_runs/hold_pair_length_slip_tt). On the clean front end both states hold through the window at tt
    and ss (111 and 117 mV), and the model bench gives the same parameters and figures as before (79 bits at tt and
    75 at ss, 0 errors, build/slip_runs/model_clean_tt_after2 and model_clean_ss_after2 against
    model_clean_tt_before and model_clean_ss_before).
+
+A slow latch stopped the model bench
+   With the hold-pair slip at ss the limiter output had not settled 3.5 ns after a step of the delay deck, and the
+   model's parameter check took only limiter edges below 500 ps, so a latch too slow for the lane stopped the model
+   bench instead of failing its rows, and signoff counted no catch. The delay deck now runs once more with steps of
+   7 ns when the limiter output does not settle, and a second miss still stops the bench. The model takes edges up
+   to 2 ns, since its eye monitor adds ramps that overlap. With the slip at ss the second run reads a limiter edge of
+   572 ps, a latch time constant of 3.0 ns, h of 3.3 mV and a hold of 9.2 ns, and the model makes 111 errors in the
+   long run with no run of 72 bits held, so long_run and long_run_errors fail (build/slip_ss2 in a patched copy,
+   extracted front end). A clean latch settles within the first steps at every corner and is measured once.
 
 The checker counted seven words on the transistor lane
    Once the checker added a word's errors over two cycles, its count followed a word's strobe by two more clk250

@@ -50,6 +50,7 @@ KICK = 0.1
 HOLD_UNITS = 80
 HOLD_SETTLE_UNITS = 2
 HOLD_FRACTION = 0.25
+DELAY_HOLDS = (3.5e-9, 7e-9)
 
 
 def includes(header, netlist, lane=True):
@@ -299,8 +300,13 @@ def slope(low, high, step):
 
 # latch and limiter delays by steps
 
-def delay_ramp(thresholds, overdrives):
-    """Half-level PWL for a step to each overdrive, rising from the middle of the hysteresis, then falling."""
+class NotSettled(spice.SimulationError):
+    pass
+
+
+def delay_ramp(thresholds, overdrives, hold=DELAY_HOLDS[0]):
+    """Half-level PWL for a step to each overdrive, rising from the middle of the hysteresis, then falling, each held
+    for hold."""
     up, down = thresholds
     middle = (up + down) / 2
     points, segments = [(0, middle)], []
@@ -311,10 +317,10 @@ def delay_ramp(thresholds, overdrives):
             target = up + overdrive if direction > 0 else down - overdrive
             points += [(time + 0.1e-9, kick), (time + 1.0e-9, kick), (time + 1.2e-9, middle), (time + 2.5e-9, middle)]
             step = time + 2.5e-9
-            points += [(step + 20e-12, target), (step + 3.5e-9, target)]
-            segments.append({"overdrive": overdrive, "direction": direction, "step": step, "end": step + 3.5e-9,
+            points += [(step + 20e-12, target), (step + hold, target)]
+            segments.append({"overdrive": overdrive, "direction": direction, "step": step, "end": step + hold,
                              "threshold": up if direction > 0 else down})
-            time = step + 3.5e-9
+            time = step + hold
     return [(instant, level / 2) for instant, level in points], segments
 
 
@@ -338,7 +344,7 @@ def read_delays(times, level, latch, limiter, segments):
         settled = (times > end - 0.5e-9) & (times < end)
         swing = float(np.median(direction * limiter[settled]))
         if not swing > 0 or np.ptp(limiter[settled]) > 0.1 * swing:
-            raise spice.SimulationError(f"the limiter output does not settle on the new state by {end:.4g} s")
+            raise NotSettled(f"the limiter output does not settle on the new state by {end:.4g} s")
         early = crossings(times, limiter, -0.6 * direction * swing, direction)
         early = early[(early > step) & (early < limiter_zero)]
         if early.size == 0:
@@ -877,6 +883,43 @@ def latch_jobs(prefix, ramp, stop, step, limit, cases, first=0):
     return jobs
 
 
+def measure_delays(paths, folder, volts, thresholds, hold):
+    """Latch and limiter delays at the nominal supply over every overdrive, and at both supply steps at one."""
+    vectors = ["v(xfront.in_p)", "v(xfront.in_n)", "v(xfront.latch_p)", "v(xfront.latch_n)",
+               "v(data_p)", "v(data_n)"]
+    jobs, plans = [], []
+    for number, (supply, overdrives) in enumerate([(volts, OVERDRIVES), (volts + SUPPLY_STEP, [RIPPLE_OVERDRIVE]),
+                                                   (volts - SUPPLY_STEP, [RIPPLE_OVERDRIVE])]):
+        ramp, segments = delay_ramp(thresholds[supply], overdrives, hold)
+        jobs.append({"code": TRIM, "supply": supply, "ramp": ramp, "line": pad_drive(ramp),
+                     "stop": segments[-1]["end"], "step": 2e-12, "limit": 10e-12, "table": f"delays{number}.txt"})
+        plans.append(segments)
+    spice.run(latch_deck(paths, jobs, vectors, "latch and limiter delays"), folder, "delays")
+    results, steps = [], []
+    for job, segments in zip(jobs, plans):
+        times, columns = spice.read_table(folder / job["table"], len(vectors))
+        waves = dict(zip(vectors, columns))
+        level = waves["v(xfront.in_p)"] - waves["v(xfront.in_n)"]
+        latch = waves["v(xfront.latch_p)"] - waves["v(xfront.latch_n)"]
+        limiter = waves["v(data_p)"] - waves["v(data_n)"]
+        results.append(read_delays(times, level, latch, limiter, segments))
+        if not steps:
+            for result in results[0]:
+                steps += flip_events(times, level, [(result["flip"], result["direction"])], thresholds[volts],
+                                     result["step"])
+    return results, steps
+
+
+def settled_delays(paths, folder, volts, thresholds):
+    """measure_delays with the shorter steps, and once more with the longer ones for a latch too slow for them."""
+    for hold in DELAY_HOLDS[:-1]:
+        try:
+            return measure_delays(paths, folder, volts, thresholds, hold)
+        except NotSettled:
+            pass
+    return measure_delays(paths, folder, volts, thresholds, DELAY_HOLDS[-1])
+
+
 def measure_latch(paths, folder, volts):
     cases = [(TRIM, volts), (TRIM, volts + SUPPLY_STEP), (TRIM, volts - SUPPLY_STEP), (TRIM + 7, volts),
              (TRIM + 8, volts)]
@@ -900,28 +943,7 @@ def measure_latch(paths, folder, volts):
     offset_per_v = slope(sum(lowered[:2]) / 2, sum(raised[:2]) / 2, SUPPLY_STEP)
     thresholds = {volts: (up, down), volts + SUPPLY_STEP: raised[:2], volts - SUPPLY_STEP: lowered[:2]}
 
-    vectors = ["v(xfront.in_p)", "v(xfront.in_n)", "v(xfront.latch_p)", "v(xfront.latch_n)",
-               "v(data_p)", "v(data_n)"]
-    jobs, plans = [], []
-    for number, (supply, overdrives) in enumerate([(volts, OVERDRIVES), (volts + SUPPLY_STEP, [RIPPLE_OVERDRIVE]),
-                                                   (volts - SUPPLY_STEP, [RIPPLE_OVERDRIVE])]):
-        ramp, segments = delay_ramp(thresholds[supply], overdrives)
-        jobs.append({"code": TRIM, "supply": supply, "ramp": ramp, "line": pad_drive(ramp),
-                     "stop": segments[-1]["end"], "step": 2e-12, "limit": 10e-12, "table": f"delays{number}.txt"})
-        plans.append(segments)
-    spice.run(latch_deck(paths, jobs, vectors, "latch and limiter delays"), folder, "delays")
-    results, steps = [], []
-    for job, segments in zip(jobs, plans):
-        times, columns = spice.read_table(folder / job["table"], len(vectors))
-        waves = dict(zip(vectors, columns))
-        level = waves["v(xfront.in_p)"] - waves["v(xfront.in_n)"]
-        latch = waves["v(xfront.latch_p)"] - waves["v(xfront.latch_n)"]
-        limiter = waves["v(data_p)"] - waves["v(data_n)"]
-        results.append(read_delays(times, level, latch, limiter, segments))
-        if not steps:
-            for result in results[0]:
-                steps += flip_events(times, level, [(result["flip"], result["direction"])], (up, down),
-                                     result["step"])
+    results, steps = settled_delays(paths, folder, volts, thresholds)
     nominal = results[0]
     path = {}
     for supply, result in zip((volts + SUPPLY_STEP, volts - SUPPLY_STEP), results[1:]):

@@ -183,7 +183,8 @@ package model_parameters;
       else $fatal(1, "limiter_delay_s is out of range");
     assert (scalar("limiter_swing_v") > 0.0 && scalar("limiter_swing_v") < 2.0)
       else $fatal(1, "limiter_swing_v is out of range");
-    assert (scalar("limiter_edge_s") > 0.0 && scalar("limiter_edge_s") < 500.0e-12)
+    // an edge longer than a unit interval is kept: the eye monitor adds overlapping ramps
+    assert (scalar("limiter_edge_s") > 0.0 && scalar("limiter_edge_s") < 2.0e-9)
       else $fatal(1, "limiter_edge_s is out of range");
     assert (scalar("clkb_spacing_s") > 250.0e-12 && scalar("clkb_spacing_s") < 750.0e-12)
       else $fatal(1, "clkb_spacing_s is out of range");

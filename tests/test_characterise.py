@@ -176,8 +176,47 @@ def test_slow_limiter_edge_that_starts_before_the_latch_crosses():
 def test_delays_fail_when_the_limiter_does_not_settle():
     times, level, latch, limiter, segments = delay_record(4e9)
     limiter = limiter + 0.1 * np.sin(2 * np.pi * times / 0.3e-9)
-    with pytest.raises(spice.SimulationError):
+    with pytest.raises(characterise.NotSettled):
         characterise.read_delays(times, level, latch, limiter, segments)
+
+
+def test_delay_steps_hold_for_the_given_time():
+    for hold in characterise.DELAY_HOLDS:
+        ramp, segments = characterise.delay_ramp((0.01, -0.01), [0.02, 0.04], hold)
+        assert [segment["end"] - segment["step"] for segment in segments] == pytest.approx([hold] * 4)
+        assert ramp[-1][0] == pytest.approx(segments[-1]["end"])
+    assert characterise.DELAY_HOLDS[-1] > characterise.DELAY_HOLDS[0]
+
+
+def test_a_slow_latch_is_measured_again_with_longer_steps(monkeypatch):
+    holds = []
+
+    def measure(paths, folder, volts, thresholds, hold):
+        holds.append(hold)
+        if hold < characterise.DELAY_HOLDS[-1]:
+            raise characterise.NotSettled("slow")
+        return "results", "steps"
+
+    monkeypatch.setattr(characterise, "measure_delays", measure)
+    assert characterise.settled_delays(None, None, 1.8, {}) == ("results", "steps")
+    assert holds == list(characterise.DELAY_HOLDS)
+
+
+def test_a_latch_fast_enough_is_measured_once(monkeypatch):
+    holds = []
+    monkeypatch.setattr(characterise, "measure_delays",
+                        lambda paths, folder, volts, thresholds, hold: holds.append(hold) or ("results", "steps"))
+    characterise.settled_delays(None, None, 1.8, {})
+    assert holds == [characterise.DELAY_HOLDS[0]]
+
+
+def test_a_latch_too_slow_for_the_longer_steps_fails(monkeypatch):
+    def measure(paths, folder, volts, thresholds, hold):
+        raise characterise.NotSettled("slow")
+
+    monkeypatch.setattr(characterise, "measure_delays", measure)
+    with pytest.raises(characterise.NotSettled):
+        characterise.settled_delays(None, None, 1.8, {})
 
 
 def test_pad_drive_scales_the_ramp():

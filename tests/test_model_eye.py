@@ -56,3 +56,24 @@ def test_missing_parameter_file_fails(program, tmp_path):
     done, figures = measure(program, params=tmp_path / "absent.params")
     assert done.returncode != 0
     assert not figures
+
+
+def edge_params(folder, edge):
+    text = PARAMS.read_text()
+    text, count = re.subn(r"(?m)^limiter_edge_s .*$", f"limiter_edge_s {edge:.6e}", text)
+    assert count == 1
+    path = folder / f"edge_{edge:.1e}.params"
+    path.write_text(text)
+    return path
+
+
+def test_an_edge_longer_than_a_unit_interval_closes_a_lone_bit(program, tmp_path):
+    done, figures = measure(program, params=edge_params(tmp_path, 0.8e-9))
+    assert done.returncode == 0 and "FATAL" not in done.stdout + done.stderr
+    assert figures["eye_height_mv"] < 0
+
+
+def test_an_edge_beyond_the_model_range_fails(program, tmp_path):
+    done, figures = measure(program, params=edge_params(tmp_path, 2.5e-9))
+    assert "limiter_edge_s is out of range" in done.stdout + done.stderr
+    assert not figures
