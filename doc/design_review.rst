@@ -248,8 +248,9 @@ the pending list.
        characterisation now reads the latch's hold over 80 bits, so that the model sees a latch that loses its state,
        and measures a latch too slow for its delay deck's steps again with longer ones.
      - Faults in the sign-off run: phase_step catches the delay-line slip at every corner (76.3, 75.5 and 76.3 ps
-       against 31.25 ps). long_run_errors fails on the hold-pair slip at ss and ff and holds at tt; the delay deck's
-       second run with longer steps lets the characterisation measure the slow latch at ss.
+       against 31.25 ps). long_run_errors catches the hold-pair slip at ss and ff (111 and 54 errors, no run of 72
+       bits held) and holds at tt (0 errors, 76 bits), in the clean-clone sign-off run of df85188; the delay deck's
+       second run with longer steps measures the slow latch at ss.
    * - R19
      - Setup at the slow corner fails on 22 endpoints in four groups, worst -0.325 ns, with every register a reset
        flop.

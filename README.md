@@ -85,8 +85,10 @@ The lane is trained on the model: the logic's calibration and centring run in Ic
 corner, and the transistor lane then runs on the offset and phase codes that they found (offset 64 at every corner,
 phase 32 at tt, 21 at ss and 45 at ff, all without mismatch). The layout slips planted in signoff/frontend.toml
 (a missing via on the p input, a DAC unit wired twice, couplers drawn too short) were caught by LVS in the same
-run, and the logic slip (centring on a run's edge) by the logic bench. The transistor lane compares 136 to 144 bits
-of PRBS7 a corner. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no
+run, and the logic slip (centring on a run's edge) by the logic bench. In the clean-clone sign-off run of df85188
+the delay-line slip (unit 50's capacitors at 24 um) was caught by phase_step at every corner, and the hold-pair slip
+(l = 1.5 in place of 0.15, drawn and entered) by long_run_errors at ss and ff. The transistor lane compares 136 to
+144 bits of PRBS7 a corner. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no
 noise is in these runs. The model's ripple tolerance is an estimate that assumes 0.405 mV rms of input noise and
 1.127 ps rms of sampling jitter (gabrel/budget.py); its search found no error up to 360 mVpp, the largest ripple
 the model accepts, so it prints no figure (see the Lane model page).
@@ -169,7 +171,7 @@ beside them, then `gabrel.netcheck` on the lane decks that the sign-off run wrot
 project needs on the machine; it is not part of the project, and neither are ngspice, Icarus Verilog, Yosys, Magic,
 Netgen, KLayout and the SKY130 kit, which `.ci/setup` checks for. Only the last line of `signoff run`,
 `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its
-reason, and `make test` prints that list first. A clean-clone `.ci/run` of commit bca0124 took 28.0 minutes on 8 cores (1682 s, of which 1335 s in the sign-off's bench runs and 316 s in its planted slips).
+reason, and `make test` prints that list first. A clean-clone `.ci/run` of commit df85188 took 27.3 minutes on 8 cores (1640 s, of which 1326 s in the sign-off's bench runs and 290 s in its planted slips).
 
 While designing, one bench runs at one corner with `make bench BENCH=channel CORNER=tt`, and `make frontend CORNER=ss` runs the front end's own bench on its extraction (`SCHEMATIC=1` on its schematic). `make headroom` runs the
 pulse_rx and limiter benches at ss with vdd at the ripple trough (1.68 V), at 100 C and at 0 C, and `make
