@@ -13,7 +13,8 @@ package model_parameters;
   real ripple_frequency = 100.0e6;
 
   string scalar_keys[$] = '{"step_dt", "latch_up_v", "latch_down_v", "dac_lsb_v", "dac_unit_v", "latch_hold",
-                            "latch_hold_time_s", "latch_hold_window_s", "latch_output_delay_s", "latch_time_constant_s", "latch_overdrive_scale_v",
+                            "latch_hold_time_s", "latch_hold_window_s", "latch_output_delay_s",
+                            "latch_time_constant_s", "latch_overdrive_scale_v",
                             "limiter_delay_s", "limiter_swing_v", "limiter_edge_s", "clkb_spacing_s",
                             "sampler_aperture_s", "clock_delay_per_v", "latch_offset_per_v",
                             "data_ripple_delay_per_v"};
