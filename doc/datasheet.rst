@@ -55,11 +55,13 @@ meaningful only while the host sends the selected PRBS.
 
 An eye scan is started with start_scan in idle or in run, with PRBS running. At each phase code the scan finds the
 first failing offset codes above and below the trim. It then restores the trim and centre codes and returns to the
-state it left. In manual mode the host sets the offset and phase codes through their registers. Every code change,
-a host write included, moves one step a clk250 cycle.
+state it left. The scan's own errors stay in error_count, so the host writes clear_errors after a scan. In manual
+mode the host sets the offset and phase codes through their registers. Every code change, a host write included,
+moves one step a clk250 cycle.
 
-Every write to the control register sets prbs_running, pattern and manual from its data, so a write that starts
-training or a scan must carry the present values of those bits.
+Every write to the control register sets prbs_running, pattern and manual from its data. A write that starts
+training must clear prbs_running, because the sequencer leaves wait_host at once while it is set. A write that starts
+a scan must carry the present values of those bits.
 
 Pins
 ----
@@ -246,7 +248,8 @@ writes.
      - error_count
      - ro
      - 0x0000
-     - saturating PRBS error count, cleared by clear_errors and on entering run
+     - saturating PRBS error count, cleared by clear_errors and when training enters run (a scan leaves its own
+       errors in it)
    * - 0x08 to 0x0b
      - pass_map
      - ro
@@ -390,7 +393,7 @@ go to trim_code (64 after a failed calibration) and centre_code, which keeps its
      - 8 or 9
    * - 7
      - run
-     - trained, with the error count running from zero
+     - trained; training's entry clears the error count, a scan's return does not
      - none
      - none
    * - 8
@@ -1029,8 +1032,8 @@ lane_drift bench characterises and trains at ss and 0 °C (phase code 18) and ru
 100 °C on those codes. In T it compared 200 bits with no error, and the instant sat 74.8 ps (4.3 steps) late of the
 centre, with a timing margin of 115.5 ps (early 209.0 ps, late 171.5 ps, d = 56 ps). The host must retrain the lane
 when the die temperature has moved by more than 40 °C since the last training, which keeps the margin above the
-150 ps that the lane is designed to at every corner. Retraining is the start_training write of the training
-sequence above.
+150 ps that the lane is designed to at every corner. Retraining is the training sequence above, started with the
+line idle and prbs_running cleared.
 
 Energy per bit by block
 -----------------------

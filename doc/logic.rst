@@ -121,8 +121,8 @@ Address    Name                 Access  Fields
 
 Bits 0, 3 and 4 of control are self-clearing and read as 0. Start_training and start_scan are ignored in manual
 mode. Outside manual mode the manual targets follow the present codes, so that setting manual moves nothing, and
-writes to offset_code and phase_code are ignored. Other addresses read 0 and ignore writes. Entering run clears the
-error count.
+writes to offset_code and phase_code are ignored. Other addresses read 0 and ignore writes. Training's entry into run
+clears the error count. A scan's return to run does not.
 
 The bus is taken at a rising edge of clk250 (edge k) into registers without decoding. A write is decoded at edge
 k + 1 and acts at edge k + 2, so a read whose address is taken at edge k + 2 or later returns the written value. A
@@ -160,7 +160,7 @@ State  Name        Action
 4      centre      phase centring
 5      sync_again  div_sync high for 8 cycles, then waits for the codes to settle
 6      confirm     one dwell at the chosen codes must have no error
-7      run         trained; the error count runs from zero
+7      run         trained; training's entry clears the error count, a scan's return does not
 8      scan        eye scan
 =====  ==========  ===============================================================================
 
